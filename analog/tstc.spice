@@ -1,0 +1,204 @@
+* CHAIN LINK
+* The set edge goes through the starved footer, the reset through either pull-up, so the whole
+* chain drops in parallel when d0 falls instead of rippling.
+.subckt tstc_link tap next d0 vbt vdd vss
+XPR n d0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset, n back to vdd in about 0.1 ns
+XPT n tap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNT n tap f vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNF f vbt vss vss sg13_lv_nmos w=1.17u l=1u ng=1 ad=0.3978p as=0.3978p pd=3.02u ps=3.02u  ; 14 uA at band 16, moderate inversion (gmid_nmos_l1.txt)
+XCN vss n vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 12 fF over the swing (moscap_nmos.txt), T_stage 0.94 ns with XNF
+XPO next n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives the next link, a slow inverter and a clamp
+XNO next n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends tstc_link
+
+* SLOW INVERTER
+* The clamp is the tap two links further on, which rises once the ramp is below 10 %. It holds a
+* finished ramp at 0 V against the charge of a hold line, which the starved footer alone can't.
+.subckt tstc_slow tap va clamp vbt vdd vss
+XPS va tap vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; va back to vdd within 0.9 ns of d0 falling
+XNS va tap g vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNG g vbt vss vss sg13_lv_nmos w=14.5u l=1u ng=1 ad=4.93p as=4.93p pd=29.68u ps=29.68u  ; 175 uA, tau = Cb vdd / I = 1.47 ns at tt
+XNC va clamp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCBN vss va vss vss sg13_lv_nmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; Cb upper part, 150 fF above 0.6 V (moscap_nmos.txt)
+XCBP vdd va vdd vdd sg13_lv_pmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; Cb lower part, inverted below about 0.8 V
+.ends tstc_slow
+
+* CHAIN BIAS WITH BAND TRIM
+* Each band bit adds a leg to the current that sets vbt, so every link and slow inverter gets
+* more current at the high bands (+40 % at band 31 against band 0). The legs are a first cut, to be
+* retuned against the ring's per-line ratio r in each band. The narrow legs are long because
+* their current doesn't scale with width below 0.4 um.
+.subckt tstc_trim band4 band3 band2 band1 band0 vbn vbt vdd vss
+XNB m vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; 20 uA, the band 0 current
+XNS0 m band0 x0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNL0 x0 vbn vss vss sg13_lv_nmos w=0.15u l=9.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; 0.26 uA
+XNS1 m band1 x1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNL1 x1 vbn vss vss sg13_lv_nmos w=0.15u l=4.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; 0.52 uA
+XNS2 m band2 x2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNL2 x2 vbn vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; 1.0 uA
+XNS3 m band3 x3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNL3 x3 vbn vss vss sg13_lv_nmos w=0.21u l=1u ng=1 ad=0.0714p as=0.0714p pd=1.1u ps=1.1u  ; 2.1 uA
+XNS4 m band4 x4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNL4 x4 vbn vss vss sg13_lv_nmos w=0.42u l=1u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; 4.1 uA
+XPD m m vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; 1:1 pmos mirror, as vbp in the bias (gmid_pmos_l1.txt)
+XPM vbt m vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XND vbt vbt vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; same diode as vbn, so vbt mirrors like vbn
+.ends tstc_trim
+
+* DLY AND FALLING-EDGE DETECTOR
+.subckt tstc_timing up cal d0 s sb sd vdd vss
+
+* DLY
+* Four l=0.45u inverters and the d0 driver give T_DLY 0.62 ns at tt, where one l=0.26u stage
+* takes 55 to 65 ps (delay_inv_l0p26.txt).
+XPD0 a1 up vdd vdd sg13_lv_pmos w=0.6u l=0.45u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XND0 a1 up vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPD1 a2 a1 vdd vdd sg13_lv_pmos w=0.6u l=0.45u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XND1 a2 a1 vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPD2 a3 a2 vdd vdd sg13_lv_pmos w=0.6u l=0.45u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XND2 a3 a2 vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPD3 a4 a3 vdd vdd sg13_lv_pmos w=0.6u l=0.45u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XND3 a4 a3 vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPD4 a5 a4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XND4 a5 a4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPD5 d0 a5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; d0 fans out to nine reset gates and the first slow inverter
+XND5 d0 a5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* DELAYED UP
+XPF0 b1 up vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; sets the hold instant, T_FED 0.43 ns
+XNF0 b1 up vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPF1 upd b1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNF1 upd b1 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* STRETCHED UP
+* uds = up or upd, low while cal is high. It rises with up itself, so even a 150 ps reset pulse
+* from the PFD opens a strobe of full width instead of a runt.
+XPN1 nq up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPN2 nu upd nq vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNN1 nu up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNN2 nu upd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPU1 uq cal vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPU2 uds nu uq vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNU1 uds nu vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNU2 uds cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* STROBE
+XPUB upb up vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XNUB upb up vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPS1 sb upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; sb drives eight 4 um pass gates
+XPS2 sb uds vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNS1 sb upb r1 vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XNS2 r1 uds vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XPB1 s sb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNB1 s sb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPB2 sd s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; rises after s falls, for the dummy switches
+XNB2 sd s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends tstc_timing
+
+.subckt tstc up band4 band3 band2 band1 band0 cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd vss
+Xtrim band4 band3 band2 band1 band0 vbn vbt vdd vss tstc_trim
+Xtiming up cal d0 s sb sd vdd vss tstc_timing
+XPCAL calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNCAL calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* CHAIN
+Xlink1 d0 t2 d0 vbt vdd vss tstc_link
+Xlink2 t2 t3 d0 vbt vdd vss tstc_link
+Xlink3 t3 t4 d0 vbt vdd vss tstc_link
+Xlink4 t4 t5 d0 vbt vdd vss tstc_link
+Xlink5 t5 t6 d0 vbt vdd vss tstc_link
+Xlink6 t6 t7 d0 vbt vdd vss tstc_link
+Xlink7 t7 t8 d0 vbt vdd vss tstc_link
+Xlink8 t8 t9 d0 vbt vdd vss tstc_link
+Xlink9 t9 t10 d0 vbt vdd vss tstc_link  ; clamp for the last slow inverter
+Xslow1 d0 va1 t3 vbt vdd vss tstc_slow
+Xslow2 t2 va2 t4 vbt vdd vss tstc_slow
+Xslow3 t3 va3 t5 vbt vdd vss tstc_slow
+Xslow4 t4 va4 t6 vbt vdd vss tstc_slow
+Xslow5 t5 va5 t7 vbt vdd vss tstc_slow
+Xslow6 t6 va6 t8 vbt vdd vss tstc_slow
+Xslow7 t7 va7 t9 vbt vdd vss tstc_slow
+Xslow8 t8 va8 t10 vbt vdd vss tstc_slow
+XDP vdd t9 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slow inverter load t9 lacks, so link 8 is as slow as the rest
+XDN vss t9 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XDC vss t10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* SAMPLE AND HOLD
+* The pass gates are wide so that one strobe moves a ZERO or ONE line most of the way to its rail
+* through the clamp or XPS. The dummy
+* nmos is a quarter of the pass nmos because the slow strobe edge sends most channel charge to va.
+* cal pulls lines 1 to 4 to ZERO and lines 5 to 8 to ONE, and blocks the strobe in tstc_timing.
+XTN1 va1 s st1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP1 va1 sb st1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN1 st1 sd st1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN1 vss st1 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 12 fF near ONE (moscap_nmos.txt)
+XHP1 vdd st1 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; keeps some hold capacitance near ZERO
+XCAL1 st1 cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+XTN2 va2 s st2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP2 va2 sb st2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN2 st2 sd st2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN2 vss st2 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHP2 vdd st2 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XCAL2 st2 cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+XTN3 va3 s st3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP3 va3 sb st3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN3 st3 sd st3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN3 vss st3 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHP3 vdd st3 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XCAL3 st3 cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+XTN4 va4 s st4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP4 va4 sb st4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN4 st4 sd st4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN4 vss st4 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHP4 vdd st4 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XCAL4 st4 cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+XTN5 va5 s st5 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP5 va5 sb st5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN5 st5 sd st5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN5 vss st5 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHP5 vdd st5 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XCAL5 st5 calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+XTN6 va6 s st6 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP6 va6 sb st6 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN6 st6 sd st6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN6 vss st6 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHP6 vdd st6 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XCAL6 st6 calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+XTN7 va7 s st7 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP7 va7 sb st7 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN7 st7 sd st7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN7 vss st7 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHP7 vdd st7 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XCAL7 st7 calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+XTN8 va8 s st8 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XTP8 va8 sb st8 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQN8 st8 sd st8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHN8 vss st8 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHP8 vdd st8 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XCAL8 st8 calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* RAIL FLAGS
+* Small long inputs keep the Miller kick into a held line and the crossover current low.
+XPLO0 lob st1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNLO0 lob st1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPLO1 lo lob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNLO1 lo lob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPHI0 hib st8 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNHI0 hib st8 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPHI1 hic hib vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNHI1 hic hib vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPHI2 hi hic vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNHI2 hi hic vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* WIRE LOADS
+Cd0 d0 vss 15f  ; estimated wire load, d0 runs along the nine links
+Cs s vss 10f  ; estimated wire load
+Csb sb vss 10f  ; estimated wire load
+.ends tstc

@@ -1,0 +1,5 @@
+"""Measurements on ngspice output for the Laupel benches."""
+
+
+class MeasError(RuntimeError):
+    pass

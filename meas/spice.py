@@ -1,0 +1,245 @@
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasError
+
+ERROR_PATTERNS = [
+    re.compile(r"\berror\s*:", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"unable to open", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available or has zero length", re.IGNORECASE),
+    re.compile(r"undefined parameter", re.IGNORECASE),
+    re.compile(r"no simulations run", re.IGNORECASE),
+    re.compile(r"no such file or directory", re.IGNORECASE),
+    re.compile(r"interrupted due to error", re.IGNORECASE),
+    re.compile(r"failed!"),
+]
+
+FAILED_MEASURE = [
+    re.compile(r"^\s*\.?meas(?:ure)?\s+\S+\s+(\S+).*failed!", re.IGNORECASE),
+    re.compile(r"error\s*:\s*measure\s+(\S+)", re.IGNORECASE),
+]
+
+VALUE_LINE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
+THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+
+KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+IDEAL_ELEMENTS = set("befghswa")
+
+
+# RUN
+
+def run(deck_text, folder, name, timeout_s=1800):
+    if not THREADS.search(deck_text):
+        raise MeasError(f"{name}: the deck must carry 'set num_threads=1'")
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise MeasError("ngspice is not on PATH")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+
+    # Own session, so a time-out can end ngspice together with anything it spawned
+    with open(log, "w") as out:
+        process = subprocess.Popen([executable, "-b", deck.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   start_new_session=True)
+        try:
+            code = process.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise MeasError(f"{name}: ngspice timed out after {timeout_s} s, log {log}")
+
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise MeasError(f"{name}: ngspice exited with {code}, log {log}")
+    bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
+    if bad:
+        shown = "\n  ".join(bad[:8])
+        raise MeasError(f"{name}: ngspice reported errors, log {log}:\n  {shown}")
+    return text
+
+
+# MEASURES
+
+def failed_measures(log_text):
+    names = set()
+    for line in log_text.splitlines():
+        for pattern in FAILED_MEASURE:
+            match = pattern.search(line)
+            if match:
+                names.add(match.group(1).lower())
+    return names
+
+
+def measures(log_text, names):
+    if not names:
+        raise MeasError("no measure names given")
+    failed = failed_measures(log_text)
+    found = {}
+    for line in log_text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found.setdefault(match.group(1).lower(), []).append(match.group(2))
+
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key in failed:
+            raise MeasError(f"measure {name} failed (ngspice keeps its old value)")
+        if key not in found:
+            raise MeasError(f"measure {name} is absent from the log")
+        text = found[key][-1]
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasError(f"measure {name} has no number: {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasError(f"measure {name} is {text}")
+        values[name] = value
+    return values
+
+
+# WRDATA
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, names):
+    path = Path(path)
+    if not names:
+        raise MeasError("no vector names given")
+    if not path.is_file():
+        raise MeasError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
+    lines = [(number, tokens) for number, tokens in enumerate(lines, 1) if tokens]
+    if not lines:
+        raise MeasError(f"{path}: empty")
+
+    header = None
+    if not _is_number(lines[0][1][0]):
+        header = [token.lower() for token in lines[0][1]]
+        lines = lines[1:]
+    if not lines:
+        raise MeasError(f"{path}: no data rows")
+
+    width = len(lines[0][1])
+    rows = []
+    for number, tokens in lines:
+        if len(tokens) != width:
+            raise MeasError(f"{path}:{number}: {len(tokens)} columns, expected {width}")
+        try:
+            rows.append([float(token) for token in tokens])
+        except ValueError:
+            raise MeasError(f"{path}:{number}: not a number row") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: NaN or infinite value")
+
+    # Column layout
+    if header is not None:
+        if len(header) != width:
+            raise MeasError(f"{path}: header has {len(header)} names for {width} columns")
+        scale = header[0]
+        paired = width % 2 == 0 and all(header[i] == scale for i in range(0, width, 2))
+        if paired and width > 2:
+            columns = {header[i]: i for i in range(1, width, 2)}
+        else:
+            if scale in header[1:]:
+                raise MeasError(f"{path}: header {header} fits neither wrdata layout")
+            columns = {header[i]: i for i in range(1, width)}
+            paired = False
+        missing = [name for name in names if name.lower() not in columns]
+        if missing:
+            raise MeasError(f"{path}: no column for {missing}")
+        index = {name: columns[name.lower()] for name in names}
+    else:
+        if width == 1 + len(names):
+            paired = False
+            index = {name: 1 + i for i, name in enumerate(names)}
+        elif width == 2 * len(names):
+            paired = True
+            index = {name: 1 + 2 * i for i, name in enumerate(names)}
+        else:
+            raise MeasError(f"{path}: {width} columns do not fit {len(names)} vectors")
+
+    t = data[:, 0]
+    if paired:
+        for column in range(2, width, 2):
+            if not np.array_equal(data[:, column], t):
+                raise MeasError(f"{path}: scale column {column + 1} differs from the first")
+    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasError(f"{path}: time is not monotonic")
+    return t, {name: data[:, column].copy() for name, column in index.items()}
+
+
+# NETLIST CONTENT
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s\$|;", line)[0].rstrip()
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    return lines
+
+
+def _model_name(tokens):
+    plain = [token for token in tokens[1:] if "=" not in token and token.lower() != "params:"]
+    return plain[-1].lower() if plain else ""
+
+
+def netlist_is_transistors(text):
+    depth = 0
+    in_control = False
+    kit_devices = 0
+    for line in _logical_lines(text):
+        line = re.sub(r"\s*=\s*", "=", line)
+        tokens = line.split()
+        word = tokens[0].lower()
+        if word == ".control":
+            in_control = True
+        elif word == ".endc":
+            in_control = False
+        if in_control:
+            continue
+        if word == ".subckt":
+            depth += 1
+            continue
+        if word == ".ends":
+            depth -= 1
+            continue
+        if word.startswith("."):
+            continue
+        if depth > 0 and word[0] in IDEAL_ELEMENTS:
+            raise MeasError(f"ideal element inside a subcircuit: {line}")
+        if word[0] in "xm" and _model_name(tokens) in KIT_MOS:
+            kit_devices += 1
+    if depth != 0:
+        raise MeasError("unbalanced .subckt/.ends")
+    if kit_devices == 0:
+        raise MeasError("no kit MOS device in the netlist")
