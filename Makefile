@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup loop ring bench tables test unit signoff pending clean
+.PHONY: setup loop ring tables plots test unit signoff pending clean
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -27,6 +27,15 @@ ring: setup
 
 tables: setup
 	$(VPY) sizing/tables.py
+
+# Plots for the docs, from runs kept in build/sim_tt and build/sim_ring_*
+plots: setup
+	$(VPY) -m pip install --quiet matplotlib==3.11.2
+	signoff sim $(CONFIG) loop --corner tt --out build/sim_tt
+	for corner in tt slow fast; do signoff sim $(CONFIG) ring --corner $$corner --out build/sim_ring_$$corner; done
+	$(VPY) tools/plots.py --loop build/sim_tt --corner tt \
+	    --ring tt=build/sim_ring_tt/spec/ring/tt/bands.csv slow=build/sim_ring_slow/spec/ring/slow/bands.csv \
+	    fast=build/sim_ring_fast/spec/ring/fast/bands.csv
 
 unit: setup
 	$(VPY) -m pytest -q tests

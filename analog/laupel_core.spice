@@ -21,8 +21,8 @@ Xbuf mux_out clk vdd vss outbuf
 Xdecap vdd vss decap
 
 * ESTIMATED WIRE LOADS
-* Estimated lengths with the converter placed beside the ring: code lines 40 um, ring output to
-* divider and mux 60 um, feedback to the PFD 50 um, all at 0.2 fF/um.
+* Estimated lengths with the converter placed beside the ring: code lines 40 um, feedback to the
+* PFD 50 um, all at 0.2 fF/um. The ring carries the load of its own output wire.
 Cw_st1 st1 vss 8f
 Cw_st2 st2 vss 8f
 Cw_st3 st3 vss 8f
@@ -32,7 +32,6 @@ Cw_st6 st6 vss 8f
 Cw_st7 st7 vss 8f
 Cw_st8 st8 vss 8f
 Cw_up up vss 6f
-Cw_ring ring_out vss 12f
 Cw_fb fb vss 10f
 Cw_mux mux_out vss 8f
 Cw_vbn vbn vss 10f

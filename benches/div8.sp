@@ -10,7 +10,7 @@ div8 testbench: division from 150 MHz to 1.4 GHz, in-to-d8 delay and power
 
 vmid mid 0 {vdd/2}
 
-* DIVIDER WITH ITS LOADS, ONE PER INPUT FREQUENCY
+* DIVIDER WITH ITS LOADS
 .subckt div8_load in d8 vdd vdd_clean
 xdut in d2 d4 d8 vdd 0 div8
 xpfd 0 d8 up dn vdd_clean 0 pfd

@@ -16,7 +16,7 @@ RAMP = 5e-9             # supply ramp at power-up
 RESET_RELEASE = 10e-9
 CAL_RELEASE = 100e-9
 STOP = 800e-9           # the longest run the whole-loop bench is allowed
-LEAD = 0.5e-9           # FB ahead of REF when cal is released
+LEAD = 0.5e-9           # FB ahead of the first REF edge
 MAX_DEVICES = 1500
 CORE = ROOT / "analog" / "laupel_core.spice"
 
@@ -93,17 +93,17 @@ def preset_band(env):
 
 # WHOLE LOOP
 
-def loop_deck(env, band, ref_delay, stop, cal_release):
+def loop_deck(env, band, ref_start, stop, cal_release):
     bits = band_bits(band)
     period = T_REF
     high = period / 2
     edge = 60e-12
     points = ["0 0"]
-    start = ref_delay
+    start = stop if ref_start is None else ref_start
     while start < stop:
         points.append(f"{start:.5e} 0 {start + edge:.5e} {{vdd}} {start + high:.5e} {{vdd}} {start + high + edge:.5e} 0")
         start += period
-    ref_pwl = " ".join(points)
+    ref_pwl = " ".join(points + [f"{stop:.5e} 0"] * (len(points) == 1))
     lines = [env.preamble(f"whole loop, band {band}", STDCELLS, CORE)]
     lines.append(f"""
 * SUPPLIES
@@ -156,22 +156,19 @@ wrdata code.txt v(xcore.st1) v(xcore.st2) v(xcore.st3) v(xcore.st4) v(xcore.st5)
     return "".join(lines)
 
 
-def run_loop(env, band, ref_delay, stop, cal_release, name):
+def run_loop(env, band, ref_start, stop, cal_release, name):
     folder = env.folder / name
-    log = spice.run(loop_deck(env, band, ref_delay, stop, cal_release), folder, name, timeout_s=3600)
+    log = spice.run(loop_deck(env, band, ref_start, stop, cal_release), folder, name, timeout_s=3600)
     check_temperature(log, env.temp)
     return spice.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk)", "v(up)", "i(vsup)"])
 
 
-def ref_delay_for_lead(fb_rises):
-    """REF phase that puts the first REF edge after cal release LEAD behind an FB edge."""
-    settled = fb_rises[fb_rises > CAL_RELEASE - 2 * T_REF]
-    if len(settled) < 4:
-        raise MeasError("the divider gave too few edges around cal release")
-    first = settled[settled > CAL_RELEASE]
-    if len(first) == 0:
+def first_ref_edge(fb_rises):
+    """The first REF edge, LEAD behind the first divider edge after cal release."""
+    after = fb_rises[fb_rises > CAL_RELEASE]
+    if len(after) == 0:
         raise MeasError("no divider edge after cal release")
-    return (first[0] + LEAD) % T_REF + T_REF
+    return after[0] + LEAD
 
 
 def decay_per_cycle(pw, tolerance):
@@ -182,7 +179,7 @@ def decay_per_cycle(pw, tolerance):
     if len(small) == 0:
         raise MeasError("the pulse width never came near its final value")
     start = small[0]
-    chosen = [k for k in range(start, len(pw)) if error[k] > 3 * tolerance]
+    chosen = [k for k in range(start, len(pw)) if error[k] > tolerance / 2]
     if len(chosen) < 3:
         raise MeasError("too few cycles above the noise floor to fit the decay")
     slope = np.polyfit(np.array(chosen, dtype=float), np.log(error[chosen]), 1)[0]
@@ -206,18 +203,19 @@ def main():
 
     band, f_mid = preset_band(env)
 
-    # Phase of the divider with the code held at mid
-    t, waves = run_loop(env, band, 2e-9, CAL_RELEASE + 3 * T_REF, STOP, "phase")
+    # REF stays low through cal, as at power-up, so the divider's phase at release is the same in
+    # both runs and the first REF edge can be placed just after an FB edge
+    t, waves = run_loop(env, band, None, CAL_RELEASE + 2 * T_REF, CAL_RELEASE, "phase")
     fb_rises = edges.crossings(t, waves["v(fb)"], env.vdd / 2, "rise")
-    ref_delay = ref_delay_for_lead(fb_rises)
+    ref_start = first_ref_edge(fb_rises)
 
-    t, waves = run_loop(env, band, ref_delay, STOP, CAL_RELEASE, "loop")
+    t, waves = run_loop(env, band, ref_start, STOP, CAL_RELEASE, "loop")
     half = env.vdd / 2
     ref_rises = edges.crossings(t, waves["v(ref)"], half, "rise")
     fb_rises = edges.crossings(t, waves["v(fb)"], half, "rise")
     clk_rises = edges.crossings(t, waves["v(clk)"], half, "rise")
     # REF edges whose FB edge may fall past the end of the record are left out
-    after = ref_rises[(ref_rises > CAL_RELEASE) & (ref_rises < t[-1] - T_REF / 2)]
+    after = ref_rises[ref_rises < t[-1] - T_REF / 2]
 
     try:
         pw = loop.pulse_widths(after, fb_rises)
@@ -229,7 +227,7 @@ def main():
     gain = 1 - ratio
     bandwidth = gain * F_REF / (2 * math.pi)
     tau = T_REF / gain
-    verdict = loop.lock_verdict(after, fb_rises, CAL_RELEASE, tau)
+    verdict = loop.lock_verdict(after, fb_rises, ref_start - 1e-12, tau)
 
     window = (after[-17], after[-1])
     in_window = clk_rises[(clk_rises > window[0]) & (clk_rises < window[1])]

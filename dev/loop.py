@@ -242,7 +242,7 @@ def main():
     parser.add_argument("--transistor", default="", help="comma list of blocks from analog/: " + ",".join(BLOCKS))
     parser.add_argument("--band", type=int, default=16)
     parser.add_argument("--phase-error", type=float, default=1.0, help="ns added to the lock width at cal release")
-    parser.add_argument("--fb-lead", type=float, default=None, help="ns by which FB leads REF at cal release")
+    parser.add_argument("--fb-early", type=float, default=None, help="ns by which FB comes before REF at cal release")
     parser.add_argument("--pw-mid", type=float, default=None,
                         help="ns, REF-to-FB width that gives mid code (behavioural converter by default)")
     parser.add_argument("--release", type=float, default=100.0, help="ns, cal release")
@@ -263,7 +263,7 @@ def main():
     bias_from_analog = "bias" in swapped or (needs_bias and not args.bench_bias and (ANALOG / "bias.spice").is_file())
 
     tag = "loop_" + ("_".join(sorted(swapped)) if swapped else "behavioural")
-    tag += f"_b{args.band}_" + (f"lead{args.fb_lead:g}" if args.fb_lead is not None else f"err{args.phase_error:g}")
+    tag += f"_b{args.band}_" + (f"early{args.fb_early:g}" if args.fb_early is not None else f"err{args.phase_error:g}")
     folder = Path(args.folder or f"/tmp/work_devloop/{tag}")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
@@ -295,7 +295,7 @@ def main():
         raise MeasError(f"FB runs at {f_open / 1e6:.3f} MHz at mid code, too far from {F_REF / 1e6} MHz for band "
                         f"{args.band}")
     pw_lock = pw_mid + (lock_code - 4) * T_STAGE
-    target = -args.fb_lead * 1e-9 if args.fb_lead is not None else pw_lock + args.phase_error * 1e-9
+    target = -args.fb_early * 1e-9 if args.fb_early is not None else pw_lock + args.phase_error * 1e-9
     later = fb_open[fb_open >= release + 1e-9 + max(target, 0.0)]
     if len(later) == 0:
         raise MeasError("no FB edge after the release")
@@ -306,7 +306,7 @@ def main():
     release = (previous_end + first) / 2
 
     # The PFD pairs edges by history. FB lagging: REF runs before the ring starts (en at 30 ns), so UP is
-    # set first. FB leading: REF starts after the second FB edge, so DN is set first.
+    # set first. FB early: REF starts after the second FB edge, so DN is set first.
     earliest = 8e-9 if target > 0 else fb_open[1] + 0.3e-9
     ref_edges = [first + k * T_REF for k in range(-int((first - earliest) / T_REF), int((stop - first) / T_REF) + 1)]
 
@@ -314,7 +314,7 @@ def main():
     deck = build_deck(swapped, args.band, release, ref_edges, stop, step, "loop", bias_from_analog)
     t, waves, cpu_loop = run_deck(deck, folder, "loop", args.timeout)
     result = analyse(t, waves, release, TAU_PLAN)
-    if "bw_seen_mhz" in result and result["bw_seen_mhz"] < BW_PLAN * 1e-6:
+    if 0 < result.get("bw_seen_mhz", 0) < BW_PLAN * 1e-6:
         # a slower loop than planned must still run five of its own time constants
         result = analyse(t, waves, release, 1 / (2 * math.pi * result["bw_seen_mhz"] * 1e6))
 

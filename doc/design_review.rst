@@ -20,7 +20,9 @@ part carrying the fix is not built yet; the case then stands in ``signoff/pendin
        with a rail flag set and never slips, so neither LOCKED nor cal_fail is raised.
      - major
      - A rail flag held for 16 reference cycles after cal counts as a slip and steps one band
-       toward it, once. Band steps at most 5 %, span at least 11 %.
+       toward it, once. Band steps at most 5 %, span at least 11 %. The development loop showed
+       that the PFD pairing left from cal can hold the code at a rail for up to 16 cycles after
+       release, so that count must start later (32 cycles after release covers it).
      - Open: logic bench case with the target in a band's edge zone; cold start row. The ring
        bench prints the band step and span at every corner.
    * - R2
@@ -33,8 +35,8 @@ part carrying the fix is not built yet; the case then stands in ``signoff/pendin
      - major
      - Bias and ring run from power-up with the code at mid (cal) and band 16, whatever REF
        and RST_N do. The ring has no reset, and the bias starts by itself.
-     - Loop bench: supply ramp from 0 V with REF and cal applied from the logic's buffers; the
-       ring and divider run before cal is released.
+     - Loop bench: the supply ramps from 0 V with cal asserted and REF held low; the ring and
+       divider run, and FB clocks, for 100 ns before REF starts, at every corner.
    * - R4
      - The BYP path had 33 ps of phase margin at 600 MHz, less than its own mismatch allowance.
      - major
@@ -89,8 +91,9 @@ part carrying the fix is not built yet; the case then stands in ``signoff/pendin
      - major
      - The converter's strobe fires on the shortest UP pulse and then samples every line at
        ONE, so the ring runs at its slowest and FB falls back behind REF.
-     - Loop bench: cal is released with FB 0.5 ns ahead of REF at every corner. Converter
-       bench: a 150 ps UP pulse gives all lines at ONE.
+     - Loop bench: the first REF edge after cal comes 0.5 ns after an FB edge, at every corner,
+       and the loop locks. Converter bench: a 150 ps UP pulse opens a full strobe and takes the
+       code to all ONE within three pulses.
    * - C3
      - A restart or a manual band write while CLK is on the loop runs band search on the
        fabric clock, with phases near 0.69 ns.

@@ -19,7 +19,42 @@ MOS capacitor banks set the band, and band search by frequency count is the only
 
 ## Results
 
-RESULTS_TABLE
+The whole transistor loop locks at every corner. The loop bench ramps the supply with cal
+asserted and REF held low, picks the band whose mid code lies nearest 500 MHz, releases cal, and
+starts REF 0.5 ns after an FB edge, a phase error of 3.9 to 4.9 ns against the lock point. Every figure below comes from the schematic (no layout is extracted
+yet), from `signoff sim signoff/laupel.toml BENCH --corner CORNER` runs of the benches named.
+Limits are the specification's; a dash marks a figure that no row of the specification binds.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Loop reaches and holds lock (`locked`) | 1 | 1 | 1 | 1 | loop |
+| REF to FB pulse width at lock | - | 3.30 ns | 3.65 ns | 4.27 ns | loop |
+| Spread of that width over the last 16 cycles | ±20 ps | 0.005 ps | 0.018 ps | 2.2 ps | loop |
+| Settling from the first REF edge, to 5 % of the step | - | 112 ns | 112 ns | 96 ns | loop |
+| Loop bandwidth fitted to the settling | 1 to 5 MHz (model row) | 4.33 MHz | 3.41 MHz | 4.14 MHz | loop |
+| Reference spur at CLK | -32 dBc | -67.0 dBc | -63.4 dBc | -59.7 dBc | loop |
+| Analog power, CLK into 0.3 pF | 14 mW (whole IP) | 1.78 mW | 1.46 mW | 1.69 mW | loop |
+| Devices in the analog core | 1500 (plan) | 890 | 890 | 890 | loop |
+| Lowest frequency of band 0 (all ONE) | at most 400 MHz | 249 MHz | 183 MHz | 322 MHz | ring |
+| Highest frequency of band 31 (all ZERO) | at least 600 MHz | 912 MHz | 676 MHz | 1133 MHz | ring |
+| Least overlap of adjacent bands | at least 25 % | 63.6 % | 49.0 % | 63.7 % | ring |
+| Span of a band, all ONE to all ZERO | - | 13.9 to 15.6 % | 13.1 to 15.3 % | 14.7 to 16.2 % | ring |
+| Band step | - | 1.9 to 5.6 % | 2.2 to 7.2 % | -7.0 to 5.8 % | ring |
+
+The spread over the last 16 cycles is that of a noiseless run: it shows settling, not random
+jitter, which will be estimated from device noise by the model. The fitted bandwidth is that of
+the transistor loop's response to the step at cal release. The bandwidth rows of the
+specification are judged on the model, which is not built yet. The power figure leaves out the
+logic, so the power row stays open.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The band step of -7.0 % at fast is a fault of the present ring: bands 16 to 31 add a second
+inverter to every stage, and that drive step moves with the corner, so at fast band 16 runs below
+band 15. Band search needs the bands in order, so this stands in `signoff/pending` until the band
+bank is made of capacitors alone (see `doc/failures.rst`).
+
+What is not built yet, and every row not met, stands in `signoff/pending`.
 
 ## Set-up and use
 
