@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -65,6 +66,9 @@ def tuning_plot(runs, out):
         axis.plot(band, high, "--", linewidth=1, color=line.get_color(), label=f"{corner}, all ZERO")
     axis.axhspan(400, 600, color="green", alpha=0.08)
     axis.set_yscale("log")
+    axis.set_yticks([200, 300, 400, 500, 600, 800, 1000])
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("band code")
     axis.set_ylabel("ring frequency (MHz)")
     axis.grid(True, which="both", alpha=0.3)

@@ -21,8 +21,11 @@ MOS capacitor banks set the band, and band search by frequency count is the only
 
 The whole transistor loop locks at every corner. The loop bench ramps the supply with cal
 asserted and REF held low, picks the band whose mid code lies nearest 500 MHz, releases cal, and
-starts REF 0.5 ns after an FB edge, a phase error of 3.9 to 4.9 ns against the lock point. Every figure below comes from the schematic (no layout is extracted
-yet), from `signoff sim signoff/laupel.toml BENCH --corner CORNER` runs of the benches named.
+starts REF 0.5 ns after an FB edge, a phase error of 3.9 to 4.9 ns against the lock point.
+
+Every figure below comes from the schematic (no layout is extracted yet), from the loop and ring
+benches that `signoff run signoff/laupel.toml` ran in `.ci/run` on a clean clone.
+`signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the same figures.
 Limits are the specification's; a dash marks a figure that no row of the specification binds.
 
 | Figure | Limit | tt | slow | fast | Bench |
@@ -43,11 +46,13 @@ Limits are the specification's; a dash marks a figure that no row of the specifi
 
 The spread over the last 16 cycles is that of a noiseless run: it shows settling, not random
 jitter, which will be estimated from device noise by the model. The fitted bandwidth is that of
-the transistor loop's response to the step at cal release. The bandwidth rows of the
+the transistor loop's response to that step. The bandwidth rows of the
 specification are judged on the model, which is not built yet. The power figure leaves out the
 logic, so the power row stays open.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
+
+![Ring tuning per band at the three corners](doc/plots/tuning.png)
 
 The band step of -7.0 % at fast is a fault of the present ring: bands 16 to 31 add a second
 inverter to every stage, and that drive step moves with the corner, so at fast band 16 runs below
@@ -74,8 +79,12 @@ the pytest tests, then `signoff run signoff/laupel.toml` whole, and prints `sign
 from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending` with its reason.
 
+`.ci/run` on a clean clone took 1889 s on 8 cores: 5.5 min of pytest (the gfmux deck takes most
+of it) and 26 min of sign-off, set by the whole-loop bench at three corners in parallel.
+
 Other targets: `make ring` (ring bench at `CORNER`, default `tt`), `make tables` (gm/ID and
-delay tables), `make unit` (pytest alone).
+delay tables), `make unit` (pytest alone), `make plots` (the plots in `doc/plots/`, from fresh
+loop and ring runs).
 
 ## Layout of the repository
 
