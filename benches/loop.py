@@ -99,11 +99,12 @@ def loop_deck(env, band, ref_start, stop, cal_release):
     high = period / 2
     edge = 60e-12
     points = ["0 0"]
-    start = stop if ref_start is None else ref_start
-    while start < stop:
-        points.append(f"{start:.5e} 0 {start + edge:.5e} {{vdd}} {start + high:.5e} {{vdd}} {start + high + edge:.5e} 0")
-        start += period
-    ref_pwl = " ".join(points + [f"{stop:.5e} 0"] * (len(points) == 1))
+    if ref_start is None:
+        points.append(f"{stop:.5e} 0")
+    else:
+        for start in np.arange(ref_start, stop, period):
+            points.append(f"{start:.5e} 0 {start + edge:.5e} {{vdd}} {start + high:.5e} {{vdd}} {start + high + edge:.5e} 0")
+    ref_pwl = " ".join(points)
     lines = [env.preamble(f"whole loop, band {band}", STDCELLS, CORE)]
     lines.append(f"""
 * SUPPLIES

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -12,10 +13,18 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from meas import edges, spice  # noqa: E402
+from loop import CAL_RELEASE  # noqa: E402
+from meas import MeasError, edges, spice  # noqa: E402
 
-CAL_RELEASE = 100e-9
+
+def corner_vdd(folder):
+    """The supply that signoff set for this run, from its header."""
+    found = re.findall(r"(?m)^\.param vdd=(\S+)", (folder / "header.spice").read_text())
+    if not found:
+        raise MeasError(f"{folder}/header.spice sets no vdd")
+    return float(found[-1])
 
 
 def lock_plot(run, corner, out):
@@ -23,7 +32,7 @@ def lock_plot(run, corner, out):
     t, waves = spice.read_wrdata(folder / "loop" / "loop.txt", ["v(ref)", "v(fb)", "v(clk)", "v(up)", "i(vsup)"])
     tc, code = spice.read_wrdata(folder / "loop" / "code.txt", [f"v(st{k})" for k in range(1, 9)])
     pw = np.loadtxt(folder / "pulse_widths.txt")
-    vdd = {"tt": 1.2, "slow": 1.14, "fast": 1.26}[corner]
+    vdd = corner_vdd(folder)
     fb = edges.crossings(t, waves["v(fb)"], vdd / 2, "rise")
 
     figure, axes = plt.subplots(3, 1, figsize=(7, 7.5), sharex=False)
