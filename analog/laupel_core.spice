@@ -7,7 +7,7 @@ Xbias en vbn vbp vdd vss bias
 
 * PHASE DETECTOR AND CONVERTER
 Xpfd ref fb up dn vdd vss pfd
-Xtstc up band4 band3 band2 band1 band0 cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd vss tstc
+Xtstc up cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd vss tstc
 
 * OSCILLATOR AND DIVIDER
 Xring st1 st2 st3 st4 st5 st6 st7 st8 band4 band3 band2 band1 band0 en vbp ring_out vdd vss ring

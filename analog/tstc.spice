@@ -5,7 +5,7 @@
 XPR n d0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset, n back to vdd in about 0.1 ns
 XPT n tap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNT n tap f vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNF f vbt vss vss sg13_lv_nmos w=1.17u l=1u ng=1 ad=0.3978p as=0.3978p pd=3.02u ps=3.02u  ; 14 uA at band 16, moderate inversion (gmid_nmos_l1.txt)
+XNF f vbt vss vss sg13_lv_nmos w=1.17u l=1u ng=1 ad=0.3978p as=0.3978p pd=3.02u ps=3.02u  ; 13 uA, moderate inversion (gmid_nmos_l1.txt)
 XCN vss n vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 12 fF over the swing (moscap_nmos.txt), T_stage 0.94 ns with XNF
 XPO next n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives the next link, a slow inverter and a clamp
 XNO next n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -23,27 +23,16 @@ XCBN vss va vss vss sg13_lv_nmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 XCBP vdd va vdd vdd sg13_lv_pmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; Cb lower part, inverted below about 0.8 V
 .ends tstc_slow
 
-* CHAIN BIAS WITH BAND TRIM
-* Each band bit adds a leg to the current that sets vbt, so every link and slow inverter gets
-* more current at the high bands (+40 % at band 31 against band 0). The legs are a first cut, to be
-* retuned against the ring's per-line ratio r in each band. The narrow legs are long because
-* their current doesn't scale with width below 0.4 um.
-.subckt tstc_trim band4 band3 band2 band1 band0 vbn vbt vdd vss
-XNB m vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; 20 uA, the band 0 current
-XNS0 m band0 x0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNL0 x0 vbn vss vss sg13_lv_nmos w=0.15u l=9.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; 0.26 uA
-XNS1 m band1 x1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNL1 x1 vbn vss vss sg13_lv_nmos w=0.15u l=4.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; 0.52 uA
-XNS2 m band2 x2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNL2 x2 vbn vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; 1.0 uA
-XNS3 m band3 x3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNL3 x3 vbn vss vss sg13_lv_nmos w=0.21u l=1u ng=1 ad=0.0714p as=0.0714p pd=1.1u ps=1.1u  ; 2.1 uA
-XNS4 m band4 x4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNL4 x4 vbn vss vss sg13_lv_nmos w=0.42u l=1u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; 4.1 uA
+* CHAIN BIAS
+* The chain runs on a fixed 23 uA, which keeps T_DLY + 8 T_stage inside its budget at every corner.
+* Every code load is a fixed share of its ring node, so the ring's per-line step is the same in
+* every band and the chain needs no band trim.
+.subckt tstc_bias vbn vbt vdd vss
+XNB m vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u  ; 1.15 times the vbn diode, 23 uA (gmid_nmos_l1.txt)
 XPD m m vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; 1:1 pmos mirror, as vbp in the bias (gmid_pmos_l1.txt)
 XPM vbt m vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XND vbt vbt vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; same diode as vbn, so vbt mirrors like vbn
-.ends tstc_trim
+.ends tstc_bias
 
 * DLY AND FALLING-EDGE DETECTOR
 .subckt tstc_timing up cal d0 s sb sd vdd vss
@@ -95,8 +84,8 @@ XPB2 sd s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 XNB2 sd s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends tstc_timing
 
-.subckt tstc up band4 band3 band2 band1 band0 cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd vss
-Xtrim band4 band3 band2 band1 band0 vbn vbt vdd vss tstc_trim
+.subckt tstc up cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd vss
+Xchainbias vbn vbt vdd vss tstc_bias
 Xtiming up cal d0 s sb sd vdd vss tstc_timing
 XPCAL calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNCAL calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -21,29 +21,32 @@ from meas.spice import read_wrdata, run  # noqa: E402
 BANDS = range(32)
 CODES = {"one": 8, "zero": 0}  # number of lines at VDD
 EN_TIME = 0.5e-9
-START = 70e-9        # the bias block settles in about 50 ns at tt
+START = 8e-9         # the bias starts at its operating point, the ring settles in a few cycles
 LINE_EDGE = 100e-12
 SETTLE_CYCLES = 1
-CYCLES = 4
+CYCLES = 2
+PHASE_CYCLES = 1     # a window's first edge can come up to a cycle after its start
+WINDOW_MARGIN = 1.1  # against a period guess on the short side
 GROUPS = [range(0, 8), range(8, 16), range(16, 24), range(24, 32)]
 STEPS_PER_CYCLE = 50
-# Typical-corner period of band 31 at all-ZERO code, and the corner's speed against typical
-PERIOD_TOP = 1.1e-9
-SPEED = {"tt": 1.0, "slow": 0.68, "fast": 1.45}
+# Typical-corner period of band 31 at all-ZERO code, the bank's top step and the band span, and
+# each corner's least speed against typical over the bands; they only size the windows and steps
+PERIOD_TOP = 1.18e-9
+TOP_STEP = 0.048
+SPAN = 0.12
+SPEED = {"tt": 1.0, "slow": 0.72, "fast": 1.26}
 
 
 def period_guess(band, ones, speed):
-    """Period from the bank's layout: 15 unit caps below band 16 and less drive in the lower half."""
-    units = 15 - (band & 15)
-    period = PERIOD_TOP * (1 + 0.047 * units) * (1 + 0.14 * ones / 8)
-    return period * (1.8 if band < 16 else 1.0) / speed
+    """Period from the bank's layout: every band below 31 adds one more unit of capacitance."""
+    return PERIOD_TOP * (1 + TOP_STEP * (31 - band)) * (1 + SPAN * ones / 8) / speed
 
 
 def schedule(cases, speed):
     """Windows of one run: each case holds its lines for settling plus the counted cycles."""
     windows, time = [], START
     for name, band, ones in cases:
-        length = (SETTLE_CYCLES + CYCLES + 1.5) * period_guess(band, ones, speed) * 1.25
+        length = (SETTLE_CYCLES + CYCLES + PHASE_CYCLES) * period_guess(band, ones, speed) * WINDOW_MARGIN
         windows.append((name, band, ones, time, time + length))
         time += length
     return windows
@@ -71,12 +74,14 @@ def deck(env, windows, step, name):
         f"Vdd vdd 0 {vdd}",
         f"Vring vdd_ring 0 {vdd}",
         "",
-        "* ENABLE THROUGH A KIT BUFFER",
+        "* ENABLES THROUGH KIT BUFFERS",
+        "* The bias is enabled from power-up and starts at its operating point, the ring a little later.",
+        "Xen_bias en_bias vdd vdd 0 sg13g2_buf_1",
         f"Ven en_src 0 PWL(0 0 {EN_TIME:.4g} 0 {EN_TIME + 80e-12:.4g} {vdd})",
         "Xen en en_src vdd 0 sg13g2_buf_1",
         "",
         "* BIAS, RING AND ITS LOADS",
-        "Xbias en vbn vbp vdd 0 bias",
+        "Xbias en_bias vbn vbp vdd 0 bias",
         "Xring st1 st2 st3 st4 st5 st6 st7 st8 band4 band3 band2 band1 band0 en vbp out vdd_ring 0 ring",
         "Xdiv out d2 d4 d8 vdd 0 div8",
         "Xmux out byp 0 0 0 vdd mux_out vdd 0 gfmux",
@@ -115,25 +120,37 @@ def frequency(t, out, supply, vdd, window):
     return f, power
 
 
+def measure_group(env, cases, speed, name):
+    """A ring that runs well below its guessed period gets one rerun with windows twice as long."""
+    for stretch in (1, 2):
+        windows = schedule(cases, speed / stretch)
+        step = min(period_guess(band, 0, speed) for _, band, _ in cases) / STEPS_PER_CYCLE
+        run_name = name if stretch == 1 else f"{name}_long"
+        log = run(deck(env, windows, step, run_name), env.folder, run_name, timeout_s=1800)
+        check_temperature(log, env.temp)
+        t, data = read_wrdata(env.folder / f"{run_name}.txt", ["v(out)", "i(vring)"])
+        try:
+            return {window[0]: frequency(t, data["v(out)"], data["i(vring)"], env.vdd, window)
+                    for window in windows}
+        except MeasError as error:
+            if stretch == 2:
+                raise
+            print(f"{name}: {error}; rerun with longer windows", file=sys.stderr)
+
+
 def main():
     env = Environment()
     env.folder.mkdir(parents=True, exist_ok=True)
     speed = SPEED.get(env.corner)
     if speed is None:
         raise MeasError(f"unknown corner {env.corner}")
+    # One run a group of bands, each stepped at 50 points a cycle of its fastest band
     table = {}
     for index, group in enumerate(GROUPS):
         cases = [(f"b{band:02d}_{code}", band, ones) for band in group for code, ones in CODES.items()]
         if 16 in group:
             cases.append(("mid16", 16, 4))
-        windows = schedule(cases, speed)
-        step = min(period_guess(band, 0, speed) for _, band, _ in cases) / STEPS_PER_CYCLE
-        name = f"ring{index}"
-        log = run(deck(env, windows, step, name), env.folder, name)
-        check_temperature(log, env.temp)
-        t, data = read_wrdata(env.folder / f"{name}.txt", ["v(out)", "i(vring)"])
-        for window in windows:
-            table[window[0]] = frequency(t, data["v(out)"], data["i(vring)"], env.vdd, window)
+        table.update(measure_group(env, cases, speed, f"ring{index}"))
 
     f_lo = np.array([table[f"b{band:02d}_one"][0] for band in BANDS]) / 1e6
     f_hi = np.array([table[f"b{band:02d}_zero"][0] for band in BANDS]) / 1e6
@@ -147,18 +164,10 @@ def main():
                              f"{(f_hi[band] / f_lo[band] - 1) * 100:.2f}",
                              f"{table[f'b{band:02d}_one'][1]:.4f}", f"{table[f'b{band:02d}_zero'][1]:.4f}"])
 
+    # band_step_* take every adjacent pair of bands, band_step_used_* only the pairs where either
+    # band reaches into 400 to 600 MHz at this corner
     f_mid, power_mid = table["mid16"]
-    report({
-        "f_min_mhz": figures["f_min_mhz"],
-        "f_max_mhz": figures["f_max_mhz"],
-        "overlap_min_pct": figures["overlap_min_pct"],
-        "span_min_pct": figures["span_min_pct"],
-        "span_max_pct": figures["span_max_pct"],
-        "step_max_pct": figures["step_max_pct"],
-        "step_min_pct": figures["step_min_pct"],
-        "f_mid16_mhz": f_mid / 1e6,
-        "power_mid16_mw": power_mid,
-    })
+    report({**figures, "f_mid16_mhz": f_mid / 1e6, "power_mid16_mw": power_mid})
 
 
 if __name__ == "__main__":

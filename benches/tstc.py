@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import os
 import sys
 from pathlib import Path
@@ -12,9 +13,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.common import STDCELLS, Environment, check_temperature, report  # noqa: E402
 from meas import MeasError  # noqa: E402
 from meas.edges import crossings  # noqa: E402
 from meas.spice import read_wrdata, run  # noqa: E402
+from meas.tstc import chain_times  # noqa: E402
 
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 1.20, 25),
@@ -22,7 +25,7 @@ CORNERS = {
     "fast": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
 }
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+RING_BAND = 16
 
 EDGE = 50e-12
 SETTLE = 3  # extra shortest pulses that bring the cal code to all ONE before the sweep
@@ -33,10 +36,10 @@ VAS = [f"xdut.va{k}" for k in range(1, 9)]
 
 # DECK PIECES
 
-def header(corner):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return f".include {os.environ['SIGNOFF_HEADER']}\n"
-    mos, res, cap, vdd, temp = CORNERS[corner]
+def header(args):
+    if args.env is not None:
+        return f".include {args.env.header}\n"
+    mos, res, cap, vdd, temp = CORNERS[args.corner]
     return (f".lib {MODELS}/cornerMOSlv.lib {mos}\n"
             f".lib {MODELS}/cornerRES.lib {res}\n"
             f".lib {MODELS}/cornerCAP.lib {cap}\n"
@@ -44,8 +47,8 @@ def header(corner):
 
 
 def netlist(args):
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+    if args.env is not None:
+        return f".include {args.env.netlist}\n"
     files = [args.tstc, ROOT / "analog" / "bias.spice"]
     if args.load == "ring":
         files.append(ROOT / "analog" / "ring.spice")
@@ -73,27 +76,24 @@ def level_points(changes, vdd, first):
     return points
 
 
-def loads(args):
+def loads(args, vdd):
     if args.load == "ring":
-        return ("Xring st1 st2 st3 st4 st5 st6 st7 st8 band4 band3 band2 band1 band0 vdd vbp ring_out vdd vss ring\n"
+        # the ring at a fixed band, running, with the estimated wire of each code line
+        bands = "".join(f"Vband{bit} band{bit} vss {vdd if (RING_BAND >> bit) & 1 else 0}\n" for bit in range(5))
+        wires = "".join(f"Cw_st{k} st{k} vss 8f\n" for k in range(1, 9))
+        return (bands + wires +
+                "Xring st1 st2 st3 st4 st5 st6 st7 st8 band4 band3 band2 band1 band0 vdd vbp ring_out vdd vss ring\n"
                 "Xdivin div_in ring_out vdd vss sg13g2_inv_1\n")
     # Stand-in until the ring is loaded: 80 fF MOS cap per code line (moscap_nmos table, 12.8 fF/um2)
     return "".join(f"XL{k} vss st{k} vss vss sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u\n"
                    for k in range(1, 9))
 
 
-def deck(args, name, pulses, cal_changes, band_changes, stop, vectors):
-    vdd = CORNERS[args.corner][3]
-    if os.environ.get("SIGNOFF_VDD"):
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    bands = []
-    for bit in range(5):
-        first = bool((16 >> bit) & 1)
-        changes = [(t, bool((code >> bit) & 1)) for t, code in band_changes]
-        bands.append(f"Vband{bit} band{bit} vss pwl({pwl(level_points(changes, vdd, first))})\n")
+def deck(args, name, pulses, cal_changes, stop, vectors):
+    vdd = args.vdd
     save = " ".join(f"v({v})" for v in vectors)
     return f"""* tstc bench {name}
-{header(args.corner)}.include {CELLS}
+{header(args)}.include {os.path.expandvars(STDCELLS)}
 {netlist(args)}
 Vss vss 0 0
 Vdd vdd vss {{vdd}}
@@ -108,9 +108,8 @@ Xbias vdd vbn vbp vdd vss bias
 
 * CONTROLS
 Vcal cal vss pwl({pwl(level_points(cal_changes, vdd, True))})
-{"".join(bands)}
-Xdut up band4 band3 band2 band1 band0 cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd_dut vss tstc
-{loads(args)}
+Xdut up cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd_dut vss tstc
+{loads(args, vdd)}
 .options method=trap
 .control
 set num_threads=1
@@ -146,9 +145,11 @@ def first_after(times, time, what):
     return float(later[0])
 
 
-def simulate(args, name, pulses, cal_changes, band_changes, stop, vectors):
-    text = deck(args, name, pulses, cal_changes, band_changes, stop, vectors)
-    run(text, args.folder, name, timeout_s=3600)
+def simulate(args, name, pulses, cal_changes, stop, vectors):
+    text = deck(args, name, pulses, cal_changes, stop, vectors)
+    log = run(text, args.folder, name, timeout_s=3600)
+    if args.env is not None:
+        check_temperature(log, args.env.temp)
     names = [f"v({v})" for v in vectors] + ["i(Vdut)"]
     return read_wrdata(args.folder / f"{name}.dat", names)
 
@@ -169,7 +170,7 @@ def sweep(args, vdd):
             start += period
     stop = start + 2e-9
     vectors = ["up", "xdut.s"] + LINES
-    t, w = simulate(args, f"sweep_{args.corner}", pulses, [(35e-9, False)], [], stop, vectors)
+    t, w = simulate(args, f"sweep_{args.corner}", pulses, [(35e-9, False)], stop, vectors)
 
     up = w["v(up)"]
     rises = crossings(t, up, vdd / 2, "rise")
@@ -209,7 +210,7 @@ def timing(args, vdd):
         pulses.append((now, 0.15e-9))
         now += p62
     # long pulse at 75 MHz, then 4 ns pulses
-    marks["long16"] = now
+    marks["long"] = now
     pulses.append((now, args.long_pw))
     now += p75
     marks["after_long"] = now
@@ -220,16 +221,10 @@ def timing(args, vdd):
     for _ in range(3):
         pulses.append((now, 4e-9))
         now += p75
-    # bands 0 and 31
-    band_changes = [(now - 8e-9, 0)]
-    marks["long0"] = now
+    # a second long pulse, for the chain time on a settled bias
+    marks["long_again"] = now
     pulses.append((now, args.long_pw))
     now += p62
-    band_changes.append((now - 8e-9, 31))
-    marks["long31"] = now
-    pulses.append((now, args.long_pw))
-    now += p62
-    band_changes.append((now - 8e-9, 16))
     # droop after a mid pulse, 25 ns without a pulse
     for _ in range(3):
         pulses.append((now, 4e-9))
@@ -238,7 +233,7 @@ def timing(args, vdd):
     now += 25e-9
     stop = now
     vectors = ["up", "xdut.d0", "xdut.s", "xdut.sb"] + LINES + TAPS + VAS + ["lo", "hi"]
-    t, w = simulate(args, f"timing_{args.corner}", pulses, [(20e-9, False)], band_changes, stop, vectors)
+    t, w = simulate(args, f"timing_{args.corner}", pulses, [(20e-9, False)], stop, vectors)
     return t, w, marks, pulses
 
 
@@ -274,7 +269,7 @@ def analyse_timing(t, w, marks, pulses, vdd, args):
     out["hi_all_one"] = int(at(t, w["v(hi)"], rise + 1 / 62.5e6 - 0.5e-9) > half)
 
     # long pulse at band 16: T_DLY, T_FED, strobe, T_stage, tau
-    rise = first_after(up_r, marks["long16"] - 0.1e-9, "long pulse")
+    rise = first_after(up_r, marks["long"] - 0.1e-9, "long pulse")
     fall = first_after(up_f, rise, "long pulse fall")
     out["pw_long_ns"] = (fall - rise) * 1e9
     d0rise = first_after(d0_r, rise, "d0 rise")
@@ -324,12 +319,12 @@ def analyse_timing(t, w, marks, pulses, vdd, args):
     # share of the old code a strobe keeps (charge sharing of the boundary line)
     out["hold_memory"] = (after - settled) / (out["c_long"] - settled)
 
-    # band trim
-    for band in (0, 31):
-        r = first_after(up_r, marks[f"long{band}"] - 0.1e-9, "band pulse")
-        first = first_after(d0_r, r, "d0 rise")
-        last = first_after(crossings(t, w["v(xdut.t9)"], half, "rise"), r, "t9 rise")
-        out[f"t_stage_band{band}_ns"] = (last - first) / 8 * 1e9
+    # chain time, the worse of the two long pulses
+    chains = [chain_times(t, up, [w[f"v({tap})"] for tap in TAPS], vdd, marks[mark] - 0.1e-9)
+              for mark in ("long", "long_again")]
+    worst = max(chains, key=lambda chain: chain["chain_ns"])
+    out["chain_ns"] = worst["chain_ns"]
+    out["t_stage_max_ns"] = worst["t_stage_max_ns"]
 
     # hold: charge injection at the rails and droop over 20 ns
     r = first_after(up_r, marks["droop"] - 0.1e-9, "droop pulse")
@@ -369,33 +364,45 @@ def power_mw(t, w, vdd, start, stop):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=CORNERS)
-    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "/tmp/tstc_bench")))
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
+    parser.add_argument("--folder", type=Path, default=Path("/tmp/tstc_bench"))
     parser.add_argument("--tstc", type=Path, default=ROOT / "analog" / "tstc.spice")
     parser.add_argument("--load", choices=["standin", "ring"], default="standin")
     parser.add_argument("--repeat", type=int, default=3)
     parser.add_argument("--long-pw", type=float, default=9.6e-9)
     parser.add_argument("--skip-sweep", action="store_true")
+    parser.add_argument("--sweep", action="store_true", help="run the c(PW) sweep under signoff too")
     args = parser.parse_args()
+
+    # Under signoff the converter is loaded by the ring and its wires, and the sweep (the model
+    # bench measures c(PW) itself) runs only when asked for.
+    args.env = Environment() if os.environ.get("SIGNOFF_HEADER") else None
+    if args.env is not None:
+        args.corner = args.env.corner
+        args.folder = args.env.folder
+        args.vdd = args.env.vdd
+        args.load = "ring"
+        args.skip_sweep = not args.sweep
+    else:
+        args.vdd = CORNERS[args.corner][3]
     args.folder.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SIGNOFF_HEADER"):
+    if args.env is None:
         # by hand: the kit's start-up file loads the PSP models
         os.environ["PDK"] = "ihp-sg13g2"
         init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         (args.folder / ".spiceinit").write_text(init.read_text())
-    vdd = CORNERS[args.corner][3]
-    if os.environ.get("SIGNOFF_VDD"):
-        vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = args.vdd
 
     t, w, marks, pulses = timing(args, vdd)
-    timing_figures = analyse_timing(t, w, marks, pulses, vdd, args)
-    for key, value in timing_figures.items():
-        print(f"{key} = {value}")
-    f = timing_figures
+    f = analyse_timing(t, w, marks, pulses, vdd, args)
+    lists = {key: value for key, value in f.items() if isinstance(value, (list, str))}
+    (args.folder / f"timing_{args.corner}.json").write_text(json.dumps(lists, indent=1) + "\n")
     eq1 = f["t_stage_ns"] < f["tau_ns"] < 2 * f["t_stage_ns"]
-    print(f"eq1_met = {int(eq1)}")
     eq2 = f["t_fed_ns"] < f["t_dly_ns"] and f["t_chain_ns"] < 1e9 / 75e6
-    print(f"eq2_timing_met = {int(eq2)}")
+    figures = {key: value for key, value in f.items() if key not in lists}
+    figures["eq1_met"] = int(eq1)
+    figures["eq2_timing_met"] = int(eq2)
+    report(figures)
 
     if args.skip_sweep:
         return 0

@@ -47,17 +47,30 @@ def step_pct(f_lo, f_hi):
     return (lo[1:] / lo[:-1] - 1) * 100
 
 
+def used_steps(f_lo, f_hi, low_mhz=400.0, high_mhz=600.0):
+    """Steps k to k+1 where either band reaches into the output range, so band search can use it."""
+    lo, hi = _bands(f_lo, f_hi)
+    used = (hi >= low_mhz) & (lo <= high_mhz)
+    pairs = used[:-1] | used[1:]
+    if not np.any(pairs):
+        raise MeasError(f"no band reaches into {low_mhz:g} to {high_mhz:g} MHz")
+    return step_pct(lo, hi)[pairs]
+
+
 def summary(f_lo, f_hi):
     span = span_pct(f_lo, f_hi)
     step = step_pct(f_lo, f_hi)
+    used = used_steps(f_lo, f_hi)
     figures = {
         "f_min_mhz": float(f_lo[0]),
         "f_max_mhz": float(f_hi[-1]),
         "overlap_min_pct": overlap_min_pct(f_lo, f_hi),
         "span_min_pct": float(np.min(span)),
         "span_max_pct": float(np.max(span)),
-        "step_min_pct": float(np.min(step)),
-        "step_max_pct": float(np.max(step)),
+        "band_step_min_pct": float(np.min(step)),
+        "band_step_max_pct": float(np.max(step)),
+        "band_step_used_min_pct": float(np.min(used)),
+        "band_step_used_max_pct": float(np.max(used)),
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from meas import MeasError
-from meas.ring import overlap_min_pct, overlap_pct, span_pct, step_pct, summary
+from meas.ring import overlap_min_pct, overlap_pct, span_pct, step_pct, summary, used_steps
 
 
 def test_known_answer():
@@ -28,11 +28,13 @@ def test_gap_gives_negative_overlap():
 
 
 def test_summary_figures():
-    figures = summary([100.0, 105.0, 110.0], [114.0, 120.0, 125.0])
-    assert figures["f_min_mhz"] == 100.0
-    assert figures["f_max_mhz"] == 125.0
-    assert figures["step_max_pct"] == pytest.approx(5.0)
-    assert figures["span_max_pct"] == pytest.approx(100 * 15 / 105)
+    figures = summary([400.0, 420.0, 430.0], [456.0, 480.0, 490.0])
+    assert figures["f_min_mhz"] == 400.0
+    assert figures["f_max_mhz"] == 490.0
+    assert figures["band_step_max_pct"] == pytest.approx(5.0)
+    assert figures["band_step_min_pct"] == pytest.approx(100 * 10 / 420)
+    assert figures["band_step_used_max_pct"] == pytest.approx(5.0)
+    assert figures["span_max_pct"] == pytest.approx(100 * 60 / 420)
     assert all(math.isfinite(value) for value in figures.values())
 
 
@@ -47,3 +49,34 @@ def test_summary_figures():
 def test_garbled_input_fails(f_lo, f_hi):
     with pytest.raises(MeasError):
         summary(f_lo, f_hi)
+
+
+def test_used_steps_leave_out_bands_outside_the_range():
+    # bands 0 and 1 run below 400 MHz, 2 to 4 reach into it, 5 and 6 run above 600 MHz
+    f_lo = [300.0, 330.0, 380.0, 480.0, 560.0, 640.0, 720.0]
+    f_hi = [f * 1.12 for f in f_lo]
+    assert used_steps(f_lo, f_hi) == pytest.approx([100 * 50 / 330, 100 * 100 / 380, 100 * 80 / 480,
+                                                    100 * 80 / 560])
+    figures = summary(f_lo, f_hi)
+    assert figures["band_step_used_max_pct"] == pytest.approx(100 * 100 / 380)
+    assert figures["band_step_max_pct"] == pytest.approx(100 * 100 / 380)
+    assert figures["band_step_used_min_pct"] == pytest.approx(100 * 80 / 560)
+    assert figures["band_step_min_pct"] == pytest.approx(10.0)
+
+
+def test_used_step_worst_found_in_either_order():
+    low_big = used_steps([390.0, 450.0, 460.0], [440.0, 500.0, 510.0])
+    high_big = used_steps([390.0, 400.0, 460.0], [440.0, 450.0, 510.0])
+    assert max(low_big) == pytest.approx(100 * 60 / 390)
+    assert max(high_big) == pytest.approx(100 * 60 / 400)
+
+
+def test_band_out_of_order_gives_negative_step():
+    figures = summary([400.0, 395.0, 430.0], [450.0, 445.0, 480.0])
+    assert figures["band_step_min_pct"] == pytest.approx(-1.25)
+    assert figures["band_step_used_min_pct"] == pytest.approx(-1.25)
+
+
+def test_no_band_in_range_fails():
+    with pytest.raises(MeasError):
+        used_steps([100.0, 110.0], [112.0, 123.0])
