@@ -21,9 +21,10 @@ Xpll_drv pll pll_src vdd 0 sg13g2_buf_4
 Cpll pll 0 10f  ; estimated wire load, ring output to mux
 
 * BYP CLOCK, 600 MHz, held high from 168.6 ns to 200 ns, then running again
+* The hold starts where the next pulse would and the restart comes a half period after it, so no pin phase is short.
 Vbyp_a byp_a 0 pulse(0 {vdd} 0.3n 60p 60p 773.3p 1.666667n 101)
-Vbyp_hold byp_b byp_a pwl(0 0 168.603n 0 168.663n {vdd} 199.97n {vdd} 200.03n 0)
-Vbyp_c byp_src byp_b pulse(0 {vdd} 200.8n 60p 60p 773.3p 1.666667n)
+Vbyp_hold byp_b byp_a pwl(0 0 168.6333n 0 168.6933n {vdd} 199.97n {vdd} 200.03n 0)
+Vbyp_c byp_src byp_b pulse(0 {vdd} 200.8033n 60p 60p 773.3p 1.666667n)
 Xbyp_drv byp byp_src vdd 0 sg13g2_buf_4
 Cbyp byp 0 50f  ; estimated wire load, BYP pin route
 
