@@ -79,6 +79,82 @@ would bring the pulse into the planned window.
      - 0.4 ps
      - 1
 
+Ring
+----
+
+Three inverter stages at twice the minimum length (wn 7.5 µm, wp 15 µm), lightly starved by a
+200 µm header from vbp, with the first stage a NAND on en so that the ring parks in a defined
+state while en is low. Every ring node carries the same loads:
+
+* a fixed part of nine unit cells, tied in through an always-on switch so that it tracks the
+  bank over corners;
+* the band bank, binary, with bit k made of 2^k identical unit cells (a 1.7 µm switch and a
+  1.38 × 1 µm MOS capacitor with its gate at vdd, about 16.6 fF), so every bit is an exact
+  multiple of bit 0;
+* the code loads, 0.85 % of a unit's capacitance per code line for every unit cell, so the span
+  is the same in every band. Bit 0's code load is a minimum switch alone.
+
+A bank bit's code switches take st1 to st8 through a transmission gate that grounds them while
+the unit is out, so every code load sits behind exactly one switch. A code load behind a band
+switch and a code switch in series left a slow node in an earlier segmented bank. The ring's
+output buffer switches low on the ring node (first inverters 0.8 µm PMOS and 2 µm NMOS, with
+dummies alike on the other two nodes), because the node rises more slowly than it falls. The
+netlist is written by ``sizing/ring.py`` from the tables in ``sizing/tables/``. The ring has 456
+devices of the 1021 in ``laupel_core``.
+
+The table gives the ring bench (``benches/ring.py``) with the divider, the mux and the bias as
+loads. The step columns give the least and greatest step between adjacent bands, over all bands
+and over the bands that reach 400 to 600 MHz at that corner.
+
+.. list-table:: Ring bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Band 0, all ONE
+     - Band 31, all ZERO
+     - Least overlap
+     - Span
+     - Step, all bands
+     - Step, bands used
+     - Band 16, mid code
+     - Power, band 16
+   * - tt
+     - build/ring/ring2_tt
+     - 308.1 MHz
+     - 846.5 MHz
+     - 59.9 %
+     - 11.40 to 11.95 %
+     - 1.90 to 4.63 %
+     - 2.05 to 3.97 %
+     - 472.2 MHz
+     - 1.074 mW
+   * - slow
+     - build/ring/ring2_slow
+     - 229.3 MHz
+     - 613.4 MHz
+     - 60.6 %
+     - 11.09 to 11.77 %
+     - 1.88 to 4.41 %
+     - 2.65 to 4.41 %
+     - 349.4 MHz
+     - 0.696 mW
+   * - fast
+     - build/ring/ring2_fast
+     - 389.3 MHz
+     - 1106.2 MHz
+     - 59.6 %
+     - 11.67 to 12.40 %
+     - 1.93 to 4.87 %
+     - 1.93 to 3.18 %
+     - 601.9 MHz
+     - 1.590 mW
+
+Every band is in order at every corner. Band 31 at slow lies 2.2 % above 600 MHz and band 0 at
+fast 2.7 % below 400 MHz. The same ring before its output buffer was changed gave 308.2 to
+846.6 MHz at tt (run build/ring/ring_tt), so the buffer moves the frequencies by nothing that
+matters.
+
 Converter
 ---------
 
@@ -88,50 +164,62 @@ the delayed pulse falls, so the chain is ready for the next pulse long before it
 drives a slow inverter whose output ramps down with a time constant tau, and a transmission gate
 samples that ramp onto the code line at the end of a strobe that follows the fall of UP. The
 strobe opens as UP rises, so even the PFD's reset pulse gives a full-width strobe and samples
-every line at ONE. The band bits add current legs to the chain bias, so the stages run faster in
-the upper bands, where the ring's gain per line is lower.
+every line at ONE. The chain runs on a fixed 23 µA mirrored from vbn. Every code load of the
+ring is a fixed share of its node in every band, so the ring's step per line is the same in every
+band and the chain needs no band trim.
 
-.. list-table:: ``benches/tstc.py``, code lines loaded by 80 fF stand-ins
+The converter bench (``benches/tstc.py``) drives the chain with the ring as its load, with 8 fF
+of wire on each code line. The chain time is T_DLY + 8 T_stage, from UP rising to the ninth tap.
+
+.. list-table:: Converter bench, schematic, ring as load
    :header-rows: 1
 
    * - Corner
+     - Run
+     - Chain time
      - T_DLY
-     - T_FED
-     - T_stage
+     - T_stage (mean, max)
      - tau
-     - Gain near mid code
-     - PW at mid code
-     - Power
+     - T_FED
+     - Recovery margin at 75 MHz
+     - Hold memory
    * - tt
+     - build/ring/tstc_tt
+     - 8.36 ns
      - 0.62 ns
+     - 0.959, 0.987 ns
+     - 1.49 ns
      - 0.43 ns
-     - 0.94 ns
-     - 1.47 ns
-     - 1.06 lines/ns
-     - 4.33 ns
-     - 0.204 mW
+     - 2.21 ns
+     - 0.136
    * - slow
+     - build/ring/tstc_slow
+     - 7.99 ns
      - 0.90 ns
+     - 0.879, 0.901 ns
+     - 1.60 ns
      - 0.61 ns
-     - 0.87 ns
-     - 1.58 ns
-     - 1.15 lines/ns
-     - 4.29 ns
-     - 0.198 mW
+     - 1.59 ns
+     - 0.141
    * - fast
+     - build/ring/tstc_fast
+     - 8.04 ns
      - 0.45 ns
+     - 0.940, 0.970 ns
+     - 1.52 ns
      - 0.31 ns
-     - 0.91 ns
-     - 1.48 ns
-     - 1.09 lines/ns
-     - 4.15 ns
-     - 0.226 mW
+     - 2.62 ns
+     - 0.143
 
 Eq. (1) and Eq. (2) of the pulse-width controlled PLL paper hold at all three corners, with the
-75 MHz reference period (13.3 ns) as the bound. With the real ring on the code lines (tt), the
-ring's code switches pump the held lines, so ONE lines sit about 55 mV above vdd, and part of
-the old code (0.12) survives each strobe. That second effect is an extra pole at z = 0.12 that
-the loop model must carry.
+75 MHz reference period (13.3 ns) as the bound. The chain time leaves 1.1 ns to the 9.5 ns
+allowed for the drawn converter. The ring's code switches pump the held lines, so ONE lines sit
+above vdd, and part of the old code survives each strobe (the hold memory). That is an extra
+pole that the loop model carries. The model's own block measurements give a carry-over of
+0.129, 0.119 and 0.121 at tt, slow and fast (runs build/model/tt, build/model/slow and
+build/model/fast). The converter's gain ripples with the stage period near the ends of its
+range, which sets the model's least and greatest bandwidth (see "bandwidth_low and
+bandwidth_high" in the design failures).
 
 Divider
 -------
@@ -146,11 +234,48 @@ Mux and output buffer
 
 Each side of the glitch-free mux has two kit flip-flops on its own clock's falling edge, the
 enables are cross-coupled, and rstn or that side's clear drops a side even when its clock has
-stopped. The BYP pin buffer is inside the mux. The output buffer is four balanced inverters into
-the 0.3 pF fabric load, with fingers of at most 4 µm. ``benches/gfmux.sp`` at tt leaves reset
-with neither side on, switches both ways, and leaves a stopped clock after a clear. Its shortest
-phase is 0.817 ns (BYP at 600 MHz), and the BYP path adds about 1 ps of duty distortion. The
-mux and buffer draw 0.56 mW with the loop at 500 MHz.
+stopped. The BYP pin buffer is inside the mux. The output buffer is four inverters into the
+0.3 pF fabric load, with fingers of at most 4 µm. Its first stage has its PMOS at 1.1 µm
+(wp = 1.47 wn), so that it stretches the high phase by about as much as the BYP pin, driven by a
+kit buffer into 50 fF, shortens it. With a balanced first stage the BYP high phase at CLK ran
+27 to 57 ps short of the low phase.
+
+``benches/gfmux.sp`` at tt leaves reset with neither side on, switches both ways, and leaves a
+stopped clock after a clear. Before the output buffer's first stage was changed its shortest
+phase was 0.817 ns (BYP at 600 MHz), and the mux and buffer drew 0.56 mW with the loop at
+500 MHz. With the present output buffer ``tests/test_gfmux.py`` passes, which requires every
+phase of the deck to be at least 0.8 ns. The deck of the BYP path alone (nominal models, scratch
+runs outside the build tree) gives a high phase at CLK longer than the low phase by 3.6 ps at tt,
+-5.3 ps at slow and 0.2 ps at fast.
+
+The clkout bench (``benches/clkout.py``) runs the ring at the corner's band for 500 MHz at mid
+code, with the divider, the mux and the output buffer into 0.3 pF, then switches to BYP at
+600 MHz. Each corner ran 12 mismatch samples.
+
+.. list-table:: clkout bench, schematic, 12 mismatch samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Duty at CLK
+     - Shortest phase through the switch to BYP
+   * - tt
+     - build/clkout/tt
+     - 48.63 to 49.91 %
+     - 0.8239 ns
+   * - slow
+     - build/clkout/slow
+     - 52.18 to 53.75 %
+     - 0.8213 ns
+   * - fast
+     - build/clkout/fast
+     - 46.59 to 47.79 %
+     - 0.8262 ns
+
+The shortest phase is always a BYP phase after the switch, never the switch itself. The duty
+moves more with the corner than with mismatch (sigma 0.43 to 0.48 %), because the ring's output
+buffer switches at a fixed level while the ring node's rise and fall move apart over corners.
+These runs were made before the bench started BYP at 0.3 ns, and were not repeated since.
 
 Decoupling
 ----------

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
-A second review of the plan added the cases C1 to C6. Each row below names the failing case, its
-severity, the fix taken into the design, and the test or run that covers it. "Open" means that the
-part carrying the fix is not built yet; the case then stands in ``signoff/pending``.
+A second review of the plan added the cases C1 to C6, and a review of the first loop, held on the
+landed design and its loop bench waveforms at tt, added D1 to D6. Each row below names the failing
+case, its severity, the fix taken into the design, and the test or run that covers it. "Open"
+says what is still missing, a part not built or a run not made, and the case then stands in
+``signoff/pending``. Logic bench cases run the RTL in Icarus around the edge-by-edge model at the
+plan's figures unless a corner's parameter set is named, so their figures come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -20,106 +23,181 @@ part carrying the fix is not built yet; the case then stands in ``signoff/pendin
        with a rail flag set and never slips, so neither LOCKED nor cal_fail is raised.
      - major
      - A rail flag held for 16 reference cycles after cal counts as a slip and steps one band
-       toward it, once. Band steps at most 5 %, span at least 11 %. The development loop showed
-       that the PFD pairing left from cal can hold the code at a rail for up to 16 cycles after
-       release, so that count must start later (32 cycles after release covers it).
-     - Open: logic bench case with the target in a band's edge zone; cold start row. The ring
-       bench prints the band step and span at every corner.
+       toward it, once. Band steps at most 5 %, span at least 11 %. The PFD pairing left from
+       cal can hold the code at a rail for up to 16 cycles after release, so the rail timer
+       starts after 32 cycles of blanking that follow the release or a band step.
+     - Logic bench cases edge_zone_high, edge_zone_low and beyond_band (one band step, then
+       lock). Row cold_start on the model bench at tt, slow and fast, 4.08, 4.11 and 3.71 µs
+       (runs build/model/tt, build/model/slow, build/model/fast). The ring bench prints the
+       band step and span at every corner (runs build/ring/ring2_tt, ring2_slow, ring2_fast).
    * - R2
      - The band is never stepped after lock, so a 40 °C rise or a 5 % supply sag rails the code.
      - major
      - While locked, a rail flag held for one lock window steps one band toward it.
-     - Open: logic bench case ramping the ring by ±10 % after lock.
+     - Logic bench case ring_drift (the ring drifting to 0.9 and then 1.1 times after lock).
    * - R3
      - The ring was enabled from the REF domain, so without REF the FB domain had no clock.
      - major
      - Bias and ring run from power-up with the code at mid (cal) and band 16, whatever REF
-       and RST_N do. The ring has no reset, and the bias starts by itself.
-     - Loop bench: the supply ramps from 0 V with cal asserted and REF held low; the ring and
-       divider run, and FB clocks, for 100 ns before REF starts, at every corner.
+       and RST_N do. The ring has no reset, and the bias starts by itself. The logic holds en
+       at 1.
+     - Logic bench cases ref_absent and ref_returning. The reset test with REF absent
+       (``tests/test_rtl_reset.py``). The loop bench now runs REF from the start, so no
+       transistor run has REF missing at power-up.
    * - R4
      - The BYP path had 33 ps of phase margin at 600 MHz, less than its own mismatch allowance.
      - major
      - Whole BYP path (pin buffer, gfmux, outbuf) within ±15 ps of duty distortion, balanced
        edge by edge.
-     - gfmux deck (``benches/gfmux.sp``, run by ``tests/test_gfmux.py``) prints the BYP path's
-       shortest phase at 600 MHz at typical. Rows bypass_phase and bypass_phase_mismatch stay
-       open until the clkout and bypass benches exist.
+     - Row bypass_phase_mismatch on the clkout bench, 12 mismatch samples at tt, slow and fast,
+       worst 0.8213 ns (runs build/clkout/tt, slow, fast). Row bypass_phase on the bypass bench
+       at tt and at slow with BYP at 50 MHz (runs build/bypass/tt_50_c, tt_600_c, slow_50_d).
+       ``tests/test_gfmux.py``. Open: bypass_phase missed at fast with BYP at 600 MHz, a
+       0.495 ns phase at 2.84 ns, long before the switch (run build/bypass/fast_600_d), and
+       not run at slow with BYP at 600 MHz or at fast with BYP at 50 MHz.
    * - R5
      - Bench time summed to 48 min a corner, and a bypass run from reset needed the whole
        cold start.
      - minor
      - Whole-loop bench limited to 1500 devices and 0.8 µs of run, started from a preset band
-       and code. The bypass bench will start in lock.
-     - Loop bench prints its device count and fails above 1500; its run is 0.8 µs.
-       CI wall time is recorded in the README.
+       and code. The bypass bench starts in lock.
+     - Loop bench prints its device count (1021) and fails above 1500, with 0.8 µs of run. The
+       bypass bench starts from the logic's locked preset and runs 0.23 to 0.3 µs on
+       transistors. Open: the CPU time of each bench (see D3).
    * - R6
      - Loss of reference took 8.4 periods with BYP at 50 MHz.
      - major
      - Detection within 3 FB cycles and the synchroniser; BYP stated as 50 to 600 MHz.
-     - Open: rows bypass_time and bypass_phase at BYP 50 and 600 MHz.
+     - Logic bench cases ref_stop_low_byp50, ref_stop_low_byp600, ref_stop_high_byp50,
+       ref_stop_high_byp600 and ref_stop_low_ref75_byp50 (worst 7.74 periods). Row bypass_time
+       on the bypass bench at tt (BYP 50 and 600 MHz), at slow (BYP 50 MHz) and at fast (BYP
+       600 MHz, 4.12 periods, run build/bypass/fast_600_d). Open: slow at 600 MHz and fast at
+       50 MHz not run, and the tt runs started with the loop out of lock.
    * - R7
      - A dying reference with slow, noisy edges kept the Gray count moving, so LOST_REF stayed
        low.
      - major
-     - Once locked, a count outside 7 to 9 REF edges per 8 FB cycles asserts LOST_REF. The
-       REF input of the PFD is a Schmitt trigger.
-     - PFD bench with a slow REF edge (``benches/pfd.sp``). Logic case open.
+     - Once locked, a count outside 7 to 9 REF edges per 8 FB cycles asserts LOST_REF, armed
+       until cal is asserted again. The REF input of the PFD is a Schmitt trigger.
+     - Logic bench case dying_ref. PFD bench with a slow REF edge (``benches/pfd.sp``).
    * - R8
      - The glitch-free mux could not leave a stopped clock, and a reset could cut a runt.
      - major
      - The mux leaves reset with neither side on. clr_pll and clr_byp drop a side whose clock
-       has stopped. Reset never stops the ring.
-     - gfmux deck with a clear while the selected clock is stopped, run by
-       ``tests/test_gfmux.py``, which fails on a short phase or a dead output.
+       has stopped. Reset never stops the ring. With BYP stopped, sel keeps the loop side while
+       the lock flag stands.
+     - Logic bench cases byp_stopped and byp_absent. The gfmux deck with a clear while the
+       selected clock is stopped, run by ``tests/test_gfmux.py``. Open: a reset while BYP drives
+       CLK cuts a BYP phase (logic bench cases reset_in_search and reset_in_switch, listed
+       misses).
    * - R9
      - Range and chain margins were rounded against the plan's own factors.
      - minor
      - Coverage 270 to 900 MHz at typical, chain at most 9.5 ns at the slow corner.
-     - Ring bench (rows range_low, range_high, band_overlap at every corner). Converter bench
-       at the slow corner.
+     - Ring bench rows range_low, range_high and band_overlap at every corner. Converter bench
+       (``benches/tstc.py``) chain_ns at every corner, 7.99 ns at slow (run build/ring/tstc_slow).
    * - C1
      - BYP at exactly a multiple of FB (500 MHz from the same crystal) looks stopped when FB
        samples it, so clr_byp drops a healthy bypass clock.
      - major
      - The stopped-clock monitor counts a BYP-clocked divider, timed at 600 MHz, whose output
        toggles slower than FB/2, and times out on that count.
-     - Open: logic bench case with BYP at exactly 8 times REF, in phase lock.
+     - Logic bench case byp_multiple_of_ref (BYP at exactly 8 times REF, two phases).
    * - C2
      - With FB ahead of REF, UP is only the PFD's reset pulse. If the converter swallowed it,
        the code would stay at mid and the loop could stay unlocked with LOCKED asserted.
      - major
      - The converter's strobe fires on the shortest UP pulse and then samples every line at
        ONE, so the ring runs at its slowest and FB falls back behind REF.
-     - Loop bench: the first REF edge after cal comes 0.5 ns after an FB edge, at every corner,
-       and the loop locks. Converter bench: a 150 ps UP pulse opens a full strobe and takes the
-       code to all ONE within three pulses.
+     - Loop bench run build/loop/tt1: the first comparison after release has FB first
+       (-3.15 ns), and the loop pulls in without a slip. The model's PFD gives only the reset
+       pulse on UP with FB first, and its converter measurement includes the shortest pulses.
    * - C3
      - A restart or a manual band write while CLK is on the loop runs band search on the
        fabric clock, with phases near 0.69 ns.
      - major
      - The sequencer asserts cal or changes band (except a tracking step) only after the mux
        confirms, through a synchroniser, that the loop side is off.
-     - Open: logic bench cases of restart and manual band from lock.
+     - Logic bench cases restart_from_lock and manual_band_from_lock, and a check in every case
+       that cal and band move only with the loop side off.
    * - C4
      - A pull-in from a lead above 17 ns takes over 16 cycles at the rail and trips the rail
        timer, then the second flag raises cal_fail on a healthy loop.
      - major
-     - The release of cal is aligned so that REF comes first after release and pull-in stays
-       under 16 cycles.
-     - Open: cold-start test sweeping the release phase.
+     - Cal is released on the REF falling edge after REF is seen next to an FB rising edge, so
+       the first pulse after release is short and pull-in stays under 16 cycles.
+     - Logic bench cases cold_start_sweep (8 REF phases and 2 ring phases at 50 MHz),
+       pull_in_low and pull_in_high (7.2 cycles at a rail).
    * - C5
      - The phase-step figure passes with a bandwidth error of 1.5 times, and the bandwidth rows
        rest on the model alone.
      - major
      - The agreement figure is the larger of the bandwidth error (from the fitted decay per
        cycle of both responses) and the largest difference of the PW sequences.
-     - Open: model bench. The loop bench already prints the transistor loop's fitted
-       bandwidth.
+     - Loop bench figure step_error_pct (``meas/loop.py``, tested in ``tests/test_meas_loop.py``).
+       Open: row model_agreement, 277 % at tt (run build/loop/tt1) because of the slow settling
+       tail.
    * - C6
      - The loss-of-reference budget omitted a period: the first BYP edge can come 8.7 periods
        after the last REF edge, and one BYP phase hides it.
      - major
      - Time is measured from the last REF edge to the first BYP edge at CLK; detection is one
        FB cycle shorter; the bench runs at the worst BYP phase found by an RTL sweep.
-     - Open: bypass bench.
+     - Bypass bench (``benches/bypass.py``, tested in ``tests/test_meas_bypass.py``), at the
+       worst stop and BYP phase of its RTL sweep. Logic bench cases ref_stop_*, swept over the
+       BYP phase.
+   * - D1
+     - The upper bands switched ring drive, not capacitance. The drive step moved with the
+       corner, so at fast band 16 ran 7 % below band 15, and a binary band search could settle
+       in the wrong half.
+     - major
+     - Binary-weighted bank of switched MOS capacitors alone, each bit made of identical unit
+       cells, sized on the measured corner factors, in order at every corner with steps of at
+       most 5 % where used.
+     - Ring bench figures band_step_min_pct and band_step_max_pct at every corner, 1.88 to
+       4.87 % (runs build/ring/ring2_tt, ring2_slow, ring2_fast). Logic bench cases
+       edge_zone_high, edge_zone_low and cold_start_50_tt. Open: cold_start_50_slow and
+       cold_start_50_fast have not run on the slow and fast parameter sets.
+   * - D2
+     - The loop bandwidth sat near its upper limit (4.33 MHz at tt), and slowing the chain to
+       lower it would take the chain past the converter's 9.5 ns.
+     - major
+     - Bandwidth lowered through the code-load share (span from about 14.7 % to about 12 %),
+       band trim dropped, chain at most 8.6 ns on the schematic, every band and corner at least
+       15 % inside the limits.
+     - Converter bench chain_ns 7.99 to 8.36 ns (runs build/ring/tstc_tt, tstc_slow,
+       tstc_fast). Open: the model bench gives 0.85 to 6.67 MHz at tt, 1.31 to 5.66 MHz at slow
+       and 0.91 to 5.38 MHz at fast (rows bandwidth_low and bandwidth_high missed), and the
+       loop bench's fitted bandwidth at tt is spoiled by the slow settling tail.
+   * - D3
+     - CI time grows past its aim of 30 minutes, to about 230 CPU minutes with every bench.
+     - minor
+     - The loop bench's model part measures only its own band; noise only at slow; pytest
+       beside sign-off; a CPU budget per bench in the README.
+     - Open: the benches exceed their budgets at one corner (ring 11 to 12, model 19 to 25,
+       loop 45 to 53, bypass 22 to 26 CPU minutes, clkout about 2 minutes a sample), and the
+       README does not yet record the CPU time of each bench or the CI wall time.
+   * - D4
+     - The flow would time FB at the reference rate, while FB reaches about 142 MHz at fast
+       during band search and in the top band.
+     - major
+     - FB and ring/4 are constrained at the ring's highest frequency over bands and corners
+       divided by 8 and by 4.
+     - Open: the logic's OpenROAD flow is not built yet (flow rows setup_slow and setup_fast).
+   * - D5
+     - The lock rows were judged without the logic that acts in the run, which releases cal
+       aligned, may step the band and asserts LOCKED.
+     - major
+     - The loop bench co-simulates the RTL by d_cosim from the end of band search, and its lock
+       verdict needs LOCKED as well.
+     - Loop bench (``benches/loop.py``). Open: rows lock_typical and lock, not settled at tt
+       (run build/loop/tt1), no figure kept at slow (run build/loop/slow1), fast not run.
+   * - D6
+     - The loop bench's lock verdict gave up at the first unpaired edge, so a run that slipped
+       once and then locked printed locked = 0 and no other figure.
+     - major
+     - Pair edges as the PFD does, count slips over the whole run, judge lock on the last 16
+       cycles and fit the decay after the last slip; print slips and the cycles spent at a rail.
+     - ``meas/loop.py`` (``pfd_pairs``, ``lock_verdict``) and ``tests/test_meas_loop.py``, with
+       a pull-in that slips. The loop bench prints slips and rail cycles (0 slips, 5 cycles at
+       lo in run build/loop/tt1).
