@@ -1,0 +1,561 @@
+import itertools
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import ROOT, STDCELLS, Environment, check_temperature, device_count, report  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from meas import MeasError, bypass, edges, loop, spice  # noqa: E402
+
+F_REF = 62.5e6
+T_REF = 1 / F_REF
+F_TARGET = 500e6
+CORE = ROOT / "analog" / "laupel_core.spice"
+PW_GUESS = 2e-9         # REF ahead of FB at the first edge, near the lock point
+EARLIEST_REF = 0.5e-9   # first REF edge, after the wrapper's presets at 12 ps
+SETTLE_CYCLES = 5       # REF cycles before the earliest stop
+AFTER_SWITCH = 9        # nominal periods after the last REF edge before the run may end
+BYP_CYCLES_AFTER = 3    # whole BYP cycles kept at CLK after that
+EDGE = 60e-12           # source edges
+SEL_LOOP = 0            # analog/gfmux.spice takes the loop side with sel low
+STEP = "10p"
+MAX_STEP = "40p"        # 50 steps a ring cycle, as for frequency; edges are interpolated
+SWEEP_STOPS = 8         # one whole block of the reference monitor's rate check
+SWEEP_BYP_STEPS = 24
+SWEEP_FB_OFFSETS = (-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9)  # around PW_GUESS, wider than the corners' lock points
+BACKOFF = 0.25e-9       # BYP phase kept this far inside the worst case, for the analog mux's own timing
+TIE = 0.01              # periods; among cases this close to the worst, the earliest stop keeps the run short
+COSIM = ROOT / "benches" / "cosim" / "logic_cosim.sv"
+RTL = ROOT / "rtl"
+
+
+@dataclass
+class Stimulus:
+    band: int
+    byp_hz: float
+    ref_first: float        # first REF rise
+    ref_cycles: int         # REF rises in all
+    stop_high: bool         # REF stays high after its last rise
+    byp_phase: float        # first BYP rise
+    stop: float             # end of the run
+
+    @property
+    def last_ref(self):
+        return self.ref_first + (self.ref_cycles - 1) * T_REF
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def byp_mhz():
+    value = os.environ.get("SIGNOFF_BYP_MHZ")
+    if not value:
+        raise MeasError("SIGNOFF_BYP_MHZ unset: run with --at byp_mhz=50 or 600")
+    try:
+        mhz = float(value)
+    except ValueError:
+        raise MeasError(f"SIGNOFF_BYP_MHZ is not a number: {value!r}") from None
+    if not 10 <= mhz <= 1000:
+        raise MeasError(f"SIGNOFF_BYP_MHZ = {mhz} is outside 10 to 1000 MHz")
+    return mhz
+
+
+# BAND
+
+def choose_band(env):
+    """Band whose mid code lies nearest the target at this corner, by the model's short ring measurement."""
+    from model import blocks
+    band, frequency, _ = blocks.band_for(env, F_TARGET)
+    return band, frequency
+
+
+# DECK
+
+def ref_source(stimulus):
+    points = ["0 0"]
+    high = T_REF / 2
+    for index in range(stimulus.ref_cycles):
+        start = stimulus.ref_first + index * T_REF
+        points.append(f"{start:.5e} 0 {start + EDGE:.5e} {{vdd}}")
+        last = index == stimulus.ref_cycles - 1
+        if not (last and stimulus.stop_high):
+            points.append(f"{start + high:.5e} {{vdd}} {start + high + EDGE:.5e} 0")
+    level = "{vdd}" if stimulus.ref_cycles and stimulus.stop_high else "0"
+    points.append(f"{max(stimulus.stop, stimulus.last_ref + T_REF):.5e} {level}")
+    return " ".join(points)
+
+
+def compile_logic(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise MeasError(f"{tool} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "logic_cosim.vvp", str(COSIM),
+                               *sorted(str(path) for path in RTL.glob("*.sv"))],
+                              cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "logic_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise MeasError(f"the logic does not compile, log {folder / 'logic_compile.log'}")
+    return folder / "logic_cosim.vvp"
+
+
+LOGIC_OUTPUTS = ["band4", "band3", "band2", "band1", "band0", "cal", "sel", "en", "clr_pll", "clr_byp", "rstn"]
+
+
+def cosim_logic(env, band, vvp):
+    """The RTL through d_cosim in its locked preset; each output that reaches the core goes through a kit buffer."""
+    half = env.vdd / 2
+    inputs = "ref fb d4 byp vdrv lo hi" + " 0" * 14
+    digital_in = " ".join(f"din{bit}" for bit in range(20, -1, -1))
+    outputs = ([f"d_{name}" for name in LOGIC_OUTPUTS] + ["d_locked", "d_lost_ref", "d_ack"]
+               + [f"d_rdata{bit}" for bit in range(7, -1, -1)])
+    bridged = [f"d_{name}" for name in LOGIC_OUTPUTS] + ["d_locked", "d_lost_ref"]
+    analog = [f"{name}_logic" for name in LOGIC_OUTPUTS] + ["locked", "lost_ref"]
+    lines = [f"* LOGIC: the RTL in Icarus, preset in lock at band {band}",
+             f"Alogic_in [{inputs}] [{digital_in}] logic_in",
+             f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+             f"Alogic [{digital_in}] [{' '.join(outputs)}] logic_rtl",
+             f'.model logic_rtl d_cosim(simulation="ivlng" sim_args=["{vvp}" "+preset=2" "+band={band}"] delay=1e-12)',
+             f"Alogic_out [{' '.join(bridged)}] [{' '.join(analog)}] logic_out",
+             f".model logic_out dac_bridge(out_low=0 out_high={env.vdd} out_undef={half} t_rise=20e-12 t_fall=20e-12)"]
+    for name in LOGIC_OUTPUTS:
+        lines.append(f"X{name}buf {name} {name}_logic vdrv 0 sg13g2_buf_1")
+    return "\n".join(lines) + "\n"
+
+
+WAVES = ["ref", "fb", "clk", "byp", "sel", "xcore.ring_out", "lo", "hi", "locked", "lost_ref"]
+
+
+def preset_levels(env, band):
+    """Core pins as the logic drives them in lock, and the code at mid, for the operating point."""
+    levels = {f"xcore.st{line}": 0.0 if line <= 4 else env.vdd for line in range(1, 9)}
+    levels.update({name: env.vdd * bit for name, bit in zip(("band4", "band3", "band2", "band1", "band0"), band_bits(band))})
+    levels.update({"cal": 0.0, "sel": env.vdd * SEL_LOOP, "en": env.vdd, "clr_pll": 0.0, "clr_byp": 0.0, "rstn": env.vdd})
+    levels["xcore.ring_out"] = 0.0
+
+    # Kit flip-flops hold their state on the slave node net5 (Q) and its complement net2. The PFD
+    # starts with neither side set, since a DN left set by the operating point pairs every REF edge
+    # with the FB edge before it. The mux starts on the loop side.
+    flops = {"xcore.xpfd.xffu": 0, "xcore.xpfd.xffd": 0, "xcore.xmux.xpll_s1": 1, "xcore.xmux.xpll_s2": 1,
+             "xcore.xmux.xbyp_s1": 0, "xcore.xmux.xbyp_s2": 0}
+    for flop, state in flops.items():
+        levels[f"{flop}.net5"] = env.vdd * state
+        levels[f"{flop}.net2"] = env.vdd * (1 - state)
+    return levels
+
+
+def deck(env, stimulus, logic):
+    byp_period = 1 / stimulus.byp_hz
+    preset = " ".join(f"v({name})={value:g}" for name, value in preset_levels(env, stimulus.band).items())
+    saved = " ".join(f"v({name})" for name in WAVES)
+    return f"""{env.preamble(f"loss of reference, band {stimulus.band}, BYP {stimulus.byp_hz / 1e6:g} MHz", STDCELLS, CORE)}
+* SUPPLIES
+Vsup vsup 0 {{vdd}}
+Rgrid vsup vdd 1
+Vdrv vdrv 0 {{vdd}}
+
+* REFERENCE through a kit buffer
+Vref refsrc 0 pwl({ref_source(stimulus)})
+Rref refsrc refpin 50
+Xrefbuf ref refpin vdrv 0 sg13g2_buf_2
+
+* BYPASS CLOCK through a kit buffer and the pin route
+Vbyp bypsrc 0 pulse(0 {{vdd}} {stimulus.byp_phase - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} {byp_period / 2 - EDGE:.5e} {byp_period:.5e})
+Rbyp bypsrc byppin 50
+Xbypbuf byp byppin vdrv 0 sg13g2_buf_4
+Cw_byp byp 0 50f
+
+{logic}
+* THE IP
+Xcore ref byp clk fb d2 d4 up dn lo hi band4 band3 band2 band1 band0 cal sel en clr_pll clr_byp rstn vdd 0
++ laupel_core
+
+* LOADS: the fabric and the logic's inputs
+XCclk clk 0 cap_cmim w=14.1u l=14.1u
+Xldref ndref ref vdrv 0 sg13g2_inv_1
+Xldbyp ndbyp byp vdrv 0 sg13g2_inv_1
+Xld2 nd2 d2 vdrv 0 sg13g2_inv_1
+Xld4 nd4 d4 vdrv 0 sg13g2_inv_1
+Xldn ndn dn vdrv 0 sg13g2_inv_1
+Xllo nlo lo vdrv 0 sg13g2_inv_1
+Xlhi nhi hi vdrv 0 sg13g2_inv_1
+Xlfb nfb fb vdrv 0 sg13g2_inv_1
+
+* PRESET: the logic's outputs in lock, the code at mid as band search leaves it, the ring started,
+* the PFD clear and the mux on the loop side. The bridges hold the logic's outputs low until the
+* first digital event, so the operating point would otherwise be found with the bias and ring off.
+.ic {preset}
+
+.save {saved}
++ v(xcore.st1) v(xcore.st2) v(xcore.st3) v(xcore.st4) v(xcore.st5) v(xcore.st6) v(xcore.st7) v(xcore.st8)
+.control
+set num_threads=1
+tran {STEP} {stimulus.stop:.5e} 0 {MAX_STEP}
+wrdata bypass.txt {saved}
+wrdata code.txt v(xcore.st1) v(xcore.st2) v(xcore.st3) v(xcore.st4) v(xcore.st5) v(xcore.st6) v(xcore.st7) v(xcore.st8)
+.endc
+.end
+"""
+
+
+def simulate(env, stimulus, logic, name):
+    folder = env.folder / name
+    log = spice.run(deck(env, stimulus, logic), folder, name, timeout_s=3600)
+    check_temperature(log, env.temp)
+    t, waves = spice.read_wrdata(folder / "bypass.txt", [f"v({name})" for name in WAVES])
+    return t, {name: waves[f"v({name})"] for name in WAVES}
+
+
+# RTL SWEEP OF THE STOP PHASE
+
+@dataclass(frozen=True)
+class Case:
+    cycles: int
+    stop_high: bool
+    fb_offset: float
+    step: int               # BYP phase step on the sweep's grid
+    early: bool             # the same step, BACKOFF earlier
+
+
+def byp_phase(step, early, byp_hz):
+    period = 1 / byp_hz
+    return (period * step / SWEEP_BYP_STEPS - (BACKOFF if early else 0.0)) % period
+
+
+def sweep_groups():
+    """One logic instance for each REF stop and FB phase."""
+    return list(itertools.product(range(SETTLE_CYCLES, SETTLE_CYCLES + SWEEP_STOPS), (True, False), SWEEP_FB_OFFSETS))
+
+
+def sweep_cases():
+    return [Case(cycles, high, offset, step, early)
+            for cycles, high, offset in sweep_groups()
+            for early in (False, True) for step in range(SWEEP_BYP_STEPS)]
+
+
+SWEEP_MODULES = r"""`timescale 1ps/1fs
+module train #(
+    parameter real FIRST = 0.0,
+    parameter real PERIOD = 1.0,
+    parameter real HIGH = 0.5,
+    parameter int COUNT = 0,            // 0 runs for ever
+    parameter bit END_HIGH = 0
+) (
+    output logic q
+);
+    initial begin
+        q = 1'b0;
+        #(FIRST);
+        for (int i = 0; COUNT == 0 || i < COUNT; i++) begin
+            q = 1'b1;
+            if (i == COUNT - 1 && END_HIGH)
+                break;
+            #(HIGH) q = 1'b0;
+            #(PERIOD - HIGH);
+        end
+    end
+endmodule
+
+// Falling-edge synchronisers with cross-coupled enables, as in the transistor mux; sel high takes BYP
+module mux_model (
+    input  logic pll, byp, sel, clr_pll, clr_byp, mux_rst_n,
+    output logic en_pll, en_byp
+);
+    logic q1_pll, q1_byp;
+    wire rb_pll = mux_rst_n && !clr_pll;
+    wire rb_byp = mux_rst_n && !clr_byp;
+    always @(negedge pll or negedge rb_pll)
+        if (!rb_pll) {q1_pll, en_pll} <= 2'b00;
+        else {q1_pll, en_pll} <= {!sel && !en_byp, q1_pll};
+    always @(negedge byp or negedge rb_byp)
+        if (!rb_byp) {q1_byp, en_byp} <= 2'b00;
+        else {q1_byp, en_byp} <= {sel && !en_pll, q1_byp};
+
+    // locked preset, after the wrapper's own reset
+    initial #20 {q1_pll, en_pll, q1_byp, en_byp} = 4'b1100;
+endmodule
+
+// One logic in lock whose REF stops, and a mux model for each BYP phase. The logic's own BYP input
+// takes the first phase, because BYP reaches only its stopped-clock monitor, which a running BYP
+// never trips.
+module sweep_group #(
+    parameter int GROUP = 0,
+    parameter int BAND = 16,
+    parameter real REF_FIRST = 0.0,
+    parameter int CYCLES = 10,
+    parameter bit STOP_HIGH = 1,
+    parameter real FB_FIRST = 0.0,
+    parameter real BYP_PERIOD = 1.0
+);
+    localparam real T = %(period)s;
+    localparam int STEPS = %(steps)d;
+    localparam real BACKOFF = %(backoff)s;
+    logic ref_clk, fb_clk, ring, ring4, byp;
+    logic [21:0] dout;
+    realtime lost_at = 0, sel_at = 0;
+
+    train #(.FIRST(REF_FIRST), .PERIOD(T), .HIGH(T / 2), .COUNT(CYCLES), .END_HIGH(STOP_HIGH)) ref_source (ref_clk);
+    train #(.FIRST(FB_FIRST), .PERIOD(T), .HIGH(T / 2)) fb_source (fb_clk);
+    train #(.FIRST(FB_FIRST), .PERIOD(T / 2), .HIGH(T / 4)) ring4_source (ring4);
+    train #(.FIRST(FB_FIRST), .PERIOD(T / 8), .HIGH(T / 16)) ring_source (ring);
+    train #(.FIRST(BYP_PERIOD), .PERIOD(BYP_PERIOD), .HIGH(BYP_PERIOD / 2)) byp_source (byp);
+
+    logic_cosim #(.PRESET(2), .BAND(BAND)) logic_under_test (
+        .din({ref_clk, fb_clk, ring4, byp, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'b0, 8'b0}),
+        .dout(dout)
+    );
+    always @(posedge dout[9]) if ($realtime > 1000 && lost_at == 0) lost_at = $realtime;
+    always @(posedge dout[15]) if ($realtime > 1000 && sel_at == 0) sel_at = $realtime;
+
+    for (genvar j = 0; j < 2 * STEPS; j++) begin : phase
+        localparam real RAW = BYP_PERIOD * (j %% STEPS) / STEPS - (j >= STEPS ? BACKOFF : 0.0);
+        localparam real FIRST = RAW < 0 ? RAW + BYP_PERIOD : RAW;
+        logic clock, en_pll, en_byp;
+        realtime first_at = 0;
+        train #(.FIRST(FIRST), .PERIOD(BYP_PERIOD), .HIGH(BYP_PERIOD / 2)) source (clock);
+        mux_model mux (.pll(ring), .byp(clock), .sel(dout[15]), .clr_pll(dout[13]), .clr_byp(dout[12]),
+                       .mux_rst_n(dout[11]), .en_pll(en_pll), .en_byp(en_byp));
+        always @(posedge clock) if (en_byp && first_at == 0) first_at = $realtime;
+        initial begin
+            #(%(stop)s);
+            $display("case %%0d %%0d lost %%0.1f sel %%0.1f first %%0.1f", GROUP, j, lost_at, sel_at, first_at);
+        end
+    end
+endmodule
+"""
+
+
+def sweep_testbench(band, ref_first, byp_hz, stop):
+    lines = [SWEEP_MODULES % {"period": f"{T_REF * 1e12:.3f}", "steps": SWEEP_BYP_STEPS,
+                              "backoff": f"{BACKOFF * 1e12:.1f}", "stop": f"{stop * 1e12:.1f}"},
+             "module sweep;"]
+    for index, (cycles, high, offset) in enumerate(sweep_groups()):
+        fb_first = (ref_first + PW_GUESS + offset) % T_REF
+        lines.append(f"    sweep_group #(.GROUP({index}), .BAND({band}), .REF_FIRST({ref_first * 1e12:.1f}), "
+                     f".CYCLES({cycles}), .STOP_HIGH({int(high)}), .FB_FIRST({fb_first * 1e12:.1f}), "
+                     f".BYP_PERIOD({1e12 / byp_hz:.3f})) group_{index} ();")
+    lines.append(f"    initial #({stop * 1e12 + 1:.1f}) $finish;")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def run_sweep(folder, band, ref_first, byp_hz, stop):
+    """Switch time of each case in nominal periods, from the RTL and a model of the mux."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise MeasError(f"{tool} is not on PATH")
+    (folder / "sweep.sv").write_text(sweep_testbench(band, ref_first, byp_hz, stop))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "sweep.vvp", "-s", "sweep", "sweep.sv",
+                               str(COSIM), *sorted(str(path) for path in RTL.glob("*.sv"))],
+                              cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise MeasError(f"the RTL sweep does not compile, log {folder / 'compile.log'}")
+    ran = subprocess.run(["vvp", "-n", "sweep.vvp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / "sweep.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise MeasError(f"the RTL sweep failed, log {folder / 'sweep.log'}")
+    return sweep_results(ran.stdout, ref_first)
+
+
+CASE_LINE = re.compile(r"^case (\d+) (\d+) lost (\S+) sel (\S+) first (\S+)$")
+
+
+def sweep_results(text, ref_first):
+    """Switch time of every case in nominal periods; a case whose BYP never reached CLK counts as infinite."""
+    groups = sweep_groups()
+    found = {}
+    for line in text.splitlines():
+        match = CASE_LINE.match(line.strip())
+        if match:
+            group, phase = int(match.group(1)), int(match.group(2))
+            if group >= len(groups) or phase >= 2 * SWEEP_BYP_STEPS:
+                raise MeasError(f"the RTL sweep printed an unknown case: {line.strip()}")
+            found[group, phase] = [float(value) * 1e-12 for value in match.groups()[2:]]
+    expected = len(groups) * 2 * SWEEP_BYP_STEPS
+    if len(found) != expected:
+        raise MeasError(f"the RTL sweep printed {len(found)} of {expected} cases")
+    results = {}
+    for (group, phase), (lost, _, first) in found.items():
+        cycles, high, offset = groups[group]
+        case = Case(cycles, high, offset, phase % SWEEP_BYP_STEPS, phase >= SWEEP_BYP_STEPS)
+        last_ref = ref_first + (cycles - 1) * T_REF
+        if 0 < lost < last_ref:
+            raise MeasError(f"the RTL raised LOST_REF while REF was running ({case})")
+        results[case] = (first - last_ref) / T_REF if first > last_ref else float("inf")
+    return results
+
+
+def worst_case(results):
+    """The stop and BYP step whose switch time stays longest with BYP BACKOFF earlier and FB moved.
+
+    Returns (periods, cycles, stop_high, step); the transistor run puts BYP halfway into BACKOFF.
+    """
+    if not results:
+        raise MeasError("the RTL sweep gave no case")
+    scores = {}
+    for case, periods in results.items():
+        key = (case.cycles, case.stop_high, case.step)
+        scores[key] = min(scores.get(key, float("inf")), periods)
+    worst = max(scores.values())
+    key = min(key for key, score in scores.items() if score >= worst - TIE)
+    return (scores[key],) + key
+
+
+# PHASE OF FB BEFORE REF STARTS
+
+def first_ref_edge(fb_rises):
+    """First REF rise, PW_GUESS ahead of the first FB rise, or as early as the logic allows.
+
+    It must come before the first FB rise, since an FB edge with no REF edge before it sets DN and
+    the PFD would then pair every REF edge with the FB edge before it.
+    """
+    if len(fb_rises) == 0:
+        raise MeasError("FB never rose in the probe run")
+    first = fb_rises[0] - PW_GUESS
+    if first >= EARLIEST_REF:
+        return float(first)
+    if fb_rises[0] >= EARLIEST_REF + 0.3e-9:
+        return EARLIEST_REF
+    raise MeasError(f"FB rises at {fb_rises[0] * 1e9:.3f} ns, too early for a REF edge to lead it")
+
+
+# MAIN
+
+def main():
+    env = Environment()
+    env.folder.mkdir(parents=True, exist_ok=True)
+    byp_hz = byp_mhz() * 1e6
+    byp_period = 1 / byp_hz
+
+    # Everything simulated is the kit's transistors
+    netlist = env.netlist.read_text()
+    core = CORE.read_text()
+    spice.netlist_is_transistors(netlist + "\n" + core)
+    devices = device_count(netlist + "\n" + core, "laupel_core")
+
+    band, f_mid = choose_band(env)
+    vvp = compile_logic(env.folder)
+    logic = cosim_logic(env, band, vvp)
+
+    # FB phase with REF held low, so that the first REF edge can lead FB by PW_GUESS
+    probe = Stimulus(band, byp_hz, ref_first=0.0, ref_cycles=0, stop_high=False, byp_phase=0.5e-9, stop=24e-9)
+    t, waves = simulate(env, probe, logic, "phase")
+    ref_first = first_ref_edge(edges.crossings(t, waves["fb"], env.vdd / 2, "rise"))
+
+    # Worst REF stop and BYP phase from the RTL
+    latest = ref_first + (SETTLE_CYCLES + SWEEP_STOPS - 1) * T_REF
+    sweep_stop = latest + AFTER_SWITCH * T_REF + BYP_CYCLES_AFTER * byp_period
+    results = run_sweep(env.folder / "sweep", band, ref_first, byp_hz, sweep_stop)
+    rtl_periods, cycles, stop_high, step = worst_case(results)
+
+    # Transistor run at that phase
+    last_ref = ref_first + (cycles - 1) * T_REF
+    stimulus = Stimulus(band, byp_hz, ref_first, cycles, stop_high,
+                        byp_phase=(step * byp_period / SWEEP_BYP_STEPS - BACKOFF / 2) % byp_period,
+                        stop=last_ref + AFTER_SWITCH * T_REF + BYP_CYCLES_AFTER * byp_period)
+    t, waves = simulate(env, stimulus, logic, "switch")
+    figures = measure(env, t, waves, stimulus)
+    figures.update({
+        "rtl_sweep_worst_periods": max(results.values()),
+        "rtl_chosen_periods": rtl_periods,
+        "stop_cycles": cycles,
+        "stop_high": int(stop_high),
+        "byp_phase_ns": stimulus.byp_phase * 1e9,
+        "band": band,
+        "f_mid_mhz": f_mid / 1e6,
+        "devices": devices,
+        "cpu_min": cpu_minutes(),
+    })
+    report(figures)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def after(times, moment):
+    later = times[times > moment]
+    if len(later) == 0:
+        raise MeasError("no such edge after the last REF edge")
+    return later[0]
+
+
+def measure(env, t, waves, stimulus):
+    half = env.vdd / 2
+    rises = {name: edges.crossings(t, waves[name], half, "rise") for name in WAVES}
+    falls = {name: edges.crossings(t, waves[name], half, "fall") for name in WAVES}
+    ref_rises = rises["ref"]
+    if len(ref_rises) != stimulus.ref_cycles:
+        raise MeasError(f"{len(ref_rises)} REF rises at the core, {stimulus.ref_cycles} driven")
+    last_ref = ref_rises[-1]
+
+    # CLK on the loop before the stop
+    loop_delay = bypass.path_delay(rises["xcore.ring_out"], rises["clk"][rises["clk"] < last_ref])
+
+    # Switch to BYP
+    try:
+        first, kind, rise_delay, fall_delay = bypass.first_following_edge(
+            rises["byp"], falls["byp"], rises["clk"], falls["clk"])
+    except MeasError as error:
+        try:
+            bypass.path_delay(rises["xcore.ring_out"], rises["clk"])
+            side = "still on the loop"
+        except MeasError:
+            side = "on neither clock"
+        raise MeasError(f"CLK ends {side}: {error}") from None
+    periods = bypass.switch_periods(ref_rises, first, T_REF)
+
+    # Shortest phase from one period before the stop to the end of the run. An earlier start would
+    # reach the ring's start from the preset, a few cycles into the run.
+    width, phase_kind, phase_start = bypass.shortest_phase(t, waves["clk"], half, last_ref - T_REF, t[-1])
+
+    # Logic and loop around the switch
+    lost = after(rises["lost_ref"], last_ref)
+    sel = after(rises["sel"] if SEL_LOOP == 0 else falls["sel"], last_ref)
+    unlocked = after(falls["locked"], last_ref)
+    if np.any(rises["lost_ref"] < last_ref) or np.any(falls["locked"] < last_ref):
+        raise MeasError("LOST_REF rose or LOCKED fell while REF was running")
+    pairs = loop.pfd_pairs(ref_rises, rises["fb"][rises["fb"] < last_ref + T_REF / 2])
+    widths = pairs.widths[-4:]
+    ring_after = rises["xcore.ring_out"][rises["xcore.ring_out"] > last_ref]
+    return {
+        "switch_periods": periods,
+        "min_phase_ns": width * 1e9,
+        "min_phase_is_high": int(phase_kind == "high"),
+        "min_phase_at_ns": phase_start * 1e9,
+        "last_ref_ns": last_ref * 1e9,
+        "lost_ref_periods": (lost - last_ref) / T_REF,
+        "locked_low_periods": (unlocked - last_ref) / T_REF,
+        "sel_periods": (sel - last_ref) / T_REF,
+        "first_byp_at_clk_ns": first * 1e9,
+        "first_byp_edge_is_rise": int(kind == "rise"),
+        "clk_ends_on_byp": 1,
+        "loop_path_ns": loop_delay * 1e9,
+        "byp_path_rise_ns": rise_delay * 1e9,
+        "byp_path_fall_ns": fall_delay * 1e9,
+        "pw_at_stop_ns": float(np.mean(widths)) * 1e9,
+        "pw_spread_at_stop_ps": float(np.ptp(widths)) * 1e12,
+        "ring_after_mhz": edges.period_and_frequency(ring_after)[1] / 1e6,
+    }
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasError as error:
+        print(f"bypass bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
