@@ -661,8 +661,13 @@ def run_cases(names, folder, params_json=None, options=None, runner=None, module
     runner = runner or build(folder)
     folder.mkdir(parents=True, exist_ok=True)
     module = Path(module).resolve()
-    if str(module.parent) not in sys.path:
-        sys.path.insert(0, str(module.parent))
+
+    # cocotb hands sys.path to the simulator as PYTHONPATH. The project root goes first, so that
+    # the model package wins over benches/model.py when a caller has put benches/ on the path.
+    for folder in (module.parent, ROOT):
+        if str(folder) in sys.path:
+            sys.path.remove(str(folder))
+        sys.path.insert(0, str(folder))
     results = {}
     for name in names:
         out = folder / f"{name}.json"
