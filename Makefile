@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup loop ring tables plots test unit signoff pending clean
+.PHONY: setup loop ring tables plots test unit signoff crossings pending clean
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -44,15 +44,23 @@ signoff: setup
 	signoff lock
 	signoff run $(CONFIG)
 
+# Crossings of the specification's ranges, outside CI; figures go in doc/crossings.rst
+crossings: setup
+	signoff run crossings/crossings.toml
+
 pending:
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending
 
-# What CI runs
+# What CI runs. pytest runs beside sign-off, because its gfmux deck alone takes minutes.
 test: setup
-	$(VPY) -m pytest -q tests
 	signoff lock
-	signoff run $(CONFIG)
+	mkdir -p build
+	$(VPY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG); verdict=$$?; \
+	wait $$tests; passed=$$?; \
+	cat build/pytest.log; \
+	test $$verdict -eq 0 && test $$passed -eq 0
 	@$(MAKE) --no-print-directory pending
 
 clean:
