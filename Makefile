@@ -33,6 +33,8 @@ plots: setup
 	$(VPY) -m pip install --quiet matplotlib==3.11.2
 	signoff sim $(CONFIG) loop --corner tt --out build/sim_tt
 	for corner in tt slow fast; do signoff sim $(CONFIG) ring --corner $$corner --out build/sim_ring_$$corner; done
+	signoff sim $(CONFIG) model --corner slow --out build/sim_model_slow
+	$(VPY) tools/plot_noise.py --run build/sim_model_slow/spec/model/slow/noise
 	$(VPY) tools/plots.py --loop build/sim_tt --corner tt \
 	    --ring tt=build/sim_ring_tt/spec/ring/tt/bands.csv slow=build/sim_ring_slow/spec/ring/slow/bands.csv \
 	    fast=build/sim_ring_fast/spec/ring/fast/bands.csv

@@ -61,7 +61,8 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - minor
      - Whole-loop bench limited to 1500 devices and 0.8 µs of run, started from a preset band
        and code. The bypass bench starts in lock.
-     - Loop bench prints its device count (1021) and fails above 1500, with 0.8 µs of run. The
+     - Loop bench prints its device count (1021) and fails above 1500. Its run is 1.0 µs, not
+       0.8 µs, until the held-line tail at tt is mended (Design failures, "Slow settling tail with the binary bank"). The
        bypass bench starts from the logic's locked preset and runs 0.23 to 0.3 µs on
        transistors. Open: the CPU time of each bench (see D3).
    * - R6

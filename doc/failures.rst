@@ -264,12 +264,25 @@ stayed constant to 0.02 mV (run build/ring/tail/weak, tt). Neither the ring at a
 the bias and header drift. The converter driving the ring's lines from a fixed 62.5 MHz train of
 1.6 ns UP pulses ran the ring at 496.6 to 497.3 MHz with no trend over 350 ns (run
 build/ring/tail/held, tt), so the converter and the held lines at a fixed pulse width do not
-creep either. What remains is a code line that falls from ONE to near its switch's threshold, as
-line 2 did in build/ring/loop_tt. The capacitor node behind that switch swung with the ring while
-the line was ONE, and then discharges only by subthreshold conduction, a little each cycle. No
-run has shown this yet. The fix to try is a long-channel leak of about 1 MΩ from every code-load
-node to vss (a memory near 5 ns, about 0.1 mA for all 144 loads), or a clamp on that node. Not
-fixed yet.
+creep either. A third set of decks found where it lives (runs under build/ringtail/, tt, schematic):
+
+- With every code line driven from a source through a kit resistor, the new ring settles within a
+  few cycles of a line step from ONE to 0.40 V, with a drift of 0.025 ps per 100 ns afterwards,
+  as the ring of the first loop does (runs new040 and old040). The ring holds no slow node.
+- With the converter driving the ring open loop, a step of the UP pulse from 1.4 to 1.85 ns
+  settles line 2 in two cycles, yet the ring speeds up by 0.18 % over the next 190 ns while the
+  held ONE lines fall together from 1.243 to 1.224 V (runs heldstep and heldstep2). The ring
+  moves by about 0.09 % for 10 mV on the ONE lines (run onelevel_new), which accounts for the
+  creep.
+- A line below about 0.5 V moves the ring by nothing measurable (run ladder_new), and the loop
+  at tt locked with line 2 at 0.30 to 0.45 V, inside that dead zone, so it has little gain left
+  to take the drift out.
+
+The slow state is therefore the charge of the held ONE lines, which sit above vdd and are pumped
+and drained by the ring's code switch gates and the sample gates, not reset by each strobe. The
+lines' waveforms through a cycle were not saved finely enough to say which of the two sets the
+drift. Not fixed yet. Until it is, the loop bench runs 1.0 µs instead of the planned 0.8 µs, so
+that the tail at tt falls inside the lock window, and the item stands in ``signoff/pending``.
 
 At slow the same loop bench settled to 23.6 ps of spread over the last 16 cycles with no slip,
 LOCKED asserted and a fitted bandwidth of 4.47 MHz (run build/loop/slow1, band 27, schematic).

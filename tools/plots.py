@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import CAL_RELEASE  # noqa: E402
+from loop import VECTORS  # noqa: E402
 from meas import MeasError, edges, spice  # noqa: E402
 
 
@@ -29,21 +29,22 @@ def corner_vdd(folder):
 
 def lock_plot(run, corner, out):
     folder = run / "spec" / "loop" / corner
-    t, waves = spice.read_wrdata(folder / "loop" / "loop.txt", ["v(ref)", "v(fb)", "v(clk)", "v(up)", "i(vsup)"])
+    t, waves = spice.read_wrdata(folder / "loop" / "loop.txt", VECTORS)
     tc, code = spice.read_wrdata(folder / "loop" / "code.txt", [f"v(st{k})" for k in range(1, 9)])
-    pw = np.loadtxt(folder / "pulse_widths.txt")
+    pw = np.loadtxt(folder / "pulse_widths.txt")[:, 1]
+    release = float((folder / "release.txt").read_text()) * 1e-9
     vdd = corner_vdd(folder)
     fb = edges.crossings(t, waves["v(fb)"], vdd / 2, "rise")
 
     figure, axes = plt.subplots(3, 1, figsize=(7, 7.5), sharex=False)
     axes[0].plot(np.arange(len(pw)), pw, "o-", markersize=3)
-    axes[0].set_xlabel("reference cycle from the first REF edge")
+    axes[0].set_xlabel("reference cycle after cal release")
     axes[0].set_ylabel("REF to FB (ns)")
     axes[0].grid(True, alpha=0.3)
 
     for k in range(1, 9):
         axes[1].plot(tc * 1e9, code[f"v(st{k})"], label=f"st{k}", linewidth=0.8)
-    axes[1].axvline(CAL_RELEASE * 1e9, color="gray", linestyle=":")
+    axes[1].axvline(release * 1e9, color="gray", linestyle=":")
     axes[1].set_ylabel("code line (V)")
     axes[1].set_xlabel("time (ns)")
     axes[1].legend(ncol=4, fontsize=6, loc="center right", bbox_to_anchor=(1.0, 0.3))
@@ -51,7 +52,7 @@ def lock_plot(run, corner, out):
 
     frequency = 8 / np.diff(fb) / 1e6
     axes[2].plot(fb[1:] * 1e9, frequency, ".-", markersize=3)
-    axes[2].axvline(CAL_RELEASE * 1e9, color="gray", linestyle=":")
+    axes[2].axvline(release * 1e9, color="gray", linestyle=":")
     axes[2].set_ylim(400, 600)
     axes[2].set_xlabel("time (ns)")
     axes[2].set_ylabel("8 / FB period (MHz)")
