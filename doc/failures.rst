@@ -666,3 +666,15 @@ against 20 % (run build/loop/tt1, schematic). At slow it settled (spread 23.6 ps
 model agreement 73 %) but stopped on its spur window, so sign-off kept no figure (run
 build/loop/slow1). Fast was not run. The cause at tt is the slow settling tail above. Not fixed
 yet.
+
+Whole-loop transient stopped by the bench's own limit
+-----------------------------------------------------
+
+With the run lengthened to 1.0 µs for the settling tail, the loop bench's transient at tt and at
+fast ran past the 60 minutes that the bench allowed one ngspice run, and the bench stopped it,
+so the rows lock_typical, lock, ref_spur, power and model_agreement got no figure at those
+corners (the CI run of ``.ci/run`` on a clean clone, build/signoff/laupel/spec/loop/tt and fast).
+The slow corner finished inside the limit and locked: no slip, 9.6 ps of spread over the last 16
+cycles, spur -64.5 dBc. The limit on the transient is now 90 minutes and the bench's own
+sign-off limit 115 minutes. The figures at tt and fast were not measured again before this was
+written down.

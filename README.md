@@ -4,69 +4,124 @@ Laupel is a 400 to 600 MHz fabric clock PLL for IHP SG13G2 at 1.2 V ±5 %, -40 t
 50 to 75 MHz reference and a fixed divide-by-8. It is a type-I loop with no loop filter. The
 PFD's UP pulse is converted into a soft thermometer code that switches MOS loads on a
 three-stage inverter ring, following Nakura and Asada, "Low Pass Filter-Less Pulse Width
-Controlled PLL Using Time to Soft Thermometer Code Converter" (sections 2.1 to 2.4). Switched
-MOS capacitor banks set the band, and band search by frequency count is the only calibration.
+Controlled PLL Using Time to Soft Thermometer Code Converter" (sections 2.1 to 2.4). A
+binary-weighted bank of switched MOS capacitors sets the band, and band search by frequency
+count is the only calibration. The logic (SystemVerilog) brings the loop up, searches the band,
+decides lock, watches the reference and the bypass clock, and drives a glitch-free mux that moves
+the fabric clock to the BYP pin when the reference stops.
 
 ```
  REF ─buf─┐                                           ┌──────── d2, d4 taps ─────────┐
           ├─ PFD ─UP─ TSTC: DLY → 8 slow stages ─ st1..st8 ─ RING (3 stages, ─┬─ DIV8 (TSPC) ─┬─ FB
  FB ──────┘          holds, edge detector, cal      │        code loads,      │               │
-                                  lo, hi flags ─────┴──────  band banks)      │          logic (planned)
- BYP ─buf──────────────────────────────────────────────────── GFMUX ← sel ────┤
-                                                               └─ OUTBUF ─ CLK (0.3 pF)
- BIAS → ring header, converter chain
+                                  lo, hi flags ─────┴──────  5-bit cap bank)  │      LOGIC (rtl/): sequencer,
+ BYP ─buf──────────────────────────────────────────────────── GFMUX ← sel ────┤      band search, lock,
+                                                               └─ OUTBUF ─ CLK      ref and BYP monitors,
+ BIAS → ring header, converter chain                  band, cal, sel, clears <──────  registers
 ```
 
 ## Results
 
-The whole transistor loop locks at every corner. The loop bench ramps the supply with cal
-asserted and REF held low, picks the band whose mid code lies nearest 500 MHz, releases cal, and
-starts REF 0.5 ns after an FB edge, a phase error of 3.9 to 4.9 ns against the lock point.
+Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
+clone on 2026-12-21 (schematic benches with junction areas and estimated wire loads, no extracted
+layout yet). `signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the same figures for
+one bench at one corner. Limits are the specification's; a dash marks a figure that no row
+binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
 
-Every figure below comes from the schematic (no layout is extracted yet), from the loop and ring
-benches that `signoff run signoff/laupel.toml` ran in `.ci/run` on a clean clone.
-`signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the same figures.
-Limits are the specification's; a dash marks a figure that no row of the specification binds.
+| Figure | Limit | tt | slow | fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| Loop reaches and holds lock (`locked`: bench verdict and LOCKED) | 1 | - | 1 | - | loop | schematic |
+| Slips after cal release | - | - | 0 | - | loop | schematic |
+| Spread of REF to FB over the last 16 cycles | ±20 ps | - | 9.6 | - | loop | schematic |
+| Reference spur at CLK (dBc) | -32 | - | -64.5 | - | loop | schematic |
+| Loop bandwidth fitted to the settling (MHz) | - | - | 1.29 | - | loop | schematic |
+| Model against transistors, phase step (%) | 20 | - | 109 | - | loop | model and schematic |
+| Power of the whole IP at tt (mW) | 14 | - | - | - | loop | schematic and logic estimate |
+| Least loop bandwidth over every band and code (MHz) | at least 1 | 0.85 | 1.31 | 0.91 | model | model |
+| Greatest loop bandwidth over every band and code (MHz) | at most 5 | 6.67 | 5.66 | 5.38 | model | model |
+| Cold start to LOCKED at 50 MHz, worst of the sweep (µs) | at most 5 | 4.08 | 4.11 | 3.71 | model | model and RTL |
+| Random jitter, 10 kHz to 20 MHz, estimated from device noise (ps) | 12 at slow | - | 6.18 | - | model | model with schematic sensitivities |
+| Lowest frequency of band 0 (MHz) | at most 400 | 308 | 229 | 389 | ring | schematic |
+| Highest frequency of band 31 (MHz) | at least 600 | 847 | 613 | 1106 | ring | schematic |
+| Least overlap of adjacent bands (%) | at least 25 | 59.9 | 60.6 | 59.6 | ring | schematic |
+| Greatest band step in the bands a corner uses (%) | - | 3.97 | 4.41 | 3.18 | ring | schematic |
+| Loss of reference to BYP at CLK, BYP 50 / 600 MHz (periods) | at most 8 | 6.89 / 4.12 | 6.89 / 4.13 | 6.88 / 4.12 | bypass | schematic and RTL |
+| Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.984 / 0.830 | 0.950 / 0.828 | 0.946 / 0.832 | bypass | schematic and RTL |
+| Duty cycle at CLK, 12 mismatch samples (%) | 45 to 55 | 48.66 to 49.90 | 52.21 to 53.75 | 46.59 to 47.78 | clkout | schematic |
+| Shortest CLK phase, BYP at 600 MHz, 12 mismatch samples (ns) | at least 0.8 | 0.824 to 0.833 | 0.822 to 0.830 | 0.826 to 0.832 | clkout | schematic |
+| Failed checks of the logic bench and reset test | 0 | 2 | | | logic | RTL and model |
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Loop reaches and holds lock (`locked`) | 1 | 1 | 1 | 1 | loop |
-| REF to FB pulse width at lock | - | 3.30 ns | 3.65 ns | 4.27 ns | loop |
-| Spread of that width over the last 16 cycles | ±20 ps | 0.005 ps | 0.018 ps | 2.2 ps | loop |
-| Settling from the first REF edge, to 5 % of the step | - | 112 ns | 112 ns | 96 ns | loop |
-| Loop bandwidth fitted to the settling | 1 to 5 MHz (model row) | 4.33 MHz | 3.41 MHz | 4.14 MHz | loop |
-| Reference spur at CLK | -32 dBc | -67.0 dBc | -63.4 dBc | -59.7 dBc | loop |
-| Analog power, CLK into 0.3 pF | 14 mW (whole IP) | 1.78 mW | 1.46 mW | 1.69 mW | loop |
-| Devices in the analog core | 1500 (plan) | 890 | 890 | 890 | loop |
-| Lowest frequency of band 0 (all ONE) | at most 400 MHz | 249 MHz | 183 MHz | 322 MHz | ring |
-| Highest frequency of band 31 (all ZERO) | at least 600 MHz | 912 MHz | 676 MHz | 1133 MHz | ring |
-| Least overlap of adjacent bands | at least 25 % | 63.6 % | 49.0 % | 63.7 % | ring |
-| Span of a band, all ONE to all ZERO | - | 13.9 to 15.6 % | 13.1 to 15.3 % | 14.7 to 16.2 % | ring |
-| Band step | - | 1.9 to 5.6 % | 2.2 to 7.2 % | -7.0 to 5.8 % | ring |
+The model figures come from the edge-by-edge loop in `model/`, whose converter c(PW), carry-over,
+ring f(band, code), PFD and divider delays the bench measures afresh on the schematic at its
+corner. Cold start closes the RTL in Icarus around that model with cocotb. The jitter figure is an
+estimate from device noise: the ring's impulse sensitivity from 26 charge kicks in one transient,
+`.noise` at 24 points of its cycle, and the edge noise of the converter, PFD, REF buffer and
+divider, each shaped by the model's loop. The ring contributes 84 % of it, mostly through the
+pull-up's flicker noise. Spreads of noiseless runs are settling, never random jitter.
 
-The spread over the last 16 cycles is that of a noiseless run: it shows settling, not random
-jitter, which will be estimated from device noise by the model. The fitted bandwidth is that of
-the transistor loop's response to that step. The bandwidth rows of the
-specification are judged on the model, which is not built yet. The power figure leaves out the
-logic, so the power row stays open.
-
-![Lock transient at tt](doc/plots/lock_tt.png)
+![Phase noise by source at the slow corner](doc/plots/phase_noise.png)
 
 ![Ring tuning per band at the three corners](doc/plots/tuning.png)
 
-The band step of -7.0 % at fast is a fault of the present ring: bands 16 to 31 add a second
-inverter to every stage, and that drive step moves with the corner, so at fast band 16 runs below
-band 15. Band search needs the bands in order, so this stands in `signoff/pending` until the band
-bank is made of capacitors alone (see `doc/failures.rst`).
+![Lock transient at slow](doc/plots/lock_slow.png)
 
-What is not built yet, and every row not met, stands in `signoff/pending`.
+The tuning plot and the lock transient come from the ring and loop benches of that CI run, the
+phase noise plot from its model bench at slow (`tools/plots.py` and `tools/plot_noise.py`).
+
+In that run the whole-loop transient at tt and fast was stopped by the bench's own 60 minute
+limit on one ngspice run, so the loop rows carry no figure there (dashes above). The limit is now
+90 minutes. The last tt figures on the present circuits come from an earlier 0.8 µs run of the
+same bench with a later cal release (run build/loop/tt1, schematic, not committed): no slip,
+LOCKED asserted, but 125.6 ps of spread over the last 16 cycles because of the tail described
+below, so locked = 0, spur -61.4 dBc, analog power 1.80 mW, logic power 1.93 mW (OpenSTA at the
+typical Liberty), 3.73 mW in all.
+
+What is open stands in `signoff/pending`, each row with its reason. In short:
+
+- The loop bandwidth over every band and code misses 1 to 5 MHz in the model (0.85 to 6.7 MHz at
+  tt). At the hi flag's threshold the converter's gain has collapsed, and its gain per ns ripples
+  with the stage period where it peaks. This is one recorded attempt (the D2 redesign).
+- With the capacitor bank, the held ONE lines of the converter drift for about 140 ns after a
+  step, so the loop at tt settles with a slow tail. The loop bench runs 1.0 µs instead of the
+  planned 0.8 µs so that the tail falls inside the lock window. The tail also puts the fitted
+  bandwidths of model and transistors far apart, so model_agreement is open.
+- A reset while BYP drives CLK cuts a BYP phase through the mux's reset, two listed misses of the
+  logic bench.
+- None of the four planted faults is in CI: the circuit and logic faults guard rows that are not
+  met yet, and the ring fault waits for CI time.
+- The logic's OpenROAD flow, the converter's layout, the bring-up code and the datasheet are not
+  built yet.
+
+## CPU time
+
+The benches run one ngspice thread each; signoff runs them in parallel on 8 cores.
+
+| Bench | Runs in CI | CPU a run | Notes |
+|---|---|---|---|
+| ring | 3 | 11 to 12 min (runs build/ring/ring2_*, not printed by the bench) | all 32 bands at both extreme codes in one transient |
+| model | 3 | 24 to 28 min | blocks, every band's f(code), cold start in Icarus; noise adds about 4 min at slow |
+| loop | 3 | 64 min | 1.0 us of the whole transistor loop with the RTL co-simulated, after its band's blocks |
+| clkout | 36 (12 samples at 3 corners) | 2.1 to 2.8 min | 54 ns of ring, mux and buffer |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 25 to 31 min | band search, RTL sweep, one transistor run of about 0.3 us |
+| logic | 1 | about 1.5 min | 31 cocotb cases and the reset test |
+| pytest | 1, beside sign-off | about 19 min wall | the gfmux deck takes 13 CPU minutes of it |
+
+The last `.ci/run` on a clean clone took about 6200 s on 8 cores (pytest beside sign-off) and ended
+SIGNOFF FAIL, because the loop bench stopped its own transient at tt and fast (see above). With
+the longer limit the loop bench alone is expected to take about 85 to 90 minutes, set by the
+1.0 µs transient, so CI runs far past its 30 minute aim and close to its 120 minute limit. The
+planted ring fault (`tests/faults/fault_circuit.patch`) reruns the ring bench at three corners
+after every row, about 15 more minutes, so its `[[fault]]` entry is left out until the benches
+are shorter. The plan's budgets were 20 CPU minutes for the loop bench, 8 for the model bench, 6
+for a bypass run and 2 for the ring bench.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this repository's
-environment (ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and the sign-off
-command `signoff`). The first runs the whole transistor loop at the typical corner and prints
-its lock figures. The second runs the tests as CI does.
+environment (ngspice 45, Icarus Verilog 13, Yosys and OpenSTA, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`). The first runs the whole transistor
+loop with the logic co-simulated at the typical corner and prints its lock figures. The second
+runs the tests as CI does.
 
 ```
 make loop
@@ -74,26 +129,29 @@ make test
 ```
 
 `make test` builds a virtual environment with the Python packages of `requirements.txt`, runs
-the pytest tests, then `signoff run signoff/laupel.toml` whole, and prints `signoff/pending`.
+the pytest tests beside `signoff run signoff/laupel.toml`, and prints `signoff/pending`.
 `signoff` is a tool the project needs and does not contain. Only a last line of `SIGNOFF PASS`
 from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending` with its reason.
 
-`.ci/run` on a clean clone took 1889 s on 8 cores: 5.5 min of pytest (the gfmux deck takes most
-of it) and 26 min of sign-off, set by the whole-loop bench at three corners in parallel.
-
 Other targets: `make ring` (ring bench at `CORNER`, default `tt`), `make tables` (gm/ID and
-delay tables), `make unit` (pytest alone), `make plots` (the plots in `doc/plots/`, from fresh
-loop and ring runs).
+delay tables), `make unit` (pytest alone), `make crossings` (each block's bench at the crossings
+of the specification's ranges, outside CI, see `doc/crossings.rst`), `make plots` (the plots in
+`doc/plots/`, from fresh loop, ring and model runs).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | One hand-written SPICE subcircuit per block, and `laupel_core`, which connects them |
-| `benches/` | ngspice decks and the Python command benches that signoff runs |
-| `meas/` | Measurement code (edges, pulse widths, lock, spur, power) with tests in `tests/` |
-| `sizing/` | The script that takes gm/ID and delay tables on the PDK, and the tables it writes |
-| `dev/` | The development loop on behavioural blocks, used to bring up the loop block by block |
+| `rtl/` | The logic in SystemVerilog, one module a file, top `laupel_logic` (`doc/logic.rst`) |
+| `model/` | The edge-by-edge loop model, its block measurements and the noise estimate |
+| `benches/` | ngspice decks and the Python command benches that signoff runs; `benches/logic/` holds the cocotb logic bench and the reset test, `benches/cosim/` the bench-only d_cosim wrapper |
+| `meas/` | Measurement code (edges, PFD pairing and lock, spur, power, duty, bypass switch) |
+| `sizing/` | The gm/ID and delay tables taken on the PDK, and the ring's generator |
+| `tests/` | pytest tests, their cases and the planted faults |
+| `crossings/` | The sign-off configuration of the crossings, run outside CI |
+| `dev/` | The development loop on behavioural blocks, used to bring up the first loop |
 | `signoff/` | The locked limits, the sign-off configuration and the list of open items |
-| `doc/` | Design review table and design failures |
+| `doc/` | Blocks, logic, design review table, design failures and crossings |
+| `tools/` | Plot generators and the logic's power estimate |
