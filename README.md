@@ -100,7 +100,7 @@ The benches run one ngspice thread each; signoff runs them in parallel on 8 core
 |---|---|---|---|
 | ring | 3 | 11 to 12 min (runs build/ring/ring2_*, not printed by the bench) | all 32 bands at both extreme codes in one transient |
 | model | 3 | 24 to 28 min | blocks, every band's f(code), cold start in Icarus; noise adds about 4 min at slow |
-| loop | 3 | 64 min | 1.0 us of the whole transistor loop with the RTL co-simulated, after its band's blocks |
+| loop | 3 | 64 min at slow (tt and fast were stopped after 60 min of transient) | 1.0 us of the whole transistor loop with the RTL co-simulated, after its band's blocks |
 | clkout | 36 (12 samples at 3 corners) | 2.1 to 2.8 min | 54 ns of ring, mux and buffer |
 | bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 25 to 31 min | band search, RTL sweep, one transistor run of about 0.3 us |
 | logic | 1 | about 1.5 min | 31 cocotb cases and the reset test |
