@@ -9,6 +9,7 @@ import numpy as np
 from benches.common import STDCELLS, check_temperature
 from meas import MeasError
 from meas.spice import read_wrdata, run
+from model.blocks import instance, ports
 from model.loop import bandwidth_hz, lock_point, loop_poles
 
 F_OUT = 500e6
@@ -473,22 +474,6 @@ MOVING = 0.02                # a node that moves more than this share of vdd is 
 LEAST_CURRENT = 10e-6        # a crossing driven by less is a stack or keeper node that follows its neighbours
 LINE_LOAD = "20f"            # code line: wire and the ring's code-load gates
 DRIVEN = {"refsrc", "fbsrc", "clksrc", "vdd", "vsup", "vdrv", "nin", "time", "frequency"}
-
-
-def ports(netlist_text, cell):
-    text = re.sub(r"\n\+", " ", netlist_text)
-    match = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasError(f"no .subckt {cell} in the netlist")
-    return [word.lower() for word in match.group(1).split() if "=" not in word and word.lower() != "params:"]
-
-
-def instance(name, cell, netlist_text, nets):
-    names = ports(netlist_text, cell)
-    missing = [port for port in names if port not in nets]
-    if missing:
-        raise MeasError(f"{cell}: no net for ports {missing}")
-    return f"{name} {' '.join(nets[port] for port in names)} {cell}"
 
 
 def subckt_library(texts):
