@@ -14,6 +14,7 @@ gfmux and outbuf: clock switching and BYP path
 Vdd vdd 0 {vdd}
 Vdd_mux vdd_mux 0 {vdd}
 Vdd_mux50 vdd_mux50 0 {vdd}
+Vdd_mux_r vdd_mux_r 0 {vdd}
 
 * PLL CLOCK, 500 MHz, stops low at 219.5 ns
 Vpll pll_src 0 pulse(0 {vdd} 0.5n 60p 60p 940p 2n 110)
@@ -33,6 +34,12 @@ Vbyp50 byp50_src 0 pulse(0 {vdd} 0.3n 60p 60p 9.94n 20n)
 Xbyp50_drv byp50 byp50_src vdd 0 sg13g2_buf_4
 Cbyp50 byp50 0 50f  ; estimated wire load, BYP pin route
 
+* CLOCKS OF THE RESET CASE
+Xpll_r_drv pll_r pll_src vdd 0 sg13g2_buf_4
+Cpll_r pll_r 0 10f  ; estimated wire load, ring output to mux
+Xbyp_r_drv byp_r byp_src vdd 0 sg13g2_buf_4
+Cbyp_r byp_r 0 50f  ; estimated wire load, BYP pin route
+
 * CONTROLS
 Vrstn rstn_src 0 pwl(0 0 10n 0 10.06n {vdd})
 Vsel sel_src 0 pwl(0 0 60.3n 0 60.36n {vdd} 110.3n {vdd} 110.36n 0 150.3n 0 150.36n {vdd} 180.3n {vdd} 180.36n 0 230.3n 0 230.36n {vdd})
@@ -45,6 +52,13 @@ Xclr_byp_drv clr_byp clr_byp_src vdd 0 sg13g2_buf_1
 Xclr_pll_drv clr_pll clr_pll_src vdd 0 sg13g2_buf_1
 Xsel50_drv sel50 sel50_src vdd 0 sg13g2_buf_1
 Xtie_lo zero vdd 0 sg13g2_tielo
+Xtie_hi one vdd 0 sg13g2_tiehi
+
+* RESETS WITH BYP SELECTED
+* Pulses land in a BYP high phase at 33.9 ns, in a low phase at 59.8 ns, and for 200 ps inside a
+* high phase at 78.9 ns.
+Vrstn_r rstn_r_src 0 pwl(0 0 10n 0 10.06n {vdd} 33.9n {vdd} 33.96n 0 40n 0 40.06n {vdd} 59.8n {vdd} 59.86n 0 66n 0 66.06n {vdd} 78.9n {vdd} 78.96n 0 79.1n 0 79.16n {vdd})
+Xrstn_r_drv rstn_r rstn_r_src vdd 0 sg13g2_buf_1
 
 * MUX WITH BYP AT 600 MHZ
 Xmux pll byp sel clr_pll clr_byp rstn mux vdd_mux 0 gfmux
@@ -55,6 +69,11 @@ XCclk clk 0 cap_cmim w=14.1u l=14.1u
 Xmux50 pll byp50 sel50 zero zero rstn mux50 vdd_mux50 0 gfmux
 Xbuf50 mux50 clk50 vdd_mux50 0 outbuf
 XCclk50 clk50 0 cap_cmim w=14.1u l=14.1u
+
+* MUX WITH BYP SELECTED AND RESET
+Xmux_r pll_r byp_r one zero zero rstn_r mux_r vdd_mux_r 0 gfmux
+Xbuf_r mux_r clk_r vdd_mux_r 0 outbuf
+XCclk_r clk_r 0 cap_cmim w=14.1u l=14.1u
 
 .tran 2p 280n 0 6p
 
@@ -182,6 +201,50 @@ let w = (t0_p ge 70n)*(t0_p lt 110n)
 let byp_pin_duty_pct = 100*mean(ph_p*w*high_p)/mean(ph_p*w)
 let byp_pin_min_phase_ns = vecmin(ph_p + (1 - w))*1e9
 print byp_pin_duty_pct byp_pin_min_phase_ns
+
+* CROSSINGS OF CLK_R
+let b = v(clk_r) gt half
+let nb = length(b)
+let n1 = nb - 1
+let n2 = nb - 2
+let d = b[1,$&n1] - b[0,$&n2]
+let nx = mean(abs(d))*n1
+let tx = vector(nx)
+let k = 1
+while k <= nx
+  meas tran xing when v(clk_r)=$&half cross=$&k
+  let tx[k-1] = xing
+  let k = k + 1
+end
+let np = nx - 1
+let np1 = nx - 2
+let ph_r = tx[1,$&np] - tx[0,$&np1]
+let t0_r = tx[0,$&np1]
+let index = vector(np)
+let high_r = (index - 2*floor(index/2)) eq 0
+let edges_r = nx
+
+* RESETS WITH BYP SELECTED
+* CLK_R follows the gate by about 0.35 ns, so the first pulse reaches it near 34.4 ns. The phase
+* there must be a high one, or the case tests nothing. CLK_R stays low from the end of that phase,
+* and from the second pulse, until two BYP falling edges after release.
+let w = (t0_r ge 15n)*(t0_r lt 33n)
+let rst_normal_min_phase_ns = vecmin(ph_r + (1 - w))*1e9
+let w = (t0_r ge 10n)*(t0_r lt 100n)
+let rst_min_phase_ns = vecmin(ph_r + (1 - w))*1e9
+let w = (t0_r lt 34.4n)*((t0_r + ph_r) gt 34.4n)
+let rst_phases_at_pulse = mean(w)*length(w)
+let rst_high_at_pulse = mean(w*high_r)*length(w)
+let rst_phase_at_pulse_ns = mean(w*ph_r)*length(w)*1e9
+let w = ((t0_r ge 35n)*(t0_r lt 40n)) + ((t0_r ge 60n)*(t0_r lt 66n))
+let rst_edges_in_reset = mean(w)*length(w)
+let w = (t0_r ge 44n)*(t0_r lt 59n)
+let rst_edges_after_release = mean(w)*length(w)
+let w = (t0_r ge 80n)*(t0_r lt 100n)
+let rst_edges_after_short = mean(w)*length(w)
+meas tran rst_out_in_reset_v max v(clk_r) from=35n to=40n
+print rst_normal_min_phase_ns rst_min_phase_ns rst_phases_at_pulse rst_high_at_pulse rst_phase_at_pulse_ns
+print rst_edges_in_reset rst_edges_after_release rst_edges_after_short
 
 * SUPPLY, PLL SELECTED
 meas tran i_mux avg i(Vdd_mux) from=20n to=60n

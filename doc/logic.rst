@@ -44,14 +44,16 @@ pass the two flip-flops resets no domain rather than some of them. Those two fli
 reset and settle within two FB cycles of power-up. Without REF the REF domain stays in reset, so
 ``band``, ``cal`` and ``clr_pll`` hold their reset values.
 
-A reset that comes while BYP is on CLK still cuts the BYP phase it lands in, because the mux's
-reset clears both flip-flops of a side at once. The logic bench (``benches/logic.py``, RTL around
-the model at the plan's figures) shows high phases of 63 and 84 ps in its cases of a reset during
-band search and during a switch. No timing of ``mux_rst_n`` avoids this while the reset value of
-``mux_rst_n`` is 0. The mux's ``rstn`` is therefore to clear only the first flip-flop of each side,
-so that the second follows on its own falling edge, while ``clr_pll`` and ``clr_byp`` still clear
-both for a stopped clock. Until that change is in, the logic bench keeps the two reset cases as
-misses.
+The mux's reset clears the first flip-flop of each side at once, and the enable only while that
+side's clock is low, so a reset that comes while BYP is on CLK lets the BYP phase it lands in
+finish. ``clr_pll`` and ``clr_byp`` still clear both flip-flops for a stopped clock. The logic
+bench's mux (``GlitchFreeMux`` in ``benches/logic/harness.py``, zero delay) reads which reset the
+netlist ``analog/gfmux.spice`` has and stops on any structure it does not know. In the cases of a
+reset during band search and during a switch the shortest CLK phase is 1.0 and 0.833 ns (run
+build/mux/logic2, RTL around the model at the plan's figures). The mux that cleared both
+flip-flops at once gave 63 and 84 ps there. The zero-delay mux does not show the window, 80 to
+350 ps before a rising edge by corner, in which the transistor mux can still cut a phase (see
+"Mux and output buffer" in the blocks).
 
 Crossings
 ---------

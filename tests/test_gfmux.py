@@ -14,6 +14,7 @@ DECK = ROOT / "benches" / "gfmux.sp"
 PLL_HALF_NS = 1.0
 BYP50_HALF_NS = 10.0
 BYP600_MIN_NS = 0.8
+PHASE_NOISE_NS = 0.005      # crossing interpolation at the 6 ps step
 
 FIGURES = [
     "out_max_reset_v", "first_edge_after_reset_ns", "first_edge_after_reset50_ns",
@@ -22,6 +23,9 @@ FIGURES = [
     "out_after_clr_byp_v", "out_after_clr_pll_v",
     "min_phase_pll50_ns", "min_phase_byp50_ns", "edges_byp50",
     "byp_pin_duty_pct", "byp_pin_min_phase_ns", "power_mw",
+    "rst_normal_min_phase_ns", "rst_min_phase_ns", "rst_phases_at_pulse", "rst_high_at_pulse",
+    "rst_phase_at_pulse_ns", "rst_edges_in_reset", "rst_out_in_reset_v", "rst_edges_after_release",
+    "rst_edges_after_short",
 ]
 
 
@@ -91,3 +95,21 @@ def test_leaves_stopped_pll(figures):
     assert figures["out_after_clr_pll_v"] < 0.1 * 1.2
     # 30 ns of BYP at 600 MHz gives 36 crossings
     assert figures["edges_after_clear_pll"] >= 28
+
+
+# RESET WITH BYP ON CLK
+
+def test_reset_in_a_byp_high_phase_lets_it_finish(figures):
+    assert figures["rst_phases_at_pulse"] == 1 and figures["rst_high_at_pulse"] == 1
+    normal = figures["rst_normal_min_phase_ns"]
+    assert normal >= BYP600_MIN_NS
+    assert figures["rst_phase_at_pulse_ns"] >= normal - PHASE_NOISE_NS
+    assert figures["rst_min_phase_ns"] >= normal - PHASE_NOISE_NS
+
+
+def test_reset_holds_clk_low_until_two_byp_falls(figures):
+    assert figures["rst_edges_in_reset"] == 0
+    assert figures["rst_out_in_reset_v"] < 0.1 * 1.2
+    # 15 ns of BYP at 600 MHz gives 18 crossings, 20 ns gives 24
+    assert figures["rst_edges_after_release"] >= 14
+    assert figures["rst_edges_after_short"] >= 20

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))
 
 from harness import (BenchError, ClockSource, RingSource, check_transitions, clock_waveform,  # noqa: E402
-                     reset_clears_both,
+                     mux_reset,
                      first_at_or_after, last_before, longest_high, mean_period, mux_output, phases, rise_time, shortest_phase, side_at,
                      switch_periods)
 
@@ -162,33 +162,110 @@ def test_mux_clear_drops_a_stopped_side():
 
 def test_mux_cut_by_reset_shows_a_runt():
     clk, _ = mux_output({"pll": clock(RING, 0, 30_000), "byp": [], "sel": [(0, 0)],
-                         "rstn": [(0, 0), (1000, 1), (20_300, 0)]})
+                         "rstn": [(0, 0), (1000, 1), (20_300, 0)]}, reset="both")
     assert shortest_phase(clk)[0] == 300
 
 
-def test_mux_reset_of_the_first_flip_flop_lets_the_phase_finish():
+def test_mux_reset_in_a_loop_high_phase_lets_it_finish():
     clk, sides = mux_output({"pll": clock(RING, 0, 30_000), "byp": [], "sel": [(0, 0)],
-                             "rstn": [(0, 0), (1000, 1), (20_300, 0)]}, reset_both=False)
+                             "rstn": [(0, 0), (1000, 1), (20_300, 0)]}, reset="clock_low")
     assert shortest_phase(clk)[0] == RING // 2
-    assert side_at(sides, 20_500) == "pll" and side_at(sides, 21_500) == "none"
+    assert sides[-1] == (21_000, "none") and clk[-1] == (21_000, 0)
 
 
-FLOPS = """Xpll_s1 q1_pll q1n_pll ck_pll d_pll {pll} vdd vss sg13g2_dfrbp_1
-Xpll_s2 en_pll en_pll_n ck_pll q1_pll {pll2} vdd vss sg13g2_dfrbp_1
-Xbyp_s1 q1_byp q1n_byp ck_byp d_byp {byp} vdd vss sg13g2_dfrbp_1
-Xbyp_s2 en_byp en_byp_n ck_byp q1_byp {byp2} vdd vss sg13g2_dfrbp_1
-"""
+# BYP rises at 300 + k * 1666 ps and falls 833 ps later; k = 10 rises at 16 960 ps
+BYP_RISE = 16_960
+BYP_FALL = BYP_RISE + BYP // 2
+
+
+def byp_selected(rstn, reset):
+    return mux_output({"pll": clock(RING, 0, 30_000), "byp": clock(BYP, 0, 30_000, 300), "sel": [(0, 1)],
+                       "rstn": [(0, 0), (1000, 1)] + rstn}, reset=reset)
+
+
+def test_mux_reset_in_a_byp_high_phase_keeps_the_phase():
+    clk, sides = byp_selected([(17_200, 0)], "clock_low")
+    assert clk[-2:] == [(BYP_RISE, 1), (BYP_FALL, 0)]
+    assert shortest_phase(clk)[0] == BYP // 2
+    assert sides[-1] == (BYP_FALL, "none")
+    # the same reset through both flip-flops cuts the phase to 240 ps
+    clk, sides = byp_selected([(17_200, 0)], "both")
+    assert clk[-2:] == [(BYP_RISE, 1), (17_200, 0)]
+    assert sides[-1] == (17_200, "none")
+
+
+def test_mux_reset_with_byp_low_clears_at_once():
+    clk, sides = byp_selected([(17_900, 0)], "clock_low")
+    assert sides[-1] == (17_900, "none")
+    assert clk[-1] == (BYP_FALL, 0)
+
+
+def test_mux_short_reset_in_a_high_phase_skips_one_byp_cycle():
+    # the enable falls at 17 793 ps and, with the first flip-flop set again there, is on at 19 459 ps
+    clk, sides = byp_selected([(17_100, 0), (17_300, 1)], "clock_low")
+    falls = [time for time, level in clk if level == 0]
+    rises = [time for time, level in clk if level == 1]
+    assert BYP_FALL in falls and first_at_or_after(rises, BYP_FALL) == BYP_RISE + 2 * BYP
+    assert side_at(sides, 18_000) == "none" and side_at(sides, 19_500) == "byp"
+    assert shortest_phase(clk)[0] == BYP // 2
+
+
+def test_mux_power_up_with_a_clock_high_leaves_clk_unknown_until_cleared():
+    byp_held = {"byp": [(5000, 0)], "sel": [(0, 1)], "rstn": [(0, 0), (3000, 1)]}
+    with pytest.raises(BenchError):
+        mux_output(byp_held, reset="clock_low", initial={"byp": 1})
+    clk, sides = mux_output(byp_held, reset="clock_low", initial={"byp": 1, "clr_byp": 1})
+    assert clk == [] and sides == []
+    clk, sides = mux_output(byp_held, reset="both", initial={"byp": 1})
+    assert clk == [] and sides == []
+
+
+# MUX NETLIST
+
+GFMUX = (Path(__file__).resolve().parents[1] / "analog" / "gfmux.spice").read_text()
+
+
+def edited(text, *changes):
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    return text
+
+
+BOTH = edited(GFMUX, ("ck_pll q1_pll rb_en_pll", "ck_pll q1_pll rb_pll"),
+              ("ck_byp q1_byp rb_en_byp", "ck_byp q1_byp rb_byp"))
 
 
 def test_reset_reach_is_read_from_the_mux_netlist():
-    assert reset_clears_both(FLOPS.format(pll="rb_pll", pll2="rb_pll", byp="rb_byp", byp2="rb_byp"))
-    assert not reset_clears_both(FLOPS.format(pll="rb_pll", pll2="cb_pll", byp="rb_byp", byp2="cb_byp"))
+    assert mux_reset() == "clock_low"
+    assert mux_reset(GFMUX) == "clock_low"
+    assert mux_reset(BOTH) == "both"
+
+
+@pytest.mark.parametrize("changes", [
+    [("rb_en_pll rst ck_pll clr_pll", "rb_en_pll rst pll clr_pll")],           # clock not inverted
+    [("rb_en_byp rst ck_byp clr_byp", "rb_en_byp rst ck_byp zero")],           # no clear
+    [("rb_en_byp rst ck_byp clr_byp", "rb_en_byp rstn ck_byp clr_byp")],       # rstn, not rst
+    [("sg13g2_a21oi_1  ; reset with the clock low\nXpll_s1", "sg13g2_o21ai_1\nXpll_s1")],
+    [("ck_pll q1_pll rb_en_pll", "ck_pll q1_pll rb_pll")],                     # sides differ
+    [("Xbyp_s2 en_byp", "* Xbyp_s2 en_byp")],                                  # flip-flop missing
+    [("Xbyp_s2 en_byp en_byp_n ck_byp q1_byp", "Xbyp_s2 en_byp en_byp_n ck_byp d_byp")],
+    [("Xpll_ck ck_pll pll", "Xpll_ck ck_pll byp_buf")],
+    [("Xreset_inv rst rstn", "Xreset_inv rst rst_pin")],
+    [("Xpll_rb rb_pll rst clr_pll", "Xpll_rb rb_pll rst clr_byp")],
+])
+def test_garbled_mux_netlist_fails(changes):
     with pytest.raises(BenchError):
-        reset_clears_both(FLOPS.format(pll="rb_pll", pll2="cb_pll", byp="rb_byp", byp2="rb_byp"))
+        mux_reset(edited(GFMUX, *changes))
+
+
+def test_garbled_mux_text_fails():
     with pytest.raises(BenchError):
-        reset_clears_both("\n".join(FLOPS.format(pll="a", pll2="a", byp="b", byp2="b").splitlines()[:3]))
+        mux_reset("")
     with pytest.raises(BenchError):
-        reset_clears_both("Xpll_s1 q1_pll q1n_pll\n")
+        mux_reset("Xpll_s1 q1_pll q1n_pll\n")
+    with pytest.raises(BenchError):
+        mux_output({"pll": [(0, 1)]}, reset="first_only")
 
 
 def test_mux_refuses_unknown_inputs():

@@ -162,23 +162,59 @@ def clock_waveform(rising):
 
 # GLITCH-FREE MUX
 
-def reset_clears_both(netlist=None):
-    """Whether gfmux's rstn reaches the second flip-flop of each side, read from analog/gfmux.spice:
-    True when both flip-flops of a side share one RESET_B net, False when only the first has it."""
+SIDE_CLOCKS = {"pll": "pll", "byp": "byp_buf"}   # the gfmux nets that drive each side's gate
+
+
+def mux_reset(netlist=None):
+    """How gfmux's rstn reaches the enable flip-flop of each side, read from analog/gfmux.spice.
+
+    "both" when the enable shares the first flip-flop's RESET_B, "clock_low" when an a21oi clears it
+    from rst and the side's inverted clock, with the side's clear on B1. Anything else is an error.
+    """
     text = (ROOT / "analog" / "gfmux.spice").read_text() if netlist is None else netlist
-    nets = {}
+    cells = {}
     for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("xpll_s1", "xpll_s2", "xbyp_s1", "xbyp_s2"):
-            if len(words) < 6 or "dfrbp" not in line:
-                raise BenchError(f"gfmux: cannot read the flip-flop line {line.strip()!r}")
-            nets[words[0].lower()] = words[5]
-    if len(nets) != 4:
-        raise BenchError(f"gfmux: found flip-flops {sorted(nets)}, expected two a side")
-    shared = {side: nets[f"x{side}_s1"] == nets[f"x{side}_s2"] for side in ("pll", "byp")}
-    if shared["pll"] != shared["byp"]:
+        words = line.split(";")[0].split()
+        if words and words[0][0] in "xX" and len(words) >= 2 and words[-1].startswith("sg13g2_"):
+            cells[words[0].lower()] = (words[-1], words[1:-1])
+
+    def driver(net, kind):
+        found = [(name, pins) for name, (cell, pins) in cells.items() if cell.startswith(kind) and pins[0] == net]
+        if len(found) != 1:
+            raise BenchError(f"gfmux: {len(found)} {kind} cells drive {net}, expected one")
+        return found[0][1]
+
+    inverters = [pins for cell, pins in cells.values() if cell.startswith("sg13g2_inv_") and pins[1] == "rstn"]
+    if len(inverters) != 1:
+        raise BenchError(f"gfmux: {len(inverters)} inverters take rstn, expected one")
+    rst = inverters[0][0]
+
+    kinds = {}
+    for side, clock in SIDE_CLOCKS.items():
+        flops = []
+        for stage in (1, 2):
+            cell, pins = cells.get(f"x{side}_s{stage}", ("", []))
+            if not cell.startswith("sg13g2_dfrbp_") or len(pins) != 7:
+                raise BenchError(f"gfmux: no flip-flop x{side}_s{stage} (Q Q_N CLK D RESET_B VDD VSS)")
+            flops.append(pins)
+        first, second = flops
+        clock_inverted = first[2]
+        if second[2] != clock_inverted or second[3] != first[0]:
+            raise BenchError(f"gfmux: the {side} flip-flops are not a two-stage synchroniser on one clock")
+        if driver(clock_inverted, "sg13g2_inv_")[1] != clock:
+            raise BenchError(f"gfmux: the {side} flip-flops are not clocked by the inverse of {clock}")
+        if set(driver(first[4], "sg13g2_nor2_")[1:3]) != {rst, f"clr_{side}"}:
+            raise BenchError(f"gfmux: the first {side} flip-flop is not reset by NOR(rst, clr_{side})")
+        if second[4] == first[4]:
+            kinds[side] = "both"
+            continue
+        pins = driver(second[4], "sg13g2_a21oi_")
+        if set(pins[1:3]) != {rst, clock_inverted} or pins[3] != f"clr_{side}":
+            raise BenchError(f"gfmux: the {side} enable's reset is not NOT((rst AND {clock_inverted}) OR clr_{side})")
+        kinds[side] = "clock_low"
+    if kinds["pll"] != kinds["byp"]:
         raise BenchError("gfmux: the two sides take their reset differently")
-    return shared["pll"]
+    return kinds["pll"]
 
 
 class GlitchFreeMux:
@@ -186,23 +222,55 @@ class GlitchFreeMux:
 
     Each side has two flip-flops on the falling edge of its own clock. The first samples
     NOR(sel, en_byp) on the loop side and NOR(not sel, en_pll) on the BYP side, so sel high asks
-    for BYP. The side's clear resets both flip-flops at once, clock or no clock; rstn resets both,
-    or only the first when `reset_both` is false, and the enable then falls on the side's own edge.
+    for BYP. The side's clear resets both flip-flops at once, clock or no clock. rstn resets the
+    first at once, and the enable at once ("both") or only while the side's clock is low
+    ("clock_low"). Flip-flops power up unknown (None), and inputs are taken as low at power-up
+    unless `initial` says otherwise.
     """
 
-    def __init__(self, reset_both=True):
-        self.reset_both = reset_both
-        self.q1 = {"pll": 0, "byp": 0}
-        self.enable = {"pll": 0, "byp": 0}
+    def __init__(self, reset="clock_low", initial=None):
+        if reset not in ("both", "clock_low"):
+            raise BenchError(f"mux reset {reset!r} is neither 'both' nor 'clock_low'")
+        self.reset = reset
+        self.q1 = {"pll": None, "byp": None}
+        self.enable = {"pll": None, "byp": None}
         self.inputs = {"pll": 0, "byp": 0, "sel": 0, "clr_pll": 0, "clr_byp": 0, "rstn": 0}
+        self._set(initial or {})
+        self._clear()
+
+    def _set(self, changes):
+        for name, value in changes.items():
+            if name not in self.inputs:
+                raise BenchError(f"mux has no input {name}")
+            if value not in (0, 1):
+                raise BenchError(f"mux input {name} is {value!r}")
+            self.inputs[name] = value
+
+    def _clear(self):
+        for side in ("pll", "byp"):
+            if self.inputs[f"clr_{side}"]:
+                self.q1[side], self.enable[side] = 0, 0
+            if not self.inputs["rstn"]:
+                self.q1[side] = 0
+                if self.reset == "both" or not self.inputs[side]:
+                    self.enable[side] = 0
 
     def _d(self, side):
         if side == "pll":
-            return int(not (self.inputs["sel"] or self.enable["byp"]))
-        return int(not ((not self.inputs["sel"]) or self.enable["pll"]))
+            block, other = self.inputs["sel"], self.enable["byp"]
+        else:
+            block, other = 1 - self.inputs["sel"], self.enable["pll"]
+        if block:
+            return 0
+        return None if other is None else 1 - other
 
     def out(self):
-        return int((self.inputs["pll"] and self.enable["pll"]) or (self.inputs["byp"] and self.enable["byp"]))
+        terms = [self.enable[side] for side in ("pll", "byp") if self.inputs[side]]
+        if 1 in terms:
+            return 1
+        if None in terms:
+            raise BenchError("CLK unknown: a clock is high with its enable never cleared")
+        return 0
 
     def side(self):
         on = [side for side in ("pll", "byp") if self.enable[side]]
@@ -213,32 +281,26 @@ class GlitchFreeMux:
         falling = [side for side in ("pll", "byp")
                    if side in changes and self.inputs[side] == 1 and changes[side] == 0]
         sampled = {side: (self._d(side), self.q1[side]) for side in falling}
-        for name, value in changes.items():
-            if name not in self.inputs:
-                raise BenchError(f"mux has no input {name}")
-            if value not in (0, 1):
-                raise BenchError(f"mux input {name} is {value!r}")
-            self.inputs[name] = value
+        self._set(changes)
         for side, (d, q1) in sampled.items():
             self.q1[side], self.enable[side] = d, q1
-        for side in ("pll", "byp"):
-            if self.inputs[f"clr_{side}"]:
-                self.q1[side], self.enable[side] = 0, 0
-            if not self.inputs["rstn"]:
-                self.q1[side] = 0
-                if self.reset_both:
-                    self.enable[side] = 0
+        self._clear()
 
 
-def mux_output(inputs, reset_both=True):
-    """CLK and the side on, from {input name: waveform}. Returns (clk transitions, side changes)."""
+def mux_output(inputs, reset=None, initial=None):
+    """CLK and the side on, from {input name: waveform}. Returns (clk transitions, side changes).
+
+    Every input is low before its first change, unless `initial` gives its power-up level. `reset`
+    is read from analog/gfmux.spice when not given.
+    """
     events = {}
     for name, trace in inputs.items():
         for time, value in trace:
             if value not in (0, 1):
                 raise BenchError(f"{name} is {value!r} at {time} ps")
             events.setdefault(time, {})[name] = value
-    mux = GlitchFreeMux(reset_both)
+    mux = GlitchFreeMux(mux_reset() if reset is None else reset, initial)
+    mux.out()
     clk, sides = [], []
     level, side = 0, "none"
     for time in sorted(events):
@@ -393,7 +455,7 @@ class Closure:
         self.byp = ClockSource("byp", byp_period_ps, byp_first_ps, seed=seed + 1)
         self.ring_phase = ring_phase
         self.divider_delay = int(round(params.divider_delay * 1e12))
-        self.reset_both = reset_clears_both()
+        self.mux_reset = mux_reset()
         self.trace = {name: [] for name in OUTPUTS}
         self.waves = {"ref": [], "byp": [], "rst_n": [], "lo": [], "hi": []}
         self.ref_rises = []
@@ -628,7 +690,7 @@ class Closure:
             inputs[name] = [(time, value) for time, value in self.trace[pin] if value is not None]
         inputs = {name: [(time, value) for time, value in trace if time <= stop_ps]
                   for name, trace in inputs.items()}
-        return mux_output(inputs, self.reset_both)
+        return mux_output(inputs, self.mux_reset)
 
     def unknown_outputs(self, after_ps):
         """Outputs that are X or Z at some time after `after_ps`."""
@@ -664,10 +726,10 @@ def run_cases(names, folder, params_json=None, options=None, runner=None, module
 
     # cocotb hands sys.path to the simulator as PYTHONPATH. The project root goes first, so that
     # the model package wins over benches/model.py when a caller has put benches/ on the path.
-    for folder in (module.parent, ROOT):
-        if str(folder) in sys.path:
-            sys.path.remove(str(folder))
-        sys.path.insert(0, str(folder))
+    for entry in (str(module.parent), str(ROOT)):
+        if entry in sys.path:
+            sys.path.remove(entry)
+        sys.path.insert(0, entry)
     results = {}
     for name in names:
         out = folder / f"{name}.json"
