@@ -1,6 +1,7 @@
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -336,9 +337,13 @@ def main():
     from model import blocks
 
     band, f_mid, _ = blocks.band_for(env, F_TARGET)
-    params = model_blocks(env, band)
-    vvp = compile_logic(env.folder / "logic")
-    t, waves, lines = run_loop(env, band, vvp)
+
+    # The block runs for the model part need only the band, so they run beside the transient
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(model_blocks, env, band)
+        vvp = compile_logic(env.folder / "logic")
+        t, waves, lines = run_loop(env, band, vvp)
+        params = measured.result()
 
     figures, missing = analyse(env, band, t, waves, lines, params)
     figures.update({"band": band, "f_mid_mhz": f_mid / 1e6, "devices": devices})

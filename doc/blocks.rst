@@ -217,9 +217,15 @@ allowed for the drawn converter. The ring's code switches pump the held lines, s
 above vdd, and part of the old code survives each strobe (the hold memory). That is an extra
 pole that the loop model carries. The model's own block measurements give a carry-over of
 0.129, 0.119 and 0.121 at tt, slow and fast (runs build/model/tt, build/model/slow and
-build/model/fast). The converter's gain ripples with the stage period near the ends of its
-range, which sets the model's least and greatest bandwidth (see "bandwidth_low and
-bandwidth_high" in the design failures).
+build/model/fast). The converter's voltage code ripples with the stage period, because tau
+lies between one and two stage periods (Eq. 1), and this sets the model's least and greatest
+bandwidth (see "bandwidth_low and bandwidth_high" in the design failures).
+
+The lo flag watches line 1 and the hi flag line 7. The ring stops answering once line 8 falls
+below its code switches' threshold, near 7.6 lines, so a hi flag on line 8 let the loop's gain
+fall to nothing before it tripped. The model bench gives lo and hi thresholds of 0.64 and 6.76
+lines at tt, 0.46 and 6.77 at slow and 0.40 and 6.58 at fast (runs build/s3/model_tt, model_slow
+and model_fast, schematic).
 
 Divider
 -------
@@ -232,13 +238,19 @@ all three corners. The input to d8 delay at 500 MHz is 405 ps (tt), 585 ps (slow
 Mux and output buffer
 ---------------------
 
-Each side of the glitch-free mux has two kit flip-flops on its own clock's falling edge, the
-enables are cross-coupled, and rstn or that side's clear drops a side even when its clock has
-stopped. The BYP pin buffer is inside the mux. The output buffer is four inverters into the
-0.3 pF fabric load, with fingers of at most 4 µm. Its first stage has its PMOS at 1.1 µm
-(wp = 1.47 wn), so that it stretches the high phase by about as much as the BYP pin, driven by a
-kit buffer into 50 fF, shortens it. With a balanced first stage the BYP high phase at CLK ran
-27 to 57 ps short of the low phase.
+Each side of the glitch-free mux has two kit flip-flops on its own clock's falling edge, and the
+enables are cross-coupled. The side's clear drops both flip-flops at once, even when its clock has
+stopped. rstn clears the first flip-flop at once, but the second, whose output is the side's
+enable, only while that side's clock is low. Its RESET_B comes from a kit a21oi, NOT((rst AND ck)
+OR clr), where ck is the inverted clock that clocks both flip-flops. The gate is NAND(clock,
+enable), so a reset that lands in a high phase lets the phase finish and clears the enable at its
+falling edge. With the clocks running or low during reset both enables are defined at power-up. A
+clock held high through the whole reset leaves its enable unknown until the side's clear drops it.
+The BYP pin buffer is inside the mux. The output buffer is four inverters into the 0.3 pF fabric
+load, with fingers of at most 4 µm. Its first stage has its PMOS at 1.1 µm (wp = 1.47 wn), so that
+it stretches the high phase by about as much as the BYP pin, driven by a kit buffer into 50 fF,
+shortens it. With a balanced first stage the BYP high phase at CLK ran 27 to 57 ps short of the low
+phase.
 
 ``benches/gfmux.sp`` at tt leaves reset with neither side on, switches both ways, and leaves a
 stopped clock after a clear. Before the output buffer's first stage was changed its shortest
@@ -247,6 +259,57 @@ phase was 0.817 ns (BYP at 600 MHz), and the mux and buffer drew 0.56 mW with th
 phase of the deck to be at least 0.8 ns. The deck of the BYP path alone (nominal models, scratch
 runs outside the build tree) gives a high phase at CLK longer than the low phase by 3.6 ps at tt,
 -5.3 ps at slow and 0.2 ps at fast.
+
+A further mux in the deck runs with BYP at 600 MHz selected and is reset in a BYP high phase, in
+a low phase, and for 200 ps inside a high phase. The high phase that the first reset lands in
+runs its full 0.840 ns, CLK stays low until two BYP falling edges after each release, and the
+shortest phase from the first release on is 0.8271 ns, the shortest before the resets (run
+build/mux/pytest_tmp2/gfmux0, schematic, tt). The mux that cleared both flip-flops at once cut
+that phase to 0.533 ns in the same deck (run build/mux/oldnet). The deck's other figures are
+those of the earlier mux within 0.1 ps (run build/mux/gfmux_before), and the mux and buffer now
+draw 0.561 mW, 4 µW more with an a21oi on each ck. The clkout bench at tt without mismatch
+gives 49.041 % duty and a shortest BYP phase of 0.8315 ns with either mux (runs
+build/mux/clkout_tt and build/mux/clkout_tt_before).
+
+Scratch decks (schematic, a mux and output buffer per point) moved a 3 ns reset over a falling
+edge of the selected clock, so that rst reached the mux between 440 ps before and 220 ps after
+the flip-flops' clock edge, 12 points a side (runs build/mux/race/tt, slow and fast). At every
+point the high phase before the edge kept its length within 1.2 ps, CLK stayed low through the
+reset, and the side came back with whole phases. A reset late in a low phase is the weak point.
+The enable's reset then starts while the clock is low, but the flip-flop's reset path is slow
+(280 ps at tt and 350 ps at slow from RESET_B to the enable, runs build/mux/race/probe and
+probe_slow), so the enable can fall after the clock has risen and cut that high phase. The
+earlier mux had the same window.
+
+.. list-table:: Reset moved over a BYP rising edge at 600 MHz, scratch decks, schematic, 50 ps steps
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - rst before BYP rises at the gate, phase cut
+     - Cut high phase
+     - rst before BYP rises, whole phase
+   * - tt
+     - build/mux/race/rise_tt
+     - 155 to 255 ps
+     - 62 to 261 ps
+     - 105 and 305 ps
+   * - slow
+     - build/mux/race/rise_slow
+     - 192 to 342 ps
+     - 162 to 420 ps
+     - 142 and 392 ps
+   * - fast
+     - build/mux/race/rise_fast
+     - 82 to 182 ps
+     - 58 to 337 ps
+     - 32 and 232 ps
+
+Near the edges of the window the outcome is not settled: an earlier run of six points at tt
+gave a 513 ps phase at a point that gave a whole phase here (build/mux/race/rise_tt,
+race_probe.log). Closing the window needs the enable cleared by reset only on a clock that has
+stopped low, which the mux can't tell from a long low phase (BYP runs down to 50 MHz) without a
+timer of more than 10 ns a side.
 
 The clkout bench (``benches/clkout.py``) runs the ring at the corner's band for 500 MHz at mid
 code, with the divider, the mux and the output buffer into 0.3 pF, then switches to BYP at

@@ -86,11 +86,13 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - major
      - The mux leaves reset with neither side on. clr_pll and clr_byp drop a side whose clock
        has stopped. Reset never stops the ring. With BYP stopped, sel keeps the loop side while
-       the lock flag stands.
-     - Logic bench cases byp_stopped and byp_absent. The gfmux deck with a clear while the
-       selected clock is stopped, run by ``tests/test_gfmux.py``. Open: a reset while BYP drives
-       CLK cuts a BYP phase (logic bench cases reset_in_search and reset_in_switch, listed
-       misses).
+       the lock flag stands. The mux reset clears a side's enable only while that side's clock
+       is low, so a reset in a high phase lets the phase finish.
+     - Logic bench cases byp_stopped, byp_absent, reset_in_search and reset_in_switch. The gfmux
+       deck with a clear while the selected clock is stopped and with resets while BYP is
+       selected, run by ``tests/test_gfmux.py``. Open: on transistors a reset that arrives 80 to
+       350 ps before a rising edge of the selected clock, by corner, still cuts the phase that
+       starts there (scratch decks, see "Mux and output buffer" in the blocks).
    * - R9
      - Range and chain margins were rounded against the plan's own factors.
      - minor
@@ -167,9 +169,10 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        band trim dropped, chain at most 8.6 ns on the schematic, every band and corner at least
        15 % inside the limits.
      - Converter bench chain_ns 7.99 to 8.36 ns (runs build/ring/tstc_tt, tstc_slow,
-       tstc_fast). Open: the model bench gives 0.85 to 6.67 MHz at tt, 1.31 to 5.66 MHz at slow
-       and 0.91 to 5.38 MHz at fast (rows bandwidth_low and bandwidth_high missed), and the
-       loop bench's fitted bandwidth at tt is spoiled by the slow settling tail.
+       tstc_fast). Open after three recorded attempts: the model bench gives 1.72 to 4.42 MHz
+       at tt, 1.60 to 5.33 MHz at slow and 0.62 to 5.06 MHz at fast (runs build/s3/model_tt,
+       model_slow and model_fast), so bandwidth_high is missed at slow and fast and
+       bandwidth_low at fast.
    * - D3
      - CI time grows past its aim of 30 minutes, to about 230 CPU minutes with every bench.
      - minor

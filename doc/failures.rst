@@ -407,8 +407,8 @@ not its REF side, leaving its toggle handshake out of step. The structure of the
 and no run showed it. Taking every domain's reset from the same two flip-flops removed it. The
 wrapper's presets then left the REF domain unknown (``sel`` = X in the smoke deck of
 ``tests/test_cosim_smoke.py``), because its 9 ps power-on pulse had no FB edge to pass. The
-wrapper forces the two flip-flops low during that pulse. A reset while BYP drives CLK still cuts
-a BYP phase (see "Mux reset change withdrawn").
+wrapper forces the two flip-flops low during that pulse. A reset while BYP drove CLK still cut
+a BYP phase (see "logic_bench").
 
 Loss of reference too slow at a 75 MHz reference
 ------------------------------------------------
@@ -440,7 +440,8 @@ clkout_fast_slow_rc) and at tt and slow (runs build/clkout/newmux_tt and newmux_
 reset release. The change was withdrawn, and ``analog/gfmux.spice`` is back to clearing both
 flip-flops. The logic bench cases reset_in_search and reset_in_switch stay as listed misses (run
 build/logicbench/run). A fix needs the second flip-flops cleared by a power-on reset, or the cut
-phase prevented elsewhere. Not fixed yet.
+phase prevented elsewhere. The mux now clears them in reset only while their clock is low (see
+"logic_bench").
 
 BYP path phases uneven at CLK
 -----------------------------
@@ -546,6 +547,12 @@ Three faults of the logic bench were found and fixed before its figures were use
 ``$isunknown`` of a concatenation returns 1 in Icarus 13 even when every bit is known, so the
 reset test and the logic bench compare each bit with ``=== 1'bx``.
 
+The case runner reused its folder argument as the loop variable that puts the project root
+first on the path, so every case wrote its result, log and XML into the project root rather
+than its own folder, and two runs in one tree could read each other's results. It came to light
+when the case folders of run build/mux/logic stayed empty. The runner now keeps the folder, and
+run build/mux/logic2 repeats that run with the results in place.
+
 Noise estimate decks
 --------------------
 
@@ -619,6 +626,113 @@ binary bank"). Not fixed yet. Because bandwidth_high already fails, the model ro
 (a chain bias mirror at l = 0.5 µm, which moves bw_max_mhz from 6.67 to 8.85 MHz at tt in run
 build/model/fault/tt) cannot count as caught yet.
 
+Attempt 2
+~~~~~~~~~
+
+The converter alone was changed and measured with the model bench's converter run at each
+variant, the bandwidth then taken with the ring table of the CI run (scratch runs
+build/conv/VARIANT_CORNER, model with parameters from the schematic, not committed). Every
+variant moves hi to line 7, so that hi trips near 6.6 to 7.0 lines, before the ring's gain for
+line 8 falls away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change
+     - tt
+     - slow
+     - fast
+   * - t17, t19
+     - slow inverter footer 12.4 and 11.2 µm (tau toward 1.7 and 1.9 ns)
+     - 0.64 to 6.89, 0.88 to 7.26
+     -
+     -
+   * - t21
+     - footer 10.1 µm (tau about 2.1 ns)
+     - 1.25 to 5.20
+     - 1.49 to 5.41
+     - 1.11 to 5.67
+   * - t24, t27
+     - footer 8.9 and 7.9 µm
+     - 1.43 to 5.50, 0.92 to 6.23
+     -
+     -
+   * - m17, m18
+     - MIM capacitor (13 and 13.4 µm square) for the MOS pair, footer as built
+     - 1.06 to 6.28, 1.02 to 6.89
+     -
+     -
+   * - m20
+     - MIM capacitor 15 µm square
+     - 1.30 to 4.71
+     - 1.68 to 5.69
+     - 1.11 to 4.00
+   * - m22
+     - MIM capacitor 16.5 µm square
+     - 1.31 to 4.48
+     - 1.46 to 5.87
+     - 1.41 to 4.83
+   * - b1, b2
+     - 0.4 pF on the footer bias vbt (as built, and with m20)
+     - 1.02 to 6.73, 1.20 to 4.84
+     -
+     -
+
+Both rows are missed by every variant, in MHz as bw_min to bw_max. Only ramps longer than two
+stage periods smooth the voltage code enough, and they break the paper's Eq. (1): the converter
+bench gives tau 2.07 ns at tt and 2.12 ns at slow for m20, against 2 T_stage of 1.88 and 1.73 ns
+(runs build/conv/bench_m20_tt and bench_m20_slow, eq1_met = 0). No variant was adopted. The runs
+gave the cause: the model factors the loop gain as the ring table's slope per line times the
+converter table's slope per ns, with the ring table taken about one line apart and interpolated.
+The ring at band 16, run at every hold of the converter sweep as built, steps by 0.38 to 0.66 %
+per 0.33 ns of UP, while the voltage code steps by 0.17 to 0.59 lines (run build/conv/fine_base_tt,
+schematic). The code switches' threshold gives each line a shorter and steeper effect on the ring
+than its voltage ramp, which fills the gaps of the code, and a ring table one line apart hides it.
+The ring stops answering above about 7.6 lines (0.05 % over the last step), which is why the
+least bandwidth sat at the hi threshold of 7.70 lines.
+
+Attempt 3
+~~~~~~~~~
+
+Two changes, both kept. hi watches line 7 instead of line 8, which puts its threshold at 6.58 to
+6.77 lines, inside the codes where the ring still answers. The model bench now runs its three
+fine bands (0, 16 and 31) at every hold of the converter sweep instead of one line apart, and the
+model takes the loop gain as the slope of f(band, c(UP)) across one step of the sweep (0.33 ns),
+because the product of the two tables' slopes ripples with knots that do not coincide. The model
+bench gives (runs build/s3/model_tt, model_slow and model_fast, model with parameters from the
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - bw_min_mhz (limit at least 1)
+     - 1.718 (band 31)
+     - 1.602 (band 31)
+     - 0.624 (band 16)
+   * - bw_max_mhz (limit at most 5)
+     - 4.416 (band 5)
+     - 5.332 (band 25)
+     - 5.061 (band 1)
+   * - shape_error_pct
+     - 17.8
+     - 12.3
+     - 22.2
+
+Both rows are met at tt, bandwidth_low at slow too, and both are missed at fast and
+bandwidth_high at slow. At fast the ring itself steps unevenly along the sweep: band 0 moves by
+0.3 to 2.9 MHz per 0.33 ns of UP, and the least bandwidth sits where one step of UP moves it by
+0.6 MHz (code 1.17). The fast corner's lower thresholds let the ring follow more of each line's
+ramp, so the code switches no longer fill the converter's ripple as they do at tt. The shape
+error says how far a band rebuilt from its two coarse codes and the fine bands' shape misses a
+fine band's gain, so the coarse bands' figures carry about that much uncertainty. The rows stay
+open after three recorded attempts. Meeting them needs a converter whose effect on the ring is
+smooth along UP at every corner within Eq. (1), which is a new design of the converter.
+
 duty
 ----
 
@@ -666,6 +780,55 @@ against 20 % (run build/loop/tt1, schematic). At slow it settled (spread 23.6 ps
 model agreement 73 %) but stopped on its spur window, so sign-off kept no figure (run
 build/loop/slow1). Fast was not run. The cause at tt is the slow settling tail above. Not fixed
 yet.
+
+logic_bench
+-----------
+
+Attempt 1
+~~~~~~~~~
+
+The mux's ``rstn`` cleared only the first flip-flop of each side, and the enable followed on the
+side's own falling edge. The logic bench passed, but the enables powered up unknown and the change
+was withdrawn (see "Mux reset change withdrawn").
+
+Attempt 2
+~~~~~~~~~
+
+The enable flip-flop of each side takes its RESET_B from a kit a21oi, NOT((rst AND ck) OR clr),
+where ck is the inverted clock that clocks both flip-flops of the side. ``rstn`` clears the first
+flip-flop at once and the enable only while the side's clock is low, where the NAND gate holds CLK
+whatever the enable does. The side's clear still clears both at any time.
+
+* The logic bench has no failure in its 31 cases and the reset test (run build/mux/logic2, RTL
+  around the model at the plan's figures). reset_in_search and reset_in_switch give a shortest CLK
+  phase of 1.0 and 0.833 ns. The row is met, so the planted logic fault (the reference monitor's
+  two timeouts swapped) now counts: it fails six loss-of-reference cases (run
+  build/mux/fault_logic2, on a copy of the project).
+* The gfmux deck passes ``tests/test_gfmux.py`` at tt (run build/mux/pytest_tmp2/gfmux0,
+  schematic). Its earlier figures moved by less than 0.1 ps against the mux before the change (run
+  build/mux/gfmux_before). A new mux in the deck is reset with BYP at 600 MHz selected, in a high
+  phase, in a low phase and for 200 ps in a high phase. The high phase under the first reset runs
+  its full 0.840 ns, and the shortest phase from the first release on is 0.8271 ns, the same as
+  before the resets. The same deck with the earlier mux cut that phase to 0.533 ns (run
+  build/mux/oldnet, the first 100 ns of the deck).
+* Scratch decks moved a 3 ns reset over a falling edge of the selected clock, 12 points for each
+  side, so that rst reached the mux between 440 ps before and 220 ps after the flip-flops' clock
+  edge (runs build/mux/race/tt, slow and fast, schematic). At every point the high phase before the
+  edge kept its length within 1.2 ps, CLK stayed low during the reset and the side came back with
+  whole phases after release.
+* The clkout bench at tt without mismatch gives 49.041 % duty and a shortest BYP phase of
+  0.8315 ns, against 49.043 % and 0.8315 ns with the earlier mux (runs build/mux/clkout_tt and
+  build/mux/clkout_tt_before, schematic).
+
+A reset that arrives late in a low phase still cuts the next high phase. The enable's reset starts
+while the clock is low, but the enable falls 280 ps later at tt and 350 ps later at slow, after the
+clock has risen. Decks that moved the reset over a rising edge of BYP found high phases of 62 to
+261 ps at tt, 162 to 420 ps at slow and 58 to 337 ps at fast, with rst at the mux 155 to 255, 192
+to 342 and 82 to 182 ps before BYP rose at the gate (runs build/mux/race/rise_tt, rise_slow and
+rise_fast, schematic, 50 ps steps). The earlier mux had the same window, besides cutting every high
+phase. The zero-delay mux of the logic bench does not show it. Closing it needs the enable cleared
+by reset only on a clock that has stopped low, which the mux can't tell from a long low phase (BYP
+runs down to 50 MHz) without a timer of more than 10 ns on each side. The window is not closed yet.
 
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------

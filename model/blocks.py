@@ -38,7 +38,8 @@ COUNT_CYCLES = 3
 WINDOW_MARGIN = 1.1          # slowest() already sits below the band; this covers the edges' phase
 LINE_EDGE = 100e-12
 STEPS_PER_CYCLE = 20
-CODE_SPACING = 1.0           # least code step between fine windows
+CODE_SPACING = 0.1           # least code step between fine windows: every hold of the sweep, because
+                             # the code switches' threshold shapes f within each line
 RING_SETTLE = {"tt": 45e-9, "slow": 80e-9, "fast": 30e-9}   # bias start-up of 30, 67 and 9 ns, with margin
 SLOWEST = {"tt": 200e6, "slow": 140e6, "fast": 250e6}    # below band 0 at all ONE, sizes the band_for windows
 RANGE_LOW = 3.0              # band 31 against band 0, at least

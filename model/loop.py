@@ -222,13 +222,11 @@ def loop_poles(params, band, code):
     """Poles per reference cycle of the loop linearised at this code, locked at f(band, code) / 8.
 
     e(k+1) = e(k) - (K / f0) ((T - D) dc(k) + D dc(k-1)) with dc(k) = m dc(k-1) + (1 - m) S e(k),
-    K = df/dc, S = dc/dUP, m the carry-over and D the time from a ring edge to the new code.
+    K S = df/dUP, m the carry-over and D the time from a ring edge to the new code.
     """
     f0 = params.frequency(band, code)
     period = DIVIDE / f0
-    gain_ring = params.frequency_slope(band, code)
-    gain_converter = params.converter_slope(params.width_for_code(code))
-    g = gain_ring * gain_converter * period / f0
+    g = params.width_slope(band, params.width_for_code(code)) * period / f0
     if g <= 0:
         raise MeasError(f"band {band} code {code:.2f}: loop gain {g:.3f} per cycle is not positive")
     m = params.carry_over

@@ -134,6 +134,21 @@ class CornerParams:
             return 0.0
         return float(self._curves()[0][1](width))
 
+    def width_slope(self, band, width):
+        """df/dUP in Hz per second, across one step of the converter table centred on width.
+
+        The ring table and the converter table have knots at different codes, and the product of
+        their two interpolants' slopes ripples with those knots. The slope of f(band, c(UP)) over
+        the sweep's own step is the finest one the measurement resolves.
+        """
+        widths = np.asarray(self.up_width, dtype=float)
+        if not widths[0] <= width <= widths[-1]:
+            return 0.0
+        half = 0.5 * float(np.median(np.diff(widths)))
+        low, high = max(width - half, widths[0]), min(width + half, widths[-1])
+        rise = self.frequency(band, self.converter_code(high)) - self.frequency(band, self.converter_code(low))
+        return rise / (high - low)
+
     def width_for_code(self, code):
         """The narrowest UP width that settles at this code."""
         widths = np.asarray(self.up_width)

@@ -79,6 +79,21 @@ def test_delay_model_agrees_with_edges():
     assert model.decay_per_cycle(pw[3:]) == pytest.approx(dominant, abs=0.005)
 
 
+def test_width_slope_sees_the_composite_curve():
+    """A converter that ripples against a ring that undoes it: f(c(UP)) is a straight line."""
+    widths = np.array([0.2e-9 + 0.33e-9 * k for k in range(25)])
+    codes = 0.95e9 * (widths - 0.2e-9) + 0.12 * np.sin(2 * math.pi * widths / 0.99e-9)
+    slope = 3e6 / 1e-9
+    params = CornerParams(corner="tt", source="test", f_ref=F_REF, pfd_delay=0.0, pfd_reset=0.0,
+                          divider_delay=0.0, strobe_delay=0.0, up_width=widths.tolist(), code=codes.tolist(),
+                          carry_over=0.0, cal_code=4.0, lo_threshold=0.5, hi_threshold=7.0,
+                          ring_code=codes.tolist(), ring_frequency=[(F0 + slope * (widths - 2e-9)).tolist()])
+    for k in (5, 11, 17):
+        middle = 0.5 * (widths[k] + widths[k + 1])
+        assert params.width_slope(0, middle) == pytest.approx(slope, rel=1e-6)
+    assert params.width_slope(0, widths[-1] + 1e-9) == 0.0
+
+
 # SIGN AND FILES
 
 def test_swapped_ring_sign_is_refused():
