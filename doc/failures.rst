@@ -830,6 +830,18 @@ phase. The zero-delay mux of the logic bench does not show it. Closing it needs 
 by reset only on a clock that has stopped low, which the mux can't tell from a long low phase (BYP
 runs down to 50 MHz) without a timer of more than 10 ns on each side. The window is not closed yet.
 
+Attempt 2
+~~~~~~~~~
+
+With hi on line 7 and the model's loop gain taken across one step of the converter sweep (see
+"bandwidth_low and bandwidth_high", attempt 3), the loop bench at tt settled 200 ns after cal
+was released, with no slip, 5 cycles at the lo rail, 0.59 ps of spread over the last 16 cycles,
+locked = 1 and LOCKED at 412 ns, spur -62.7 dBc and 3.85 mW in all (run build/s3/loop_tt,
+schematic, 70 CPU minutes). The pulse-width sequences of model and transistors differ by at most
+1.5 % of the step, but the bandwidth fitted to the transistor loop's decay is 2.02 MHz against
+2.68 MHz fitted to the model's, so model_agreement is 32.9 % against 20 %. Missed. The slow tail
+of attempt 1 did not appear in this run.
+
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------
 
