@@ -134,7 +134,7 @@ wrdata code.txt {' '.join(LINES)}
 
 def run_loop(env, band, vvp):
     folder = env.folder / "loop"
-    log = spice.run(loop_deck(env, band, vvp), folder, "loop", timeout_s=5400)
+    log = spice.run(loop_deck(env, band, vvp), folder, "loop", timeout_s=6300)
     check_temperature(log, env.temp)
     t, waves = spice.read_wrdata(folder / "loop.txt", VECTORS)
     tc, lines = spice.read_wrdata(folder / "code.txt", LINES)

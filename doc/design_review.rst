@@ -178,9 +178,10 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - minor
      - The loop bench's model part measures only its own band; noise only at slow; pytest
        beside sign-off; a CPU budget per bench in the README.
-     - Open: the benches exceed their budgets at one corner (ring 11 to 12, model 19 to 25,
-       loop 45 to 53, bypass 22 to 26 CPU minutes, clkout about 2 minutes a sample), and the
-       README does not yet record the CPU time of each bench or the CI wall time.
+     - The README's CPU table, from the CI run of commit 26b367f. The loop bench's block runs
+       go beside its transient. Open: the benches exceed their budgets at one corner (ring 11
+       to 12, model 36 to 40, loop 67 to 91, bypass 26 to 32 CPU minutes, clkout 2.4 to 2.9
+       minutes a sample), and CI takes about 100 minutes.
    * - D4
      - The flow would time FB at the reference rate, while FB reaches about 142 MHz at fast
        during band search and in the top band.

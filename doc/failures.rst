@@ -839,8 +839,11 @@ was released, with no slip, 5 cycles at the lo rail, 0.59 ps of spread over the 
 locked = 1 and LOCKED at 412 ns, spur -62.7 dBc and 3.85 mW in all (run build/s3/loop_tt,
 schematic, 70 CPU minutes). The pulse-width sequences of model and transistors differ by at most
 1.5 % of the step, but the bandwidth fitted to the transistor loop's decay is 2.02 MHz against
-2.68 MHz fitted to the model's, so model_agreement is 32.9 % against 20 %. Missed. The slow tail
-of attempt 1 did not appear in this run.
+2.68 MHz fitted to the model's, so model_agreement is 32.9 % against 20 %. Missed. Over cycles 5
+to 10 both decay at 0.75 to 0.77 a cycle (step.txt of that run). The fit starts once the width is
+within 0.4 ns of its final value, where the transistor loop's slow tail (0.79 to 0.88 a cycle over
+cycles 12 to 25) sets it, while the model keeps 0.75. The tail ends inside the run, so the last
+16 cycles hold.
 
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------
@@ -850,6 +853,11 @@ fast ran past the 60 minutes that the bench allowed one ngspice run, and the ben
 so the rows lock_typical, lock, ref_spur, power and model_agreement got no figure at those
 corners (the CI run of ``.ci/run`` on a clean clone, build/signoff/laupel/spec/loop/tt and fast).
 The slow corner finished inside the limit and locked: no slip, 9.6 ps of spread over the last 16
-cycles, spur -64.5 dBc. The limit on the transient is now 90 minutes and the bench's own
-sign-off limit 115 minutes. The figures at tt and fast were not measured again before this was
-written down.
+cycles, spur -64.5 dBc. The limit on the transient was raised to 90 minutes and the bench's own
+sign-off limit to 115 minutes.
+
+In the next ``.ci/run`` on a clean clone, with the loop bench's block runs beside its transient
+and every bench sharing the 8 cores, the transient at fast took 89 minutes, a minute inside that
+limit (build/signoff/laupel/spec/loop/fast, 90.8 CPU minutes for the bench). It locked. The limit
+on the transient is now 105 minutes and the bench's own limit 120 minutes, which have not been
+through a CI run yet.

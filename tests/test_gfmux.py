@@ -44,7 +44,8 @@ def figures(tmp_path_factory):
 
     text = DECK.read_text()
     assert "../analog/" in text
-    log = run(text.replace("../analog/", f"{ANALOG}/"), folder, "gfmux")
+    # The deck runs beside sign-off on shared cores, where it took over 30 minutes
+    log = run(text.replace("../analog/", f"{ANALOG}/"), folder, "gfmux", timeout_s=5400)
     return measures(log, FIGURES)
 
 

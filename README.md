@@ -23,72 +23,67 @@ the fabric clock to the BYP pin when the reference stops.
 ## Results
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
-clone on 2026-12-21 (schematic benches with junction areas and estimated wire loads, no extracted
-layout yet). `signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the same figures for
-one bench at one corner. Limits are the specification's; a dash marks a figure that no row
-binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
+clone of commit 26b367f on 2026-12-21 (schematic benches with junction areas and estimated wire
+loads, no extracted layout yet). `signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the
+same figures for one bench at one corner. Limits are the specification's; a dash marks a figure
+that no row binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
 
 | Figure | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop reaches and holds lock (`locked`: bench verdict and LOCKED) | 1 | - | 1 | - | loop | schematic |
-| Slips after cal release | - | - | 0 | - | loop | schematic |
-| Spread of REF to FB over the last 16 cycles | ±20 ps | - | 9.6 | - | loop | schematic |
-| Reference spur at CLK (dBc) | -32 | - | -64.5 | - | loop | schematic |
-| Loop bandwidth fitted to the settling (MHz) | - | - | 1.29 | - | loop | schematic |
-| Model against transistors, phase step (%) | 20 | - | 109 | - | loop | model and schematic |
-| Power of the whole IP at tt (mW) | 14 | - | - | - | loop | schematic and logic estimate |
-| Least loop bandwidth over every band and code (MHz) | at least 1 | 0.85 | 1.31 | 0.91 | model | model |
-| Greatest loop bandwidth over every band and code (MHz) | at most 5 | 6.67 | 5.66 | 5.38 | model | model |
-| Cold start to LOCKED at 50 MHz, worst of the sweep (µs) | at most 5 | 4.08 | 4.11 | 3.71 | model | model and RTL |
-| Random jitter, 10 kHz to 20 MHz, estimated from device noise (ps) | 12 at slow | - | 6.18 | - | model | model with schematic sensitivities |
+| Loop reaches and holds lock (`locked`: bench verdict and LOCKED) | 1 | 1 | 1 | 1 | loop | schematic |
+| Slips after cal release | - | 0 | 0 | 0 | loop | schematic |
+| Spread of REF to FB over the last 16 cycles | ±20 ps | 0.6 | 9.1 | 1.9 | loop | schematic |
+| Reference spur at CLK (dBc) | -32 | -62.7 | -64.1 | -62.5 | loop | schematic |
+| Loop bandwidth fitted to the settling (MHz) | - | 2.02 | 1.29 | 1.76 | loop | schematic |
+| Model against transistors, phase step (%) | 20 | 33 | 116 | 107 | loop | model and schematic |
+| Power of the whole IP at tt (mW) | 14 | 3.85 | - | - | loop | schematic and logic estimate |
+| Least loop bandwidth over every band and code (MHz) | at least 1 | 1.72 | 1.60 | 0.62 | model | model |
+| Greatest loop bandwidth over every band and code (MHz) | at most 5 | 4.42 | 5.33 | 5.06 | model | model |
+| Cold start to LOCKED at 50 MHz, worst of the sweep (µs) | at most 5 | 4.08 | 4.10 | 4.36 | model | model and RTL |
+| Random jitter, 10 kHz to 20 MHz, estimated from device noise (ps) | 12 at slow | - | 6.12 | - | model | model with schematic sensitivities |
 | Lowest frequency of band 0 (MHz) | at most 400 | 308 | 229 | 389 | ring | schematic |
 | Highest frequency of band 31 (MHz) | at least 600 | 847 | 613 | 1106 | ring | schematic |
 | Least overlap of adjacent bands (%) | at least 25 | 59.9 | 60.6 | 59.6 | ring | schematic |
-| Greatest band step in the bands a corner uses (%) | - | 3.97 | 4.41 | 3.18 | ring | schematic |
+| Greatest band step in the bands a corner uses (%) | - | 3.97 | 4.41 | 3.15 | ring | schematic |
 | Loss of reference to BYP at CLK, BYP 50 / 600 MHz (periods) | at most 8 | 6.89 / 4.12 | 6.89 / 4.13 | 6.88 / 4.12 | bypass | schematic and RTL |
-| Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.984 / 0.830 | 0.950 / 0.828 | 0.946 / 0.832 | bypass | schematic and RTL |
-| Duty cycle at CLK, 12 mismatch samples (%) | 45 to 55 | 48.66 to 49.90 | 52.21 to 53.75 | 46.59 to 47.78 | clkout | schematic |
-| Shortest CLK phase, BYP at 600 MHz, 12 mismatch samples (ns) | at least 0.8 | 0.824 to 0.833 | 0.822 to 0.830 | 0.826 to 0.832 | clkout | schematic |
-| Failed checks of the logic bench and reset test | 0 | 2 | | | logic | RTL and model |
+| Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.984 / 0.831 | 0.950 / 0.828 | 0.946 / 0.832 | bypass | schematic and RTL |
+| Duty cycle at CLK, 12 mismatch samples (%) | 45 to 55 | 48.51 to 50.00 | 52.13 to 53.90 | 46.39 to 47.85 | clkout | schematic |
+| Shortest CLK phase, BYP at 600 MHz, 12 mismatch samples (ns) | at least 0.8 | 0.823 to 0.833 | 0.813 to 0.830 | 0.825 to 0.832 | clkout | schematic |
+| Failed checks of the logic bench and reset test | 0 | 0 | | | logic | RTL and model |
 
 The model figures come from the edge-by-edge loop in `model/`, whose converter c(PW), carry-over,
 ring f(band, code), PFD and divider delays the bench measures afresh on the schematic at its
-corner. Cold start closes the RTL in Icarus around that model with cocotb. The jitter figure is an
-estimate from device noise: the ring's impulse sensitivity from 26 charge kicks in one transient,
-`.noise` at 24 points of its cycle, and the edge noise of the converter, PFD, REF buffer and
-divider, each shaped by the model's loop. The ring contributes 84 % of it, mostly through the
-pull-up's flicker noise. Spreads of noiseless runs are settling, never random jitter.
+corner. The ring is measured at every hold of the converter sweep in three bands, and the loop
+gain is the slope of f(band, c(PW)) across one step of that sweep. Cold start closes the RTL in
+Icarus around that model with cocotb. The jitter figure is an estimate from device noise: the
+ring's impulse sensitivity from 26 charge kicks in one transient, `.noise` at 24 points of its
+cycle, and the edge noise of the converter, PFD, REF buffer and divider, each shaped by the
+model's loop. The ring contributes 82 % of it and the converter 16 %. Spreads of noiseless runs
+are settling, never random jitter.
 
 ![Phase noise by source at the slow corner](doc/plots/phase_noise.png)
 
 ![Ring tuning per band at the three corners](doc/plots/tuning.png)
 
-![Lock transient at slow](doc/plots/lock_slow.png)
+![Lock transient at tt](doc/plots/lock_tt.png)
 
-The tuning plot and the lock transient come from the ring and loop benches of that CI run, the
-phase noise plot from its model bench at slow (`tools/plots.py` and `tools/plot_noise.py`).
-
-In that run the whole-loop transient at tt and fast was stopped by the bench's own 60 minute
-limit on one ngspice run, so the loop rows carry no figure there (dashes above). The limit is now
-90 minutes. The last tt figures on the present circuits come from an earlier 0.8 µs run of the
-same bench with a later cal release (run build/loop/tt1, schematic, not committed): no slip,
-LOCKED asserted, but 125.6 ps of spread over the last 16 cycles because of the tail described
-below, so locked = 0, spur -61.4 dBc, analog power 1.80 mW, logic power 1.93 mW (OpenSTA at the
-typical Liberty), 3.73 mW in all.
+The plots come from the loop, ring and model benches of that CI run (`tools/plots.py` and
+`tools/plot_noise.py`). The lock transient shows the slow tail: line 5 drifts from 1.2 to 1.1 V
+while line 4 sits near 0.2 V, below the code switches' threshold.
 
 What is open stands in `signoff/pending`, each row with its reason. In short:
 
-- The loop bandwidth over every band and code misses 1 to 5 MHz in the model (0.85 to 6.7 MHz at
-  tt). At the hi flag's threshold the converter's gain has collapsed, and its gain per ns ripples
-  with the stage period where it peaks. This is one recorded attempt (the D2 redesign).
-- With the capacitor bank, the held ONE lines of the converter drift for about 140 ns after a
-  step, so the loop at tt settles with a slow tail. The loop bench runs 1.0 µs instead of the
-  planned 0.8 µs so that the tail falls inside the lock window. The tail also puts the fitted
-  bandwidths of model and transistors far apart, so model_agreement is open.
-- A reset while BYP drives CLK cuts a BYP phase through the mux's reset, two listed misses of the
-  logic bench.
-- None of the four planted faults is in CI: the circuit and logic faults guard rows that are not
-  met yet, and the ring fault waits for CI time.
+- The loop bandwidth over every band and code meets 1 to 5 MHz in the model at tt (1.72 to
+  4.42 MHz) but not at slow (up to 5.33 MHz) or fast (0.62 to 5.06 MHz), because the converter's
+  effect on the ring ripples with the stage period. Three attempts are recorded in
+  `doc/failures.rst`; meeting the rows needs a new converter design.
+- The transistor loop settles with a slow tail after its fast decay, so the bandwidth fitted near
+  the final width is lower than the model's (model_agreement 33 % at tt, 107 to 116 % at slow
+  and fast), while the pulse-width sequences agree within a few percent of the step at tt.
+- A reset that reaches the mux 80 to 350 ps before a rising edge of the selected clock still cuts
+  that phase on transistors; the logic bench, whose mux model has no delay, passes.
+- The ring and converter-model faults are not in CI: the first for CI time, the second because
+  bandwidth_high fails on the clean design.
 - The logic's OpenROAD flow, the converter's layout, the bring-up code and the datasheet are not
   built yet.
 
@@ -99,21 +94,23 @@ The benches run one ngspice thread each; signoff runs them in parallel on 8 core
 | Bench | Runs in CI | CPU a run | Notes |
 |---|---|---|---|
 | ring | 3 | 11 to 12 min (runs build/ring/ring2_*, not printed by the bench) | all 32 bands at both extreme codes in one transient |
-| model | 3 | 24 to 28 min | blocks, every band's f(code), cold start in Icarus; noise adds about 4 min at slow |
-| loop | 3 | 64 min at slow (tt and fast were stopped after 60 min of transient) | 1.0 us of the whole transistor loop with the RTL co-simulated, after its band's blocks |
-| clkout | 36 (12 samples at 3 corners) | 2.1 to 2.8 min | 54 ns of ring, mux and buffer |
-| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 25 to 31 min | band search, RTL sweep, one transistor run of about 0.3 us |
-| logic | 1 | about 1.5 min | 31 cocotb cases and the reset test |
-| pytest | 1, beside sign-off | about 19 min wall | the gfmux deck takes 13 CPU minutes of it |
+| model | 3 | 36 to 40 min | blocks with the ring at every hold of the converter sweep in three bands, every band's f(code), cold start in Icarus; noise adds about 4 min at slow |
+| loop | 3 | 67 to 91 min | 1.0 us of the whole transistor loop with the RTL co-simulated, beside its band's block runs |
+| clkout | 36 (12 samples at 3 corners) | 2.4 to 2.9 min | 54 ns of ring, mux and buffer |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 26 to 32 min | band search, RTL sweep, one transistor run of about 0.3 us |
+| logic | 1, and once more for its fault | about 1.5 min | 31 cocotb cases and the reset test |
+| pytest | 1, beside sign-off | about 32 min wall | the gfmux deck, four muxes in one transient, takes most of it |
 
-The last `.ci/run` on a clean clone took about 6100 s on 8 cores (pytest beside sign-off) and ended
-SIGNOFF FAIL, because the loop bench stopped its own transient at tt and fast (see above). With
-the longer limit the loop bench alone is expected to take about 85 to 90 minutes, set by the
-1.0 µs transient, so CI runs far past its 30 minute aim and close to its 120 minute limit. The
-planted ring fault (`tests/faults/fault_circuit.patch`) was caught in that run (band_overlap),
-but its reruns of the ring bench at three corners came after every row and took 1268 s, so its
-`[[fault]]` entry is left out until the benches are shorter. The plan's budgets were 20 CPU minutes for the loop bench, 8 for the model bench, 6
-for a bypass run and 2 for the ring bench.
+The last `.ci/run` on a clean clone (commit 26b367f) took about 100 minutes on 8 cores: 93
+minutes of sign-off rows, set by the loop bench's transient at fast (89 minutes), and 99 s for
+the planted logic fault, which was caught. Sign-off ended SIGNOFF OPEN, but the run failed,
+because the gfmux deck in pytest ran past its own 30 minute limit on the shared cores (341
+tests passed, the deck's 8 errored). That limit is now 90 minutes, and the loop transient's 105
+minutes, which have not been through a CI run. CI runs far past its 30 minute aim. The planted
+ring fault (`tests/faults/fault_circuit.patch`) was caught in an earlier CI run (band_overlap),
+but its reruns of the ring bench come after every row and would add about 20 minutes, so its
+`[[fault]]` entry is left out until the benches are shorter. The plan's budgets were 20 CPU
+minutes for the loop bench, 8 for the model bench, 6 for a bypass run and 2 for the ring bench.
 
 ## Set-up and use
 
