@@ -159,8 +159,9 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        most 5 % where used.
      - Ring bench figures band_step_min_pct and band_step_max_pct at every corner, 1.88 to
        4.87 % (runs build/ring/ring2_tt, ring2_slow, ring2_fast). Logic bench cases
-       edge_zone_high, edge_zone_low and cold_start_50_tt. Open: cold_start_50_slow and
-       cold_start_50_fast have not run on the slow and fast parameter sets.
+       edge_zone_high, edge_zone_low and cold_start_50_tt, cold_start_50_slow and
+       cold_start_50_fast, the last two on the slow and fast parameter sets, all passed in the
+       CI run of commit 26b367f.
    * - D2
      - The loop bandwidth sat near its upper limit (4.33 MHz at tt), and slowing the chain to
        lower it would take the chain past the converter's 9.5 ns.
