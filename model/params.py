@@ -100,20 +100,18 @@ class CornerParams:
         return list(self.ring_bands) if self.ring_bands else list(range(len(self.ring_frequency)))
 
     def row(self, band):
-        return self._curves()[1][band][0].y
+        return self._curves()[1][band].y
 
     def _curves(self):
         # Monotone cubic through each table, so that the edge model and the linearised loop see one
-        # slope. Cached against the lists they came from, because the loop asks at every edge.
+        # curve. Cached against the lists they came from, because the loop asks at every edge.
         key = tuple(id(getattr(self, name)) for name in ("up_width", "code", "ring_code", "ring_frequency", "ring_bands"))
         if getattr(self, "_cache_key", None) != key:
             converter = PchipInterpolator(np.asarray(self.up_width, dtype=float), np.asarray(self.code, dtype=float))
             grid = np.asarray(self.ring_code, dtype=float)
-            rows = {}
-            for band, row in zip(self.bands, self.ring_frequency):
-                curve = PchipInterpolator(grid, np.asarray(row, dtype=float))
-                rows[band] = (curve, curve.derivative())
-            self._cache = ((converter, converter.derivative()), rows)
+            rows = {band: PchipInterpolator(grid, np.asarray(row, dtype=float))
+                    for band, row in zip(self.bands, self.ring_frequency)}
+            self._cache = (converter, rows)
             self._cache_key = key
         return self._cache
 
@@ -126,13 +124,7 @@ class CornerParams:
     def converter_code(self, width):
         """Settled code for an UP pulse of this width (the table's ends hold beyond it)."""
         width = min(max(width, self.up_width[0]), self.up_width[-1])
-        return float(self._curves()[0][0](width))
-
-    def converter_slope(self, width):
-        """dc/dUP in lines per second."""
-        if not self.up_width[0] <= width <= self.up_width[-1]:
-            return 0.0
-        return float(self._curves()[0][1](width))
+        return float(self._curves()[0](width))
 
     def width_slope(self, band, width):
         """df/dUP in Hz per second, across one step of the converter table centred on width.
@@ -162,14 +154,8 @@ class CornerParams:
         return float(brentq(lambda w: self.converter_code(w) - code, widths[k - 1], widths[k], xtol=1e-16))
 
     def frequency(self, band, code):
-        curve = self._ring(band)[0]
+        curve = self._ring(band)
         return float(curve(min(max(code, self.ring_code[0]), self.ring_code[-1])))
-
-    def frequency_slope(self, band, code):
-        """df/dc in Hz per line."""
-        if not self.ring_code[0] <= code <= self.ring_code[-1]:
-            return 0.0
-        return float(self._ring(band)[1](code))
 
     def code_for_frequency(self, band, frequency):
         low, high = self.frequency(band, self.ring_code[0]), self.frequency(band, self.ring_code[-1])
