@@ -1,4 +1,5 @@
 import math
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +16,7 @@ from meas import MeasError, edges, loop, power, spice, spur  # noqa: E402
 F_REF = 62.5e6
 T_REF = 1 / F_REF
 F_TARGET = 500e6
+DIVIDE = 8               # ring cycles a REF cycle
 T_BYP = 1 / 50e6         # the slowest bypass clock, so the switch to the loop takes longest
 RAMP = 5e-9              # supply ramp at power-up
 REF_DELAY = 0.5e-9       # first REF edge, after the wrapper's presets at 12 ps
@@ -22,13 +24,25 @@ ALIGN_AT = 90e-9         # the last search step ends here, with the bias up at e
 REQUEST = (15e-9, 110e-9)
 LOCK_WINDOW = 8          # REF cycles, the least the register takes
 ALIGN_TIMER = 28         # ALIGN has waited this many REF cycles at ALIGN_AT, so cal falls within 4
-STOP = 1.0e-6            # the held code's slow tail at tt needs about 0.6 us after release to fall inside the lock window
+STOP = 1.0e-6            # settling run: release near 0.16 us, then the decay to the lock window
 MAX_DEVICES = 1500
 WINDOW = 16              # REF cycles judged for lock
-SPUR_CYCLES = 8          # REF cycles of spur and power, with CLK on the loop side
 TOLERANCE = 20e-12
 CORE = ROOT / "analog" / "laupel_core.spice"
 
+# Settling run: the ring and divider as a model fitted to this corner's ring windows
+SETTLE_KEEP = ("xbias", "xpfd", "xtstc", "xdecap")
+SETTLE_DROP = ("xring", "xdiv", "xmux", "xbuf", "cw_mux")
+PHASE_START = 4.5        # ring cycles; FB low at the start, first rise 3.5 ring cycles after en
+SHARPNESS = 60           # tanh gain on the divided phase: edges near 2 % of a ring cycle
+
+# Lock run: the whole transistor loop started in lock, with a phase step
+LOCK_CYCLES = 10         # REF cycles on transistors
+PHASE_STEP = 0.5e-9      # REF leads its lock phase by this much more at the first edge
+SPUR_CYCLES = 8          # the last REF cycles of the lock run, for spur and power
+PROBE_STOP = 24e-9       # FB phase with REF held low
+EARLIEST_REF = 0.5e-9    # first REF edge, after the wrapper's presets at 12 ps
+SEL_LOOP = 0             # analog/gfmux.spice takes the loop side with sel low
 CORE_CONTROLS = ["band4", "band3", "band2", "band1", "band0", "cal", "sel", "en", "clr_pll", "clr_byp", "rstn"]
 LOGIC_NODES = {
     "ref": "ref", "fb": "fb", "ring4": "d4", "byp": "byp", "rstn": "rst_n", "lo": "lo", "hi": "hi",
@@ -37,8 +51,12 @@ LOGIC_NODES = {
     "clr_pll": "clr_pll_l", "clr_byp": "clr_byp_l", "mux_rstn": "rstn_l",
     "locked": "locked_l", "lost_ref": "lost_ref_l", "ack": "ack_l",
 }
-VECTORS = ["v(ref)", "v(fb)", "v(clk)", "v(up)", "v(dn)", "v(lo)", "v(hi)", "v(cal)", "v(sel)",
-           "v(locked_l)", "v(lost_ref_l)", "v(ack_l)", "i(vsup)"]
+# The lock run leaves the register port idle: the wrapper ties inputs it is not given low
+LOCK_LOGIC_NODES = {port: node for port, node in LOGIC_NODES.items()
+                    if port not in ("req", "we") and not port.startswith(("addr", "wdata"))}
+SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(lo)", "v(hi)", "v(cal)",
+                  "v(locked_l)", "v(lost_ref_l)", "v(ack_l)"]
+LOCK_VECTORS = ["v(ref)", "v(fb)", "v(clk)", "v(up)", "v(dn)", "v(sel)", "v(locked_l)", "v(lost_ref_l)", "i(vsup)"]
 LINES = [f"v(xcore.st{k})" for k in range(1, 9)]
 
 
@@ -79,20 +97,18 @@ Vrst_n rst_n 0 {env.vdd}
 """
 
 
-# DECK
+# DECKS
 
-def loop_deck(env, band, vvp):
-    vdd = env.vdd
+def supplies_and_clocks(ref_source):
     edge = 60e-12
-    lines = [env.preamble(f"whole loop with the logic, band {band}", STDCELLS, CORE)]
-    lines.append(f"""
+    return f"""
 * SUPPLIES
 Vsup vsup 0 pwl(0 0 {RAMP} {{vdd}})
 Rgrid vsup vdd 1
 Vdrv vdrv 0 {{vdd}}
 
 * REFERENCE through a kit buffer
-Vref refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.4e} {edge:.4e} {edge:.4e} {T_REF / 2 - edge:.5e} {T_REF:.5e})
+Vref refsrc 0 {ref_source}
 Rsrc refsrc refpin 50
 Xrefbuf ref refpin vdrv 0 sg13g2_buf_2
 
@@ -100,12 +116,180 @@ Xrefbuf ref refpin vdrv 0 sg13g2_buf_2
 Vbyp bypsrc 0 pulse(0 {{vdd}} {REF_DELAY:.4e} {edge:.4e} {edge:.4e} {T_BYP / 2 - edge:.5e} {T_BYP:.5e})
 Rbypsrc bypsrc byppin 50
 Xbypbuf byp byppin vdrv 0 sg13g2_buf_2
-""")
-    lines.append(logic_block(env, band, vvp))
-    lines.append("\n* CONTROLS from the logic through kit buffers\n")
-    for name in CORE_CONTROLS:
-        lines.append(f"X{name}buf {name} {name}_l vdrv 0 sg13g2_buf_1\n")
+"""
+
+
+def ref_pulse(first):
+    edge = 60e-12
+    return f"pulse(0 {{vdd}} {first:.5e} {edge:.4e} {edge:.4e} {T_REF / 2 - edge:.5e} {T_REF:.5e})"
+
+
+def control_buffers(names):
+    return "\n* CONTROLS from the logic through kit buffers\n" + "".join(
+        f"X{name}buf {name} {name}_l vdrv 0 sg13g2_buf_1\n" for name in names)
+
+
+def core_body(core_text):
+    """Element lines of laupel_core, continuation lines joined, keyed by their lower-case name."""
+    body, inside = [], False
+    for raw in core_text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if body and inside:
+                body[-1] += " " + line[1:].strip()
+            continue
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            inside = True
+            continue
+        if head == ".ends":
+            break
+        if inside:
+            body.append(line)
+    return [(line.split()[0].lower(), line) for line in body]
+
+
+def code_switch_width(netlist_text, band):
+    """Width in um of the code switches that one line drives on one ring node in this band: the fixed
+    cell's, and each bank bit's that is in (a bank bit is in while its band bit is low)."""
+    def width(cell):
+        match = re.search(rf"\.subckt\s+{cell}\b.*?^XS1\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+w=([0-9.]+)u", netlist_text,
+                          re.S | re.M | re.I)
+        if not match:
+            raise MeasError(f"no code switch XS1 in {cell}")
+        return float(match.group(1))
+
+    bits = [width(f"ring_bit{bit}") for bit in range(5)]
+    return width("ring_fixed") + sum(w for bit, w in enumerate(bits) if not (band >> bit) & 1)
+
+
+def ring_model(env, params, band, netlist_text):
+    """The ring and divider of one band as a phase integrator, for the settling run only.
+
+    f(code) is the model's table for this band, measured in this corner's ring windows at every hold
+    of the converter sweep, with the code read from the lines as the model reads it. The lines keep
+    their load: the band's code switches on three nodes that swing with the model's own phase, 120
+    degrees apart, as the ring's nodes do, with smooth edges (a tanh of a sine) that set no breakpoints.
+    """
+    vdd = env.vdd
+    if band not in params.bands:
+        raise MeasError(f"band {band} is not in the model's ring table")
+    codes = np.asarray(params.ring_code, dtype=float)
+    freqs = np.asarray(params.ring_frequency[params.bands.index(band)], dtype=float)
+    table = ", ".join(f"{c:.5f}, {f * 1e-9:.6f}" for c, f in zip(codes, freqs))
+    total = " + ".join(f"v(st{k})" for k in range(1, 9))
+    width = code_switch_width(netlist_text, band)
+    lines = [
+        f"* RING MODEL, band {band}: the frequency against the code from this corner's ring windows, in GHz",
+        f"Bcode code vss V = max(0, min(8, 8 - ({total}) / {vdd:.4f}))",
+        f"Bphase vss phase I = 1e-3 * pwl(v(code), {table}) * 0.5 * (1 + tanh(40 * (v(en) / {vdd:.4f} - 0.5)))",
+        "* phase integrator of the model: 1 V a ring cycle",
+        "Cphase phase vss 1e-12",
+        f"Bd4 d4i vss V = {vdd / 2:.4f} * (1 + tanh({SHARPNESS} * sin(pi * v(phase) / 2)))",
+        f"Bfb fbi vss V = {vdd / 2:.4f} * (1 + tanh({SHARPNESS} * sin(pi * v(phase) / {DIVIDE // 2})))",
+        "* the divider's outputs through kit buffers, with real edges into the PFD and the logic",
+        "Xd4buf d4 d4i vdd vss sg13g2_buf_1",
+        "Xfbbuf fb fbi vdd vss sg13g2_buf_1",
+        f"* CODE LOADS: {width:.4f} um of code switch a line a ring node in band {band}",
+    ]
+    for node in range(3):
+        lines.append(f"Brn{node + 1} rn{node + 1} vss V = {vdd / 2:.4f} * (1 + tanh(3 * sin(2 * pi * (v(phase) - {node / 3:.6f}))))")
+        for line in range(1, 9):
+            lines.append(f"XL{line}_{node + 1} rn{node + 1} st{line} rn{node + 1} vss sg13_lv_nmos w={width:.4f}u l=0.13u")
+    return "\n".join(lines) + "\n"
+
+
+SETTLE_PORTS = "ref byp fb d4 up dn lo hi cal en vdd vss"
+
+
+def settle_core(core_text, ring_lines):
+    """laupel_core with its ring, divider and output path replaced by the ring model."""
+    body = core_body(core_text)
+    names = {name for name, _ in body}
+    missing = [name for name in SETTLE_KEEP + SETTLE_DROP if name not in names]
+    if missing:
+        raise MeasError(f"laupel_core has no {', '.join(missing)}")
+    kept = []
+    for name, line in body:
+        if name in SETTLE_DROP:
+            continue
+        if name in SETTLE_KEEP or (name.startswith("cw_") and name not in SETTLE_DROP):
+            kept.append(line)
+        else:
+            raise MeasError(f"laupel_core holds {name}, which the settling run does not place")
+    return (f".subckt laupel_settle {SETTLE_PORTS}\n" + "\n".join(kept) + "\n" + ring_lines
+            + ".ends laupel_settle\n")
+
+
+def settle_deck(env, band, vvp, params, netlist_text):
+    """Settling run: the logic releases cal as the product does, with the ring model in the loop."""
+    core = settle_core(CORE.read_text(), ring_model(env, params, band, netlist_text))
+    names = ["band4", "band3", "band2", "band1", "band0", "cal", "en"]
+    lines = [env.preamble(f"settling run with the ring model, band {band}", STDCELLS), core,
+             supplies_and_clocks(ref_pulse(REF_DELAY)), logic_block(env, band, vvp), control_buffers(names)]
     lines.append(f"""
+* THE IP, with the ring model
+Xcore ref byp fb d4 up dn lo hi cal en vdd 0 laupel_settle
+
+* LOADS: the logic's inputs, and the band bits' own wires
+Xld4 nd4 d4 vdrv 0 sg13g2_inv_1
+Xldn ndn dn vdrv 0 sg13g2_inv_1
+Xllo nlo lo vdrv 0 sg13g2_inv_1
+Xlhi nhi hi vdrv 0 sg13g2_inv_1
+Xlfb nfb fb vdrv 0 sg13g2_inv_1
+{"".join(f"Cw_{name} {name} 0 10f{chr(10)}" for name in names[:5])}
+.ic v(xcore.phase)={PHASE_START}
+.save {' '.join(SETTLE_VECTORS)}
++ {' '.join(LINES)}
+.control
+set num_threads=1
+tran 10p {STOP:.4e} 0 20p
+wrdata settle.txt {' '.join(SETTLE_VECTORS)}
+wrdata code.txt {' '.join(LINES)}
+.endc
+.end
+""")
+    return "".join(lines)
+
+
+def lock_preset(env, band, lines):
+    """Core nodes as the logic leaves them in lock, the lines at the given levels, the PFD clear, the
+    mux on the loop side and the divider at a known count. Kit flip-flops hold their state on net5 (Q)
+    and its complement net2."""
+    levels = {f"xcore.st{k}": float(level) for k, level in enumerate(lines, start=1)}
+    levels.update({name: env.vdd * ((band >> bit) & 1) for name, bit in
+                   zip(("band4", "band3", "band2", "band1", "band0"), (4, 3, 2, 1, 0))})
+    levels.update({"cal": 0.0, "sel": env.vdd * SEL_LOOP, "en": env.vdd, "clr_pll": 0.0, "clr_byp": 0.0,
+                   "rstn": env.vdd, "xcore.ring_out": 0.0})
+    # The divider's three toggle stages all high, so that FB falls after four ring cycles and rises
+    # after eight: its first rise then comes late enough for a REF edge to lead it
+    for stage, tap in zip(("q1", "q2", "q3"), ("d2", "d4", "fb")):
+        levels[f"xcore.xdiv.{stage}"] = env.vdd
+        levels[tap] = env.vdd
+    flops = {"xcore.xpfd.xffu": 0, "xcore.xpfd.xffd": 0, "xcore.xmux.xpll_s1": 1, "xcore.xmux.xpll_s2": 1,
+             "xcore.xmux.xbyp_s1": 0, "xcore.xmux.xbyp_s2": 0}
+    for flop, state in flops.items():
+        levels[f"{flop}.net5"] = env.vdd * state
+        levels[f"{flop}.net2"] = env.vdd * (1 - state)
+    return levels
+
+
+def lock_deck(env, band, vvp, lines, ref_first, stop, name="lock"):
+    """Lock run: laupel_core on transistors, the logic preset in lock, from ref_first on (None: REF low)."""
+    from benches.cosim import cosim
+
+    try:
+        logic = cosim.cosim_lines("locked", band, env.vdd, LOCK_LOGIC_NODES, image=str(vvp))
+    except cosim.CosimError as error:
+        raise MeasError(str(error)) from None
+    preset = " ".join(f"v({name})={value:.5g}" for name, value in lock_preset(env, band, lines).items())
+    source = "0" if ref_first is None else ref_pulse(ref_first)
+    text = [env.preamble(f"lock run on transistors, band {band}", STDCELLS, CORE),
+            supplies_and_clocks(source).replace(f"pwl(0 0 {RAMP} {{vdd}})", "{vdd}"),
+            logic, "Vrst_n rst_n 0 {vdd}\n", control_buffers(CORE_CONTROLS)]
+    text.append(f"""
 * THE IP
 Xcore ref byp clk fb d2 d4 up dn lo hi band4 band3 band2 band1 band0 cal sel en clr_pll clr_byp rstn vdd 0
 + laupel_core
@@ -119,27 +303,31 @@ Xllo nlo lo vdrv 0 sg13g2_inv_1
 Xlhi nhi hi vdrv 0 sg13g2_inv_1
 Xlfb nfb fb vdrv 0 sg13g2_inv_1
 
-.save {' '.join(VECTORS)}
+* PRESET: the logic's outputs in lock and the lines at the lock code; the bridges hold the logic's
+* outputs low until its first event, so the operating point would otherwise have the bias and ring off
+.ic {preset}
+
+.save {' '.join(LOCK_VECTORS)}
 + {' '.join(LINES)}
 .control
 set num_threads=1
-tran 10p {STOP:.4e} 0 20p
-wrdata loop.txt {' '.join(VECTORS)}
+tran 10p {stop:.5e} 0 20p
+wrdata {name}.txt {' '.join(LOCK_VECTORS)}
 wrdata code.txt {' '.join(LINES)}
 .endc
 .end
 """)
-    return "".join(lines)
+    return "".join(text)
 
 
-def run_loop(env, band, vvp):
-    folder = env.folder / "loop"
-    log = spice.run(loop_deck(env, band, vvp), folder, "loop", timeout_s=6300)
+def run(env, name, text, vectors, timeout_s):
+    folder = env.folder / name
+    log = spice.run(text, folder, name, timeout_s=timeout_s)
     check_temperature(log, env.temp)
-    t, waves = spice.read_wrdata(folder / "loop.txt", VECTORS)
+    t, waves = spice.read_wrdata(folder / f"{name}.txt", vectors)
     tc, lines = spice.read_wrdata(folder / "code.txt", LINES)
     if not np.array_equal(t, tc):
-        raise MeasError("loop.txt and code.txt have different time points")
+        raise MeasError(f"{name}.txt and code.txt have different time points")
     return t, waves, lines
 
 
@@ -194,10 +382,10 @@ def handshake_done(t, ack, level):
 def model_blocks(env, band):
     from model import blocks
 
-    params, _ = blocks.measure(env, folder=env.folder / "blocks", bands=[band],
-                               source=f"loop bench, {env.corner}")
+    params, raw = blocks.measure(env, folder=env.folder / "blocks", bands=[band],
+                                 source=f"loop bench, {env.corner}")
     params.to_json(env.folder / "params.json", generator="benches/loop.py")
-    return params
+    return params, raw["converter"]["holds"]
 
 
 def model_step(params, band, pw_step, code, cycles):
@@ -208,15 +396,40 @@ def model_step(params, band, pw_step, code, cycles):
     return widths, pw_lock, model_loop.bandwidth_hz(params, band, lock_code)
 
 
+def lock_start(params, band, holds):
+    """Lines of the converter sweep's hold nearest the model's lock code, and the model's lock width."""
+    from model import loop as model_loop
+
+    code, pw_lock = model_loop.lock_point(params, band)
+    if not holds:
+        raise MeasError("the converter sweep has no holds")
+    nearest = min(holds, key=lambda hold: abs(hold["code"] - code))
+    return list(nearest["lines"]), pw_lock, code
+
+
+def first_ref_edge(fb_rises, lead):
+    """First REF rise, lead ahead of the first FB rise and no earlier than the logic allows.
+
+    It must come before the first FB rise, since an FB edge with no REF edge before it sets DN and
+    the PFD would then pair every REF edge with the FB edge before it.
+    """
+    if len(fb_rises) == 0:
+        raise MeasError("FB never rose in the probe run")
+    first = float(fb_rises[0] - lead)
+    if first < EARLIEST_REF:
+        raise MeasError(f"FB first rises at {fb_rises[0] * 1e9:.3f} ns, too early for REF to lead it by "
+                        f"{lead * 1e9:.2f} ns after {EARLIEST_REF * 1e9:.1f} ns")
+    return first
+
+
 # ANALYSIS
 
-def analyse(env, band, t, waves, lines, params):
-    """Figures of one whole-loop run. Returns the figures and the reasons for any that are missing."""
+def analyse_settle(env, t, waves):
+    """Figures of the settling run: release, slips, rails, lock verdict and the fitted decay."""
     figures, missing = {}, []
     half = env.vdd / 2
     ref_rises = edges.crossings(t, waves["v(ref)"], half, "rise")
     fb_rises = edges.crossings(t, waves["v(fb)"], half, "rise")
-    clk_rises = edges.crossings(t, waves["v(clk)"], half, "rise")
     release = single_fall(t, waves["v(cal)"], half, "cal")
     if not handshake_done(t, waves["v(ack_l)"], half):
         raise MeasError("the LOCK_WINDOW write got no four-phase acknowledge")
@@ -248,46 +461,80 @@ def analyse(env, band, t, waves, lines, params):
     # Decay after the last slip
     widths, pair_ref = verdict["widths"], verdict["ref"]
     start = 0 if verdict["last_slip"] is None else int(np.searchsorted(pair_ref, verdict["last_slip"]))
-    ratio = None
+    run_taus = 0.0
     try:
         ratio = loop.decay_ratio(widths[start:], TOLERANCE)
-    except MeasError as error:
-        missing.append(f"no decay to fit after the last slip: {error}")
-    run_taus = 0.0
-    if ratio is not None:
         gain = 1 - ratio
         figures["loop_bw_mhz"] = gain * F_REF / (2 * math.pi) / 1e6
         origin = release if verdict["last_slip"] is None else verdict["last_slip"]
         run_taus = (after_ref[-1] - origin) * gain / T_REF
         figures["run_taus"] = run_taus
-    figures["locked"] = int(verdict["locked"] == 1 and figures["locked_logic"] == 1 and run_taus >= 5)
+    except MeasError as error:
+        missing.append(f"no decay to fit after the last slip: {error}")
+    figures["settle_locked"] = int(verdict["locked"] == 1 and figures["locked_logic"] == 1 and run_taus >= 5)
+    np.savetxt(env.folder / "pulse_widths.txt", np.column_stack([pair_ref * 1e9, widths * 1e9]), fmt="%.5f",
+               header=f"settling run: REF edge (ns) and REF to FB (ns) of each comparison after the release "
+                      f"at {release * 1e9:.3f} ns")
+    return figures, missing
 
-    # Spur and power over the last cycles, with CLK on the loop side
-    switched = edges.crossings(t, waves["v(sel)"], half, "fall")
-    on_loop = after_ref[after_ref > switched[-1] + 3 * T_BYP] if len(switched) else after_ref[:0]
-    cycles = min(SPUR_CYCLES, len(on_loop) - 1)
-    window = (after_ref[-SPUR_CYCLES - 1], after_ref[-1])
+
+def analyse_lock(env, band, t, waves, lines, params):
+    """Figures of the lock run: the count, the correction of the phase step, spur, power and the model."""
+    figures, missing = {}, []
+    half = env.vdd / 2
+    ref_rises = edges.crossings(t, waves["v(ref)"], half, "rise")
+    fb_rises = edges.crossings(t, waves["v(fb)"], half, "rise")
+    clk_rises = edges.crossings(t, waves["v(clk)"], half, "rise")
+    if len(ref_rises) != LOCK_CYCLES + 1:
+        raise MeasError(f"{len(ref_rises)} REF rises in the lock run, {LOCK_CYCLES + 1} expected")
+    # The bridges hold the logic's outputs low until its first event, so LOCKED is read from REF on
+    running = t >= ref_rises[0]
+    if np.min(waves["v(locked_l)"][running]) < half or np.max(waves["v(sel)"][running]) > half:
+        raise MeasError("the logic left its lock preset: LOCKED fell or CLK left the loop side")
+    if np.max(waves["v(lost_ref_l)"]) > half:
+        raise MeasError("LOST_REF was asserted in the lock run")
+
+    pairs = loop.pfd_pairs(ref_rises, fb_rises)
+    counts = loop.cycle_counts(ref_rises, fb_rises, clk_rises, DIVIDE)
+    widths = pairs.widths
+    figures.update({
+        "lock_run_slips": len(pairs.slip_times),
+        "lock_run_clk_rises": counts["clk"],
+        "lock_run_clk_expected": counts["clk_expected"],
+        "lock_run_count_right": int(counts["right"] and len(pairs.slip_times) == 0),
+        "lock_run_pw_first_ns": float(widths[0]) * 1e9,
+    })
+    ratio = None
     try:
-        if cycles < 4 or waves["v(sel)"][-1] > half:
-            raise MeasError(f"CLK is on the loop side for {max(cycles, 0)} whole REF cycles at the end, 4 needed")
-        window = (on_loop[-cycles - 1], on_loop[-1])
-        in_window = clk_rises[(clk_rises > window[0]) & (clk_rises < window[1])]
-        figures["spur_cycles"] = cycles
+        ratio, final = loop.short_decay(widths, TOLERANCE)
+        figures["lock_run_ratio"] = ratio
+        figures["lock_run_pw_end_ns"] = final * 1e9
+        figures["lock_run_bw_mhz"] = (1 - ratio) * F_REF / (2 * math.pi) / 1e6
+    except MeasError as error:
+        missing.append(f"lock run: no correction to fit: {error}")
+    # The right sign: each cycle takes the width toward its end value, and the error falls below half
+    corrected = ratio is not None and abs(widths[-1] - final) < 0.5 * abs(widths[0] - final)
+    figures["lock_run_corrected"] = int(corrected)
+
+    # Spur and power over the last cycles
+    window = (ref_rises[-SPUR_CYCLES - 1], ref_rises[-1])
+    in_window = clk_rises[(clk_rises > window[0]) & (clk_rises < window[1])]
+    try:
         figures["f_out_mhz"] = (len(in_window) - 1) / (in_window[-1] - in_window[0]) / 1e6
         figures["spur_dbc"] = spur.reference_spur_dbc(in_window, F_REF)
+        figures["spur_cycles"] = SPUR_CYCLES
     except MeasError as error:
         missing.append(f"spur: {error}")
     figures["analog_power_mw"] = power.average_power_mw(t, waves["i(vsup)"], env.vdd, *window)
 
-    # Model against transistors, on the same step from the first comparison after the last slip
-    widths_t = widths[start:]
+    # Model against transistors on the same step, from the same first comparison
     try:
-        if params is None:
-            raise MeasError("no block figures for the model")
-        pw_step = widths_t[0] - verdict["pw_lock_ns"] * 1e-9
-        code = float(code_at([pair_ref[start]], t, lines, env.vdd)[0])
-        widths_m, lock_m, bw_model = model_step(params, band, pw_step, code, len(widths_t))
-        agreement = loop.step_agreement(widths_t, verdict["pw_lock_ns"] * 1e-9, widths_m, lock_m, TOLERANCE)
+        if ratio is None:
+            raise MeasError("the transistors' correction could not be fitted")
+        pw_step = widths[0] - final
+        code = float(code_at([pairs.ref[0]], t, lines, env.vdd)[0])
+        widths_m, lock_m, bw_model = model_step(params, band, pw_step, code, len(widths))
+        agreement = loop.short_step_agreement(widths, widths_m, lock_m, TOLERANCE)
         figures.update({
             "step_ns": pw_step * 1e9,
             "step_code": code,
@@ -298,14 +545,11 @@ def analyse(env, band, t, waves, lines, params):
             "sequence_error_pct": agreement["sequence_error_pct"],
             "step_error_pct": agreement["step_error_pct"],
         })
-        table = np.column_stack([np.arange(len(widths_t)), pair_ref[start:] * 1e9, widths_t * 1e9, widths_m * 1e9])
+        table = np.column_stack([np.arange(len(widths)), pairs.ref * 1e9, widths * 1e9, widths_m * 1e9])
         np.savetxt(env.folder / "step.txt", table, fmt="%.5f",
-                   header="cycle, REF edge (ns), REF to FB on transistors (ns), in the model (ns)")
+                   header="lock run: cycle, REF edge (ns), REF to FB on transistors (ns), in the model (ns)")
     except MeasError as error:
         missing.append(f"model comparison: {error}")
-
-    np.savetxt(env.folder / "pulse_widths.txt", np.column_stack([pair_ref * 1e9, widths * 1e9]), fmt="%.5f",
-               header=f"REF edge (ns) and REF to FB (ns) of each comparison after the release at {release * 1e9:.3f} ns")
     return figures, missing
 
 
@@ -321,11 +565,27 @@ def logic_power(folder):
 
 # MAIN
 
+def settle(env, band, vvp, params, netlist):
+    t, waves, _ = run(env, "settle", settle_deck(env, band, vvp, params, netlist), SETTLE_VECTORS, 3600)
+    return analyse_settle(env, t, waves)
+
+
+def lock(env, band, vvp, params, holds):
+    lines, pw_lock, _ = lock_start(params, band, holds)
+    t, waves, _ = run(env, "probe", lock_deck(env, band, vvp, lines, None, PROBE_STOP, "probe"), LOCK_VECTORS, 1800)
+    ref_first = first_ref_edge(edges.crossings(t, waves["v(fb)"], env.vdd / 2, "rise"), pw_lock + PHASE_STEP)
+    stop = ref_first + LOCK_CYCLES * T_REF + pw_lock + PHASE_STEP + 2e-9
+    t, waves, code = run(env, "lock", lock_deck(env, band, vvp, lines, ref_first, stop), LOCK_VECTORS, 3600)
+    figures, missing = analyse_lock(env, band, t, waves, code, params)
+    figures["lock_run_ref_first_ns"] = ref_first * 1e9
+    return figures, missing
+
+
 def main():
     env = Environment()
     env.folder.mkdir(parents=True, exist_ok=True)
 
-    # Everything simulated is the kit's transistors
+    # Everything in the lock run is the kit's transistors
     netlist = env.netlist.read_text()
     core = CORE.read_text()
     spice.netlist_is_transistors(netlist + "\n" + core)
@@ -333,19 +593,21 @@ def main():
     if devices > MAX_DEVICES:
         raise MeasError(f"the core has {devices} devices, more than {MAX_DEVICES}")
 
-    # Band for this corner, the blocks the model needs, then the whole transistor loop
+    # Band for this corner and the blocks the model and the ring model need, then the two runs side by side
     from model import blocks
 
     band, f_mid, _ = blocks.band_for(env, F_TARGET)
-
-    # The block runs for the model part need only the band, so they run beside the transient
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        measured = pool.submit(model_blocks, env, band)
-        vvp = compile_logic(env.folder / "logic")
-        t, waves, lines = run_loop(env, band, vvp)
-        params = measured.result()
-
-    figures, missing = analyse(env, band, t, waves, lines, params)
+    vvp = compile_logic(env.folder / "logic")
+    params, holds = model_blocks(env, band)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(settle, env, band, vvp, params, netlist)
+        locked = pool.submit(lock, env, band, vvp, params, holds)
+        figures, missing = settled.result()
+        lock_figures, lock_missing = locked.result()
+    figures.update(lock_figures)
+    missing += lock_missing
+    figures["locked"] = int(figures["settle_locked"] == 1 and figures["lock_run_count_right"] == 1
+                            and figures["lock_run_corrected"] == 1)
     figures.update({"band": band, "f_mid_mhz": f_mid / 1e6, "devices": devices})
     if env.corner == "tt":
         logic, problem = logic_power(env.folder / "logic_power")

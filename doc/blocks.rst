@@ -344,4 +344,4 @@ Decoupling
 ----------
 
 Four NMOS capacitors of 250 × 2 µm (50 fingers each), about 27 pF from the MOS cap table. It was
-not simulated alone. It is part of every whole-loop run.
+not simulated alone. It is part of the loop bench's settling run and lock run, and of the bypass runs.

@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 A second review of the plan added the cases C1 to C6, and a review of the first loop, held on the
-landed design and its loop bench waveforms at tt, added D1 to D6. Each row below names the failing
+landed design and its loop bench waveforms at tt, added D1 to D6. The loop bench's change from one
+whole-loop transient to two runs (a settling run with a model of the ring and divider, fitted at
+that corner, and ten reference cycles of the whole transistor loop started in lock, as the
+specification allows for a loop of over 30 minutes a corner) was reviewed the same way and added
+E1 to E3. Each row below names the failing
 case, its severity, the fix taken into the design, and the test or run that covers it. "Open"
 says what is still missing, a part not built or a run not made, and the case then stands in
 ``signoff/pending``. Logic bench cases run the RTL in Icarus around the edge-by-edge model at the
@@ -207,3 +211,33 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - ``meas/loop.py`` (``pfd_pairs``, ``lock_verdict``) and ``tests/test_meas_loop.py``, with
        a pull-in that slips. The loop bench prints slips and rail cycles (0 slips, 5 cycles at
        lo in run build/loop/tt1).
+   * - E1
+     - The settling run's ring follows the model's f(code) between the converter's holds. A ring
+       that steps unevenly along the code on transistors, or a band whose code switches do not
+       act as the table says, would settle there in the model's way and still pass.
+     - major
+     - The lock run puts the whole transistor loop back: started from the converter hold nearest
+       the model's lock code with REF 0.5 ns ahead of its lock phase, it must show one FB edge in
+       every REF cycle, eight CLK edges a REF cycle over the run (within one) and a pulse width
+       that moves toward its end value every cycle, ending within half of the first error.
+       ``locked`` needs both runs. Spur, power and the model's agreement are taken from the lock
+       run, on transistors.
+     - ``meas/loop.py`` (``short_decay``, ``cycle_counts``, ``short_step_agreement``) and
+       ``tests/test_meas_loop.py``; the loop bench's lock run figures at every corner.
+   * - E2
+     - Ten reference cycles can't show a drift of the held lines over hundreds of nanoseconds,
+       which the whole transistor loop showed at tt (the settling tail, line 5 falling from 1.2
+       to 1.1 V over about 400 ns).
+     - minor
+     - None in CI. The tail stays listed in ``signoff/pending`` (loop_settling_tail) with the
+       figures of the last whole-loop transient on transistors.
+     - Open.
+   * - E3
+     - The model part measured the converter with the ring in band 0, while the loop runs in its
+       own band, whose code switches load every line less (2.97 against 1.98 µm of switch a line
+       and ring node at band 18).
+     - minor
+     - A block run for one band drives its converter in that band. The model bench, which
+       measures every band, keeps band 0.
+     - ``tests/test_model_blocks.py`` (converter deck of one band); the loop bench's params.json
+       names the band in ``notes.converter_band``. Open for the model bench's bandwidth rows.

@@ -581,6 +581,39 @@ The device-noise estimate of jitter met these faults, each fixed before run buil
   edges, the ring does not run"), so the method was developed on scratch parameters. Run
   build/noise/run6 uses the parameters that the model bench measured at slow.
 
+Ring model's code loads beat against the loop
+---------------------------------------------
+
+The loop bench's settling run replaces the ring and divider by a phase integrator whose frequency
+follows the model's f(code) for the band, and keeps the lines loaded by the band's code switches.
+In the first version those switches sat on three nodes driven at the band's frequency at mid code,
+a fixed 501 MHz, so their kickback reached the held lines at a phase that walked against REF at
+the difference from the locked 500 MHz. The held code wandered with it, and the pulse width swung
+by 160 ps over about 20 cycles: 152 ps of spread over the last 16 cycles, locked = 0 (run
+build/lp_tt/spec/loop/tt/settle, tt, band 18, analysed in build/lk/settle_tt). This was a fault of
+the bench. The three nodes now swing with the model's own phase, 120 degrees apart, and the same
+run settled to 2.7 ps of spread at a lock width of 3.944 ns, against 3.941 ns in the whole
+transistor loop of the CI run of commit 26b367f (run build/lk/s_tt).
+
+Lock run crashed ngspice
+------------------------
+
+The loop bench's lock run, the whole transistor loop started in lock, ended with a segmentation
+fault in ngspice before its first time step (run build/lp_tt/spec/loop/tt/probe). Any ``.ic`` in
+that deck crashed it, while the deck without one ran (build/lk/probe_debug). The logic's
+register-port inputs were bridged from nodes that nothing drove, since the lock run makes no
+register write. Those inputs are now tied low through the wrapper, as the bypass bench does, and
+the deck runs. This was a fault of the bench.
+
+FB rose too early for REF to lead it
+------------------------------------
+
+In the lock run the divider powered up with FB rising at 2.58 ns (build/lk/probe_debug, tt), too
+early for a REF edge to lead it by the lock width and the phase step after the 0.5 ns that the
+logic's preset needs. An FB edge with no REF edge before it opens DN, and the PFD would pair every
+later REF edge with the FB edge before it. The lock run now presets the divider's three toggle
+stages high, so that FB falls after four ring cycles and rises after eight, at 10.07 ns at tt.
+
 bandwidth_low and bandwidth_high
 --------------------------------
 
@@ -844,6 +877,28 @@ to 10 both decay at 0.75 to 0.77 a cycle (step.txt of that run). The fit starts 
 within 0.4 ns of its final value, where the transistor loop's slow tail (0.79 to 0.88 a cycle over
 cycles 12 to 25) sets it, while the model keeps 0.75. The tail ends inside the run, so the last
 16 cycles hold.
+
+Attempt 3
+~~~~~~~~~
+
+The loop bench now runs as two runs, which the specification allows for a whole-loop transient of
+over 30 minutes a corner (the last one took 67 to 91 CPU minutes). A settling run keeps the PFD,
+the converter, the bias and the logic on transistors and puts a model of the ring and divider in
+their place, fitted to that corner's ring windows in the loop's band; a lock run starts the whole
+transistor loop in lock, with REF 0.5 ns ahead of its lock phase, for ten reference cycles. The
+model is compared with the lock run, on transistors, by fitting both decays from their successive
+differences, since ten cycles do not reach the final width. The model part also measures the
+converter with the ring in the loop's band instead of band 0 (design review E3).
+
+The settling run locked at every corner (spread 4.4, 1.4 and 0.7 ps over the last 16 cycles, no
+slip, LOCKED asserted), and the lock run showed one FB edge a REF cycle, 81 CLK edges over 10 REF
+cycles, and a width moving to its end value at 0.66, 0.82 and 0.72 a cycle at tt, slow and fast
+(runs build/lp2_tt, build/lp2_slow and build/lp2_fast, schematic, 39 to 47 CPU minutes a corner).
+model_agreement is 6.7 % at tt, met, and 39.2 % at slow and 37.8 % at fast, missed: at slow the
+transistors decay more slowly than the model (0.82 against 0.75) and at fast faster (0.72 against
+0.83). At slow the transistors' width still falls by 0.04 ns a cycle at the end of the run, as
+if the held lines were drifting, the settling tail above. The row stays open after three
+recorded attempts, with 6.7, 39.2 and 37.8 % as its best figures.
 
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------

@@ -226,3 +226,90 @@ def step_agreement(transistor, transistor_lock, model, model_lock, tolerance=20e
         "ratio_model": ratio_m,
         "compared_cycles": stop + 1,
     }
+
+
+# SHORT RUN IN LOCK
+
+def short_decay(widths, tolerance, least=5):
+    """Ratio and final width of a first-order decay, w_k = w_end + A r^k, for a run too short to reach w_end.
+
+    The successive differences d_k = A r^k (r - 1) carry the ratio on their own, so the final width
+    need not be known: r from a straight line through log |d_k|, then w_end = w_k - d_k / (r - 1),
+    averaged. Differences from the first one below tolerance / 2 on are left out, and the ones kept
+    must share one sign, as a first-order loop's do.
+    """
+    widths = _array(widths, "widths")
+    tolerance = _number(tolerance, "tolerance")
+    if widths.ndim != 1 or len(widths) < least or not np.all(np.isfinite(widths)):
+        raise MeasError(f"the decay needs at least {least} finite widths")
+    if tolerance <= 0:
+        raise MeasError("tolerance must be positive")
+    steps = np.diff(widths)
+    small = np.flatnonzero(np.abs(steps) <= tolerance / 2)
+    kept = steps[:small[0]] if len(small) else steps
+    if len(kept) < 3:
+        raise MeasError(f"{len(kept)} width steps above the noise floor, at least 3 are needed")
+    if np.any(np.sign(kept) != np.sign(kept[0])):
+        raise MeasError("the width steps change sign: the correction overshoots or turns back")
+    index = np.arange(len(kept), dtype=float)
+    slope = np.polyfit(index, np.log(np.abs(kept)), 1)[0]
+    ratio = math.exp(slope)
+    if not 0 < ratio < 1:
+        raise MeasError(f"the width error does not decay (ratio {ratio:.3f} per cycle)")
+    final = float(np.mean(widths[:len(kept)] - kept / (ratio - 1)))
+    return ratio, final
+
+
+def short_step_agreement(transistor, model, model_lock, tolerance=20e-12):
+    """Model against transistors on a phase step in lock, each as REF-to-FB times from the same first
+    comparison, where the transistor run is too short to settle.
+
+    The transistors' final width and both ratios come from short_decay. The bandwidth error compares
+    g = 1 - ratio of the two, against the transistors; the sequence error is the largest difference
+    of the two width errors over the run, as a share of the step.
+    """
+    transistor = _array(transistor, "transistor widths")
+    model = _array(model, "model widths")
+    model_lock = _number(model_lock, "model lock width")
+    if transistor.ndim != 1 or model.shape != transistor.shape:
+        raise MeasError(f"width sequences differ in shape: {transistor.shape} and {model.shape}")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasError("NaN or infinite width")
+
+    ratio_t, lock_t = short_decay(transistor, tolerance)
+    ratio_m, _ = short_decay(model, tolerance)
+    error_t = transistor - lock_t
+    error_m = model - model_lock
+    step = error_t[0]
+    if abs(step) < 5 * tolerance:
+        raise MeasError(f"a step of {step * 1e12:.1f} ps is too small to compare")
+    sequence = float(np.max(np.abs(error_t - error_m)) / abs(step) * 100)
+    bandwidth = abs((1 - ratio_m) - (1 - ratio_t)) / (1 - ratio_t) * 100
+    return {
+        "step_error_pct": max(sequence, bandwidth),
+        "sequence_error_pct": sequence,
+        "bandwidth_error_pct": bandwidth,
+        "ratio_transistor": ratio_t,
+        "ratio_model": ratio_m,
+        "lock_transistor": lock_t,
+        "step": float(step),
+    }
+
+
+def cycle_counts(ref_rise, fb_rise, clk_rise, divide):
+    """FB rises in each REF cycle and CLK rises over the whole run, from the first REF rise to the last.
+
+    The loop runs at the right count when every REF cycle holds one FB rise and the run holds
+    `divide` CLK rises a cycle. A CLK edge may sit within picoseconds of a REF edge and fall on either
+    side of it as the phase moves, so the CLK total may differ by one.
+    """
+    ref = _times(ref_rise, 2)
+    fb = _times(fb_rise, 0)
+    clk = _times(clk_rise, 0)
+    if isinstance(divide, bool) or not isinstance(divide, (int, np.integer)) or divide < 1:
+        raise MeasError(f"divide must be a positive integer, not {divide!r}")
+    fb_counts = np.array([np.sum((fb >= a) & (fb < b)) for a, b in zip(ref[:-1], ref[1:])], dtype=int)
+    clk_total = int(np.sum((clk >= ref[0]) & (clk < ref[-1])))
+    expected = divide * (len(ref) - 1)
+    return {"fb": fb_counts, "clk": clk_total, "clk_expected": expected,
+            "right": bool(np.all(fb_counts == 1) and abs(clk_total - expected) <= 1)}

@@ -23,7 +23,8 @@ SHORT_WIDTH = 0.15e-9
 RECOVERY = 4.5e-9            # UP fall to the next pulse, above the chain's recovery at every corner
 CHECK_HOLD = 16e-9           # three ring cycles at band 0, slow corner
 CHECK_EVERY = 8
-CONVERTER_BAND = 0           # the slowest ring, so the converter run takes the fewest time steps
+CONVERTER_BAND = 0           # the slowest ring, so the converter run takes the fewest time steps, when every
+                             # band is measured; a run for one band loads the lines as that band does
                              # and its ring rate at the lowest code sizes the ring windows
 CONVERTER_STEP = 100e-12
 
@@ -173,11 +174,11 @@ def converter_schedule():
     return train, marks, start
 
 
-def converter_deck(env, train, release, stop, netlist_text):
+def converter_deck(env, train, release, stop, netlist_text, band=CONVERTER_BAND):
     vdd = env.vdd
     nets = {port: port for port in ["up", "cal", "lo", "hi", "vbn", "vdd"] + LINE_NAMES + BAND_NAMES}
     nets.update({"vss": "0", "en": "en", "vbp": "vbp", "out": "ring_out"})
-    bands = band_levels(CONVERTER_BAND, vdd)
+    bands = band_levels(band, vdd)
     lines = [env.preamble("model bench, converter c(PW) and carry-over", STDCELLS).rstrip(), "",
              control_block(vdd), "",
              "* UP THROUGH A KIT BUFFER",
@@ -190,7 +191,7 @@ def converter_deck(env, train, release, stop, netlist_text):
              f"Vcal cal_src 0 PWL(0 {vdd:.4g} {release:.6g} {vdd:.4g} {release + 0.1e-9:.6g} 0)",
              "Xcal cal cal_src vdrv 0 sg13g2_buf_1",
              "",
-             "* SLOWEST BAND"]
+             f"* BAND {band}"]
     lines += [f"V{name} {name} 0 {level:.4g}" for name, level in bands.items()]
     lines += ["", "* CONVERTER, ITS LINES AND THE RING THEY LOAD",
               instance("Xdut", "tstc", netlist_text, nets),
@@ -205,9 +206,9 @@ def converter_deck(env, train, release, stop, netlist_text):
     return "\n".join(lines) + "\n" + control_end(CONVERTER_STEP, stop, "converter", vectors), vectors
 
 
-def converter(env, folder, netlist_text):
+def converter(env, folder, netlist_text, band=CONVERTER_BAND):
     train, marks, stop = converter_schedule()
-    text, vectors = converter_deck(env, train, marks["release"], stop, netlist_text)
+    text, vectors = converter_deck(env, train, marks["release"], stop, netlist_text, band)
     t, w = simulate(env, folder, "converter", text, vectors)
     vdd = env.vdd
     half = vdd / 2
@@ -535,7 +536,11 @@ def measure(env, folder=None, bands=None, f_ref=F_REF, source=None):
     netlist_text = env.netlist.read_text()
     vdd = env.vdd
 
-    conv = converter(env, folder, netlist_text)
+    # The code switches that a band puts in load the lines, so a run for one band drives its converter
+    # into that band; the every-band run uses band 0.
+    single = bands is not None and len(set(bands)) == 1
+    converter_band = int(bands[0]) if single else CONVERTER_BAND
+    conv = converter(env, folder, netlist_text, converter_band)
     timing = pfd(env, folder, netlist_text)
     lo_threshold, hi_threshold = flag_thresholds(conv)
 
@@ -543,7 +548,19 @@ def measure(env, folder=None, bands=None, f_ref=F_REF, source=None):
     codes = np.array([h["code"] for h in holds])
     if holds[0]["ring"] is None:
         raise MeasError("the converter run read no ring rate at its lowest code")
-    slowest, highest = band_guess(holds[0]["ring"])
+    if single:
+        # the converter run read this band's own rates: windows from its lowest, and a time step as
+        # fine as band_guess gives this band in the every-band run
+        rates = [h["ring"] for h in holds if h["ring"] is not None]
+        low, top = min(rates), max(rates)
+
+        def slowest(band):
+            return 0.9 * low
+
+        def highest(band):
+            return 1.3 * top
+    else:
+        slowest, highest = band_guess(holds[0]["ring"])
 
     # coarse codes at the flag thresholds; fine codes at least CODE_SPACING apart, rails included
     coarse_index = sorted({int(np.argmin(np.abs(codes - target))) for target in (lo_threshold, hi_threshold)})
@@ -582,8 +599,8 @@ def measure(env, folder=None, bands=None, f_ref=F_REF, source=None):
     # the ring in the converter run, with its real held lines, against the replayed lines
     checked = [k for k, h in enumerate(holds) if h["ring"] is not None]
     replay_error = None
-    if CONVERTER_BAND in all_bands:
-        row = table[all_bands.index(CONVERTER_BAND)]
+    if converter_band in all_bands:
+        row = table[all_bands.index(converter_band)]
         replay_error = max(abs(np.interp(codes[k], grid, row) / holds[k]["ring"] - 1) for k in checked) * 100
 
     notes = {
@@ -593,7 +610,7 @@ def measure(env, folder=None, bands=None, f_ref=F_REF, source=None):
         "fine_bands": fine_bands, "coarse_codes": sorted(coarse_codes),
         "shape_error_pct": shape_error, "replay_error_pct": replay_error,
         "divider_delay_at_mhz": nearest["f"] / 1e6,
-        "code_seen": conv["code_seen"].tolist(),
+        "code_seen": conv["code_seen"].tolist(), "converter_band": converter_band,
     }
     params = CornerParams(
         corner=env.corner, source=source or str(folder), f_ref=f_ref,

@@ -34,10 +34,27 @@ def step(t, rise_at=None, fall_at=None, high_first=True):
     return wave
 
 
-# DECK
+# DECKS
 
-def test_deck_bridges_and_delays(env):
-    deck = bench.loop_deck(env, 13, Path("/tmp/logic_cosim.vvp"))
+@pytest.fixture
+def params():
+    from model.params import CornerParams
+
+    return CornerParams.from_json(ROOT / "tests" / "cases" / "model_tt.json")
+
+
+@pytest.fixture
+def ring_env(env):
+    env.netlist.write_text((ROOT / "analog" / "ring.spice").read_text())
+    return env
+
+
+def settle(env, params, band=13):
+    return bench.settle_deck(env, band, Path("/tmp/logic_cosim.vvp"), params, env.netlist.read_text())
+
+
+def test_settle_deck_bridges_and_delays(ring_env, params):
+    deck = settle(ring_env, params)
     bridge = re.search(r"\.model logic_in adc_bridge\((.*)\)", deck).group(1)
     values = dict(item.split("=") for item in bridge.split())
     assert float(values["in_low"]) == float(values["in_high"]) == 0.6
@@ -48,8 +65,8 @@ def test_deck_bridges_and_delays(env):
     assert "set num_threads=1" in deck
 
 
-def test_deck_nodes_follow_the_wrapper(env):
-    deck = bench.loop_deck(env, 13, Path("/tmp/logic_cosim.vvp"))
+def test_settle_deck_nodes_follow_the_wrapper(ring_env, params):
+    deck = settle(ring_env, params)
     inputs = re.search(r"^Alogic_in \[(.*?)\]", deck, re.MULTILINE).group(1).split()
     assert inputs[:9] == ["ref", "fb", "d4", "byp", "rst_n", "lo", "hi", "req", "we"]
     assert inputs[9:] == ["a3", "a2", "a1", "a0", "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
@@ -57,12 +74,108 @@ def test_deck_nodes_follow_the_wrapper(env):
     assert bridged[5] == "cal_l" and bridged[10] == "rstn_l" and bridged[11] == "locked_l"
 
 
-def test_deck_drives_every_core_control_through_a_kit_buffer(env):
-    deck = bench.loop_deck(env, 13, Path("/tmp/logic_cosim.vvp"))
+def test_settle_core_keeps_the_converter_and_drops_the_ring(ring_env, params):
+    deck = settle(ring_env, params)
+    core = deck[deck.index(".subckt laupel_settle"):deck.index(".ends laupel_settle")]
+    for line in ("Xpfd ref fb up dn vdd vss pfd", "Xtstc up cal st1 st2 st3 st4 st5 st6 st7 st8 lo hi vbn vdd vss tstc",
+                 "Xbias en vbn vbp vdd vss bias", "Cw_st1 st1 vss 8f", "Cw_fb fb vss 10f"):
+        assert line in core
+    for name in ("Xring", "Xdiv", "Xmux", "Xbuf", "Cw_mux"):
+        assert not re.search(rf"^{name}\b", core, re.MULTILINE), name
+    # the converter's and the ring model's controls come from the logic through kit buffers
+    for name in ("cal", "en", "band0"):
+        assert re.search(rf"^X{name}buf {name} {name}_l vdrv 0 sg13g2_buf_1$", deck, re.MULTILINE), name
+
+
+def test_settle_core_refuses_an_element_it_does_not_place():
+    core = (ROOT / "analog" / "laupel_core.spice").read_text()
+    with pytest.raises(MeasError, match="xextra"):
+        bench.settle_core(core.replace(".ends laupel_core", "Xextra a b vdd vss inv\n.ends laupel_core"), "")
+    with pytest.raises(MeasError, match="xdiv"):
+        bench.settle_core(core.replace("Xdiv ", "* Xdiv "), "")
+
+
+def test_ring_model_table_is_the_band_row(ring_env, params):
+    deck = settle(ring_env, params, band=13)
+    table = re.search(r"pwl\(v\(code\), (.*?)\) \*", deck).group(1)
+    values = np.array([float(x) for x in table.split(",")])
+    assert values[0::2] == pytest.approx(params.ring_code, abs=1e-5)
+    assert values[1::2] * 1e9 == pytest.approx(params.ring_frequency[13], rel=2e-6)
+    # one volt a ring cycle: 1e-3 A of GHz into 1 pF
+    assert re.search(r"^Bphase vss phase I = 1e-3 \* pwl", deck, re.MULTILINE)
+    assert re.search(r"^Cphase phase vss 1e-12$", deck, re.MULTILINE)
+    # FB every eight ring cycles, the logic's ring input every four
+    assert "sin(pi * v(phase) / 4)" in re.search(r"^Bfb .*$", deck, re.MULTILINE).group(0)
+    assert "sin(pi * v(phase) / 2)" in re.search(r"^Bd4 .*$", deck, re.MULTILINE).group(0)
+
+
+def test_ring_model_refuses_a_band_it_has_no_row_for(ring_env, params):
+    params.ring_bands = [0, 16, 31]
+    params.ring_frequency = [params.ring_frequency[b] for b in (0, 16, 31)]
+    with pytest.raises(MeasError, match="band 13"):
+        settle(ring_env, params, band=13)
+
+
+def test_code_switch_width_per_band():
+    text = (ROOT / "analog" / "ring.spice").read_text()
+    fixed = 1.208
+    bits = [0.15, 0.15, 0.2085, 0.417, 0.8339]
+    assert bench.code_switch_width(text, 31) == pytest.approx(fixed)
+    assert bench.code_switch_width(text, 0) == pytest.approx(fixed + sum(bits))
+    # band 13 = 01101: bits 1 and 4 are low, so their units are in
+    assert bench.code_switch_width(text, 13) == pytest.approx(fixed + bits[1] + bits[4])
+    with pytest.raises(MeasError, match="ring_bit3"):
+        bench.code_switch_width(text.replace(".subckt ring_bit3", ".subckt ring_bitx"), 0)
+
+
+def lock(env, ref_first=5e-9):
+    return bench.lock_deck(env, 13, Path("/tmp/logic_cosim.vvp"), [0.0] * 4 + [1.2] * 4, ref_first, 200e-9)
+
+
+def test_lock_deck_presets_the_logic_in_lock(env):
+    deck = lock(env)
+    assert '"/tmp/logic_cosim.vvp" "+preset=2" "+band=13"' in deck
+    preset = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"^\.ic (.*)$", deck, re.MULTILINE).group(1)))
+    assert [float(preset[f"xcore.st{k}"]) for k in range(1, 9)] == [0.0] * 4 + [1.2] * 4
+    assert float(preset["band4"]) == 0 and float(preset["band3"]) == 1.2 and float(preset["band0"]) == 1.2
+    assert float(preset["cal"]) == 0 and float(preset["en"]) == 1.2 and float(preset["sel"]) == 0
+    assert float(preset["xcore.xpfd.xffu.net5"]) == 0 and float(preset["xcore.xpfd.xffd.net5"]) == 0
+    assert "tran 10p 2.00000e-07 0 20p" in deck
+
+
+def test_lock_deck_ref_from_its_first_edge_or_held_low(env):
+    source = re.search(r"^Vref refsrc 0 (.*)$", lock(env, 5e-9), re.MULTILINE).group(1)
+    assert source.startswith("pulse(0 {vdd} 5.00000e-09 ")
+    assert source.endswith(" 1.60000e-08)")
+    assert re.search(r"^Vref refsrc 0 0$", lock(env, None), re.MULTILINE)
+
+
+def test_lock_deck_drives_every_core_control_through_a_kit_buffer(env):
+    deck = lock(env)
     for name in bench.CORE_CONTROLS:
         assert re.search(rf"^X{name}buf {name} {name}_l vdrv 0 sg13g2_buf_1$", deck, re.MULTILINE), name
     # no source drives a core control directly
     assert not re.search(r"^V\S+ (band\d|cal|sel|en|clr_pll|clr_byp|rstn) ", deck, re.MULTILINE)
+
+
+def test_first_ref_edge_leads_the_first_fb_rise():
+    assert bench.first_ref_edge(np.array([12e-9, 28e-9]), 4.5e-9) == pytest.approx(7.5e-9)
+    with pytest.raises(MeasError, match="too early"):
+        bench.first_ref_edge(np.array([4e-9, 20e-9]), 4.5e-9)
+    with pytest.raises(MeasError, match="never rose"):
+        bench.first_ref_edge(np.array([]), 4.5e-9)
+
+
+def test_lock_start_takes_the_hold_nearest_the_lock_code(params):
+    from model import loop as model_loop
+
+    code, pw_lock = model_loop.lock_point(params, 18)
+    holds = [{"code": code - 0.3, "lines": [1.0] * 8}, {"code": code + 0.04, "lines": [0.5] * 8},
+             {"code": code - 0.05, "lines": [0.2] * 8}]
+    lines, width, _ = bench.lock_start(params, 18, holds)
+    assert lines == [0.5] * 8 and width == pytest.approx(pw_lock)
+    with pytest.raises(MeasError):
+        bench.lock_start(params, 18, [])
 
 
 def test_register_write_of_lock_window():

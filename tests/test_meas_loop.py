@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.loop import decay_ratio, lock_verdict, pfd_pairs, rail_cycles, slips, step_agreement
+from meas.loop import (cycle_counts, decay_ratio, lock_verdict, pfd_pairs, rail_cycles, short_decay,
+                       short_step_agreement, slips, step_agreement)
 
 T_REF = 16e-9
 
@@ -410,3 +411,110 @@ def test_agreement_rejects_bad_input():
         step_agreement(widths, "lock", widths, 3.3e-9)
     with pytest.raises(MeasError):
         step_agreement(widths, 3.3e-9, np.full(40, 3.3e-9) + 1e-9 * 1.05 ** np.arange(40), 3.3e-9)
+
+
+# SHORT RUN IN LOCK
+
+def geometric(final=4e-9, error=0.5e-9, ratio=0.77, count=11):
+    return final + error * ratio ** np.arange(count)
+
+
+@pytest.mark.parametrize("error", [0.5e-9, -0.5e-9])
+def test_short_decay_known_ratio_and_final_either_sign(error):
+    ratio, final = short_decay(geometric(error=error), 20e-12)
+    assert ratio == pytest.approx(0.77, abs=1e-9)
+    assert final == pytest.approx(4e-9, abs=1e-16)
+
+
+def test_short_decay_tells_a_ratio_from_its_square():
+    assert short_decay(geometric(ratio=0.5), 20e-12)[0] == pytest.approx(0.5, abs=1e-9)
+    assert short_decay(geometric(ratio=0.25, error=2e-9), 20e-12)[0] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_short_decay_stops_at_the_noise_floor():
+    # from the tenth step on the steps are below 10 ps, and from the twelfth the width has 1 ps of ripple
+    widths = geometric(count=16)
+    widths[12:] += 1e-12 * np.array([1, -1, 1, -1])
+    ratio, final = short_decay(widths, 20e-12)
+    assert ratio == pytest.approx(0.77, abs=1e-6)
+    assert final == pytest.approx(4e-9, abs=1e-14)
+
+
+def test_short_decay_rejects_a_wrong_sign():
+    # a correction that overshoots every cycle (ratio -0.6) or an error that grows
+    with pytest.raises(MeasError, match="change sign"):
+        short_decay(4e-9 + 0.5e-9 * (-0.6) ** np.arange(11), 20e-12)
+    with pytest.raises(MeasError, match="does not decay"):
+        short_decay(geometric(ratio=1.1), 20e-12)
+
+
+def test_short_decay_garbled_input():
+    with pytest.raises(MeasError):
+        short_decay(geometric(count=4), 20e-12)
+    widths = geometric()
+    widths[3] = np.nan
+    with pytest.raises(MeasError):
+        short_decay(widths, 20e-12)
+    with pytest.raises(MeasError):
+        short_decay(geometric(), 0)
+    with pytest.raises(MeasError, match="at least 3"):
+        short_decay(np.full(11, 4e-9), 20e-12)
+
+
+def test_short_step_agreement_same_response():
+    widths = geometric()
+    result = short_step_agreement(widths, widths - 0.1e-9, 3.9e-9)
+    assert result["step_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["lock_transistor"] == pytest.approx(4e-9, abs=1e-16)
+    assert result["step"] == pytest.approx(0.5e-9, abs=1e-16)
+
+
+def test_short_step_agreement_bandwidth_error_in_both_orders():
+    slow, fast = geometric(ratio=0.8), geometric(ratio=0.6)
+    # g = 0.2 on transistors and 0.4 in the model: twice too fast is 100 %; the other way 50 %
+    assert short_step_agreement(slow, fast, 4e-9)["bandwidth_error_pct"] == pytest.approx(100, abs=1e-6)
+    assert short_step_agreement(fast, slow, 4e-9)["bandwidth_error_pct"] == pytest.approx(50, abs=1e-6)
+
+
+def test_short_step_agreement_sequence_error():
+    widths = geometric()
+    model = widths.copy()
+    model[2] += 0.05e-9
+    result = short_step_agreement(widths, model, 4e-9)
+    assert result["sequence_error_pct"] == pytest.approx(10, abs=1e-6)
+
+
+def test_short_step_agreement_garbled_input():
+    with pytest.raises(MeasError, match="shape"):
+        short_step_agreement(geometric(), geometric(count=10), 4e-9)
+    with pytest.raises(MeasError, match="too small"):
+        short_step_agreement(geometric(error=95e-12, ratio=0.5), geometric(error=95e-12, ratio=0.5), 4e-9)
+    model = geometric()
+    model[0] = np.inf
+    with pytest.raises(MeasError):
+        short_step_agreement(geometric(), model, 4e-9)
+
+
+def test_cycle_counts_right_and_wrong():
+    ref = 1e-9 + T_REF * np.arange(11)
+    fb = ref + 4e-9
+    clk = 0.3e-9 + 2e-9 * np.arange(90)
+    counts = cycle_counts(ref, fb, clk, 8)
+    assert counts["right"] and counts["clk"] == 80 and counts["clk_expected"] == 80
+    assert list(counts["fb"]) == [1] * 10
+    # one FB edge lost (a slip), or the ring 5 % fast
+    assert not cycle_counts(ref, np.delete(fb, 4), clk, 8)["right"]
+    fast = 0.3e-9 + 1.9e-9 * np.arange(95)
+    assert not cycle_counts(ref, fb, fast, 8)["right"]
+    # a divide by 4 with the same edges is wrong as well
+    assert not cycle_counts(ref, fb, clk, 4)["right"]
+
+
+def test_cycle_counts_garbled_input():
+    ref = 1e-9 + T_REF * np.arange(11)
+    with pytest.raises(MeasError):
+        cycle_counts(ref[::-1], ref + 4e-9, ref, 8)
+    with pytest.raises(MeasError):
+        cycle_counts(ref, ref + 4e-9, ref, 0)
+    with pytest.raises(MeasError):
+        cycle_counts(ref[:1], ref + 4e-9, ref, 8)

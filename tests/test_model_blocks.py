@@ -174,3 +174,27 @@ def test_nearest_band_in_both_orders():
     assert blocks.nearest_band({3: 490e6, 4: 510e6}, 500e6) == 3
     with pytest.raises(MeasError):
         blocks.nearest_band({}, 500e6)
+
+
+# CONVERTER DECK
+
+def test_converter_deck_loads_the_lines_as_its_band_does(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    from common import Environment
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    text = (ROOT / "analog" / "tstc.spice").read_text() + (ROOT / "analog" / "ring.spice").read_text()
+    netlist.write_text(text)
+    env = Environment({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25"})
+    train, marks, stop = blocks.converter_schedule()
+
+    def levels(deck):
+        return {name: float(value) for name, value in
+                (line.split()[1:4:2] for line in deck.splitlines() if line.startswith("Vband"))}
+
+    every, _ = blocks.converter_deck(env, train, marks["release"], stop, text)
+    assert levels(every) == {f"band{k}": 0.0 for k in (4, 3, 2, 1, 0)}
+    one, _ = blocks.converter_deck(env, train, marks["release"], stop, text, band=18)
+    assert levels(one) == {"band4": 1.2, "band3": 0.0, "band2": 0.0, "band1": 1.2, "band0": 0.0}
