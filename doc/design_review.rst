@@ -183,10 +183,12 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - minor
      - The loop bench's model part measures only its own band; noise only at slow; pytest
        beside sign-off; a CPU budget per bench in the README.
-     - The README's CPU table, from the CI run of commit 26b367f. The loop bench's block runs
-       go beside its transient. Open: the benches exceed their budgets at one corner (ring 11
-       to 12, model 36 to 40, loop 67 to 91, bypass 26 to 32 CPU minutes, clkout 2.4 to 2.9
-       minutes a sample), and CI takes about 100 minutes.
+     - The README's CPU table, from the CI run of commit d7d40af (6208 s in all, 80 minutes of
+       rows and 23 of faults). The loop bench runs as a settling run with the ring model and a
+       lock run of ten cycles on transistors (E1 to E3), 45 to 55 CPU minutes a corner against 67
+       to 91. Open: the benches exceed their budgets at one corner (ring 11 to 12, model 36 to
+       40, loop 45 to 55, bypass 27 to 32 CPU minutes, clkout 2.4 to 2.9 minutes a sample), and
+       CI takes about 103 minutes.
    * - D4
      - The flow would time FB at the reference rate, while FB reaches about 142 MHz at fast
        during band search and in the top band.
@@ -223,7 +225,9 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        ``locked`` needs both runs. Spur, power and the model's agreement are taken from the lock
        run, on transistors.
      - ``meas/loop.py`` (``short_decay``, ``cycle_counts``, ``short_step_agreement``) and
-       ``tests/test_meas_loop.py``; the loop bench's lock run figures at every corner.
+       ``tests/test_meas_loop.py``. In the CI run of commit d7d40af the lock run gave one FB edge
+       in every REF cycle and 81 CLK edges over 10 cycles at every corner, and widths decaying
+       at 0.70, 0.84 and 0.72 a cycle at tt, slow and fast.
    * - E2
      - Ten reference cycles can't show a drift of the held lines over hundreds of nanoseconds,
        which the whole transistor loop showed at tt (the settling tail, line 5 falling from 1.2

@@ -890,15 +890,29 @@ model is compared with the lock run, on transistors, by fitting both decays from
 differences, since ten cycles do not reach the final width. The model part also measures the
 converter with the ring in the loop's band instead of band 0 (design review E3).
 
-The settling run locked at every corner (spread 4.4, 1.4 and 0.7 ps over the last 16 cycles, no
-slip, LOCKED asserted), and the lock run showed one FB edge a REF cycle, 81 CLK edges over 10 REF
-cycles, and a width moving to its end value at 0.66, 0.82 and 0.72 a cycle at tt, slow and fast
-(runs build/lp2_tt, build/lp2_slow and build/lp2_fast, schematic, 39 to 47 CPU minutes a corner).
-model_agreement is 6.7 % at tt, met, and 39.2 % at slow and 37.8 % at fast, missed: at slow the
-transistors decay more slowly than the model (0.82 against 0.75) and at fast faster (0.72 against
-0.83). At slow the transistors' width still falls by 0.04 ns a cycle at the end of the run, as
-if the held lines were drifting, the settling tail above. The row stays open after three
-recorded attempts, with 6.7, 39.2 and 37.8 % as its best figures.
+In scratch runs at the three corners the settling run locked (spread 4.4, 1.4 and 0.7 ps over the
+last 16 cycles, no slip, LOCKED asserted), and the lock run showed one FB edge a REF cycle, 81 CLK
+edges over 10 REF cycles, and a width moving to its end value at 0.66, 0.82 and 0.72 a cycle at
+tt, slow and fast (runs build/lp2_tt, build/lp2_slow and build/lp2_fast, schematic, 39 to 47 CPU
+minutes a corner). model_agreement was 6.7 % at tt and 39.2 % at slow. The run at fast first
+stopped on a ring window whose period drifted by 2.2 %: with the converter in band 9, the one-band
+run sized its time step from that band's lowest rate over the bank's widest ratio, 89 ps against
+the every-band run's 73 ps. The one-band run now takes its windows from the converter run's own
+ring rates and its step from 1.3 times the highest, and fast then gave 37.8 %.
+
+In the CI run of commit d7d40af, with that step at every corner, the loop locked at all three
+corners, but model_agreement was 44.6 % at tt, 77.4 % at slow and 37.8 % at fast (the same as the
+scratch run at fast, which had the same step). At tt the model's fitted decay moved from 3.17 MHz
+(89 ps step in the ring windows) to 1.64 MHz (74 ps), with the same circuit and the same
+converter table, against 2.95 MHz on transistors. The two ring tables of band 18 differ by 0.03
+to 0.3 % at the same code, without order, while the ring moves by 0.2 to 0.6 % from one hold of
+the converter sweep to the next (params.json of both runs). A ring window counts three cycles
+after one cycle of settling, so its frequency is resolved to about 0.1 to 0.3 %, the same size
+as the step between holds that the model's gain is taken over. The model's loop gain is
+therefore set by the windows' numerical resolution as much as by the circuit. The row stays open
+after three recorded attempts; its best figures are 6.7 % at tt and 39.2 % at slow (scratch runs
+above) and 37.8 % at fast. A next attempt would count more cycles a window, at a finer step, or
+take the gain across several holds.
 
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------
@@ -914,5 +928,7 @@ sign-off limit to 115 minutes.
 In the next ``.ci/run`` on a clean clone, with the loop bench's block runs beside its transient
 and every bench sharing the 8 cores, the transient at fast took 89 minutes, a minute inside that
 limit (build/signoff/laupel/spec/loop/fast, 90.8 CPU minutes for the bench). It locked. The limit
-on the transient is now 105 minutes and the bench's own limit 120 minutes, which have not been
-through a CI run yet.
+on the transient was then set to 105 minutes and the bench's own limit to 120 minutes. The loop
+bench now runs as a settling run with the ring model and a lock run on transistors (see
+"lock_typical, lock and model_agreement", attempt 3), 45 to 55 CPU minutes a corner in the CI run
+of commit d7d40af, and its own limit is 90 minutes.

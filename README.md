@@ -23,20 +23,22 @@ the fabric clock to the BYP pin when the reference stops.
 ## Results
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
-clone of commit 26b367f on 2026-12-21 (schematic benches with junction areas and estimated wire
+clone of commit d7d40af on 2026-12-21 (schematic benches with junction areas and estimated wire
 loads, no extracted layout yet). `signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the
 same figures for one bench at one corner. Limits are the specification's; a dash marks a figure
 that no row binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
 
 | Figure | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop reaches and holds lock (`locked`: bench verdict and LOCKED) | 1 | 1 | 1 | 1 | loop | schematic |
-| Slips after cal release | - | 0 | 0 | 0 | loop | schematic |
-| Spread of REF to FB over the last 16 cycles | ±20 ps | 0.6 | 9.1 | 1.9 | loop | schematic |
-| Reference spur at CLK (dBc) | -32 | -62.7 | -64.1 | -62.5 | loop | schematic |
-| Loop bandwidth fitted to the settling (MHz) | - | 2.02 | 1.29 | 1.76 | loop | schematic |
-| Model against transistors, phase step (%) | 20 | 33 | 116 | 107 | loop | model and schematic |
-| Power of the whole IP at tt (mW) | 14 | 3.85 | - | - | loop | schematic and logic estimate |
+| Loop reaches and holds lock (`locked`: the settling run locked with LOCKED, and the lock run's count and correction) | 1 | 1 | 1 | 1 | loop | schematic with the ring model, and schematic |
+| Slips after cal release, settling run | - | 0 | 1 | 0 | loop | schematic with the ring model |
+| Spread of REF to FB over the last 16 cycles, settling run | ±20 ps | 2.1 | 2.3 | 0.7 | loop | schematic with the ring model |
+| Loop bandwidth fitted to the settling after the last slip (MHz) | - | 2.75 | 2.44 | 3.26 | loop | schematic with the ring model |
+| Lock run: FB edges in each of 10 REF cycles, CLK edges over them | 1, 80 ± 1 | 1, 81 | 1, 81 | 1, 81 | loop | schematic |
+| Lock run: decay a cycle of a 0.5 ns phase step (as bandwidth, MHz) | - | 0.703 (2.95) | 0.839 (1.60) | 0.721 (2.77) | loop | schematic |
+| Reference spur at CLK, last 8 cycles of the lock run (dBc) | -32 | -46.4 | -48.3 | -47.1 | loop | schematic |
+| Model against transistors on the lock run's phase step (%) | 20 | 44.6 | 77.4 | 37.8 | loop | model and schematic |
+| Power of the whole IP at tt, lock run (mW) | 14 | 3.86 | - | - | loop | schematic and logic estimate |
 | Least loop bandwidth over every band and code (MHz) | at least 1 | 1.72 | 1.60 | 0.62 | model | model |
 | Greatest loop bandwidth over every band and code (MHz) | at most 5 | 4.42 | 5.33 | 5.06 | model | model |
 | Cold start to LOCKED at 50 MHz, worst of the sweep (µs) | at most 5 | 4.08 | 4.10 | 4.36 | model | model and RTL |
@@ -67,9 +69,25 @@ are settling, never random jitter.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plots come from the loop, ring and model benches of that CI run (`tools/plots.py` and
-`tools/plot_noise.py`). The lock transient shows the slow tail: line 5 drifts from 1.2 to 1.1 V
-while line 4 sits near 0.2 V, below the code switches' threshold.
+The loop bench runs the loop as two runs, as the specification allows where one whole-loop
+transient would take over 30 minutes a corner (it took 67 to 91 CPU minutes). The settling run
+keeps the PFD, the converter, the bias and the logic (RTL co-simulated by d_cosim) on
+transistors, and replaces the ring and divider by a phase integrator that follows the model's
+f(code) for the loop's band at that corner, with the lines still loaded by the band's code
+switches. It starts at the end of band search and runs 1.0 µs, through cal release to lock. The
+lock run is the whole transistor loop for ten reference cycles, started in lock from the
+converter hold nearest the model's lock code, with REF 0.5 ns ahead of its lock phase. It must
+show one FB edge a REF cycle, eight CLK edges a cycle (within one over the run) and a pulse width
+that moves toward its end value every cycle. Spur, power and the model's agreement come from the
+lock run, so the spur includes the last of that correction.
+
+The phase-noise and tuning plots come from the model and ring benches of the CI run of commit
+26b367f, whose circuits are those of this run (`tools/plot_noise.py` and `tools/plots.py`). The
+lock plot comes from this run's loop bench at tt (`tools/plots.py`): the settling run's pulse
+widths, code lines and FB rate, and the lock run's widths on transistors against the model. The
+whole transistor loop of the CI run of commit 26b367f settled with a slow tail, line 5 drifting
+from 1.2 to 1.1 V while line 4 sat near 0.2 V. In the settling run, with the ring model, line 5
+falls from 1.2 to about 1.0 V by 650 ns and then holds, and line 4 sits near 0.13 V.
 
 What is open stands in `signoff/pending`, each row with its reason. In short:
 
@@ -77,13 +95,16 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
   4.42 MHz) but not at slow (up to 5.33 MHz) or fast (0.62 to 5.06 MHz), because the converter's
   effect on the ring ripples with the stage period. Three attempts are recorded in
   `doc/failures.rst`; meeting the rows needs a new converter design.
-- The transistor loop settles with a slow tail after its fast decay, so the bandwidth fitted near
-  the final width is lower than the model's (model_agreement 33 % at tt, 107 to 116 % at slow
-  and fast), while the pulse-width sequences agree within a few percent of the step at tt.
+- The model's decay on the lock run's phase step is 38 to 77 % off the transistors' against the
+  20 % limit. The model's gain is taken between holds of the converter sweep whose ring
+  frequencies differ by 0.2 to 0.6 %, while a ring window resolves the frequency to about 0.1 to
+  0.3 %: with the windows' time step moved from 89 to 74 ps the model's decay at tt went from
+  3.17 to 1.64 MHz against 2.95 MHz on transistors. Three attempts are recorded.
+- The whole transistor loop settled with a slow tail after its fast decay (line 5 drifting over
+  about 400 ns); ten cycles of the lock run can't show it, and its cause is not found.
 - A reset that reaches the mux 80 to 350 ps before a rising edge of the selected clock still cuts
   that phase on transistors; the logic bench, whose mux model has no delay, passes.
-- The ring and converter-model faults are not in CI: the first for CI time, the second because
-  bandwidth_high fails on the clean design.
+- The converter-model fault is not in CI, because bandwidth_high fails on the clean design.
 - The logic's OpenROAD flow, the converter's layout, the bring-up code and the datasheet are not
   built yet.
 
@@ -93,31 +114,31 @@ The benches run one ngspice thread each; signoff runs them in parallel on 8 core
 
 | Bench | Runs in CI | CPU a run | Notes |
 |---|---|---|---|
-| ring | 3 | 11 to 12 min (runs build/ring/ring2_*, not printed by the bench) | all 32 bands at both extreme codes in one transient |
+| ring | 3, and 3 more for its fault | 11 to 12 min (runs build/ring/ring2_*, not printed by the bench) | all 32 bands at both extreme codes in one transient |
 | model | 3 | 36 to 40 min | blocks with the ring at every hold of the converter sweep in three bands, every band's f(code), cold start in Icarus; noise adds about 4 min at slow |
-| loop | 3 | 67 to 91 min | 1.0 us of the whole transistor loop with the RTL co-simulated, beside its band's block runs |
+| loop | 3 | 45 to 55 min | band windows and the band's block runs, then the settling run (1.0 µs with the ring model) beside the probe (24 ns) and the lock run (about 0.18 µs), both on transistors |
 | clkout | 36 (12 samples at 3 corners) | 2.4 to 2.9 min | 54 ns of ring, mux and buffer |
 | bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 26 to 32 min | band search, RTL sweep, one transistor run of about 0.3 us |
 | logic | 1, and once more for its fault | about 1.5 min | 31 cocotb cases and the reset test |
-| pytest | 1, beside sign-off | about 32 min wall | the gfmux deck, four muxes in one transient, takes most of it |
+| pytest | 1, beside sign-off | about 28 min wall | the gfmux deck, four muxes in one transient, takes most of it |
 
-The last `.ci/run` on a clean clone (commit 26b367f) took about 100 minutes on 8 cores: 93
-minutes of sign-off rows, set by the loop bench's transient at fast (89 minutes), and 99 s for
-the planted logic fault, which was caught. Sign-off ended SIGNOFF OPEN, but the run failed,
-because the gfmux deck in pytest ran past its own 30 minute limit on the shared cores (341
-tests passed, the deck's 8 errored). That limit is now 90 minutes, and the loop transient's 105
-minutes, which have not been through a CI run. CI runs far past its 30 minute aim. The planted
-ring fault (`tests/faults/fault_circuit.patch`) was caught in an earlier CI run (band_overlap),
-but its reruns of the ring bench come after every row and would add about 20 minutes, so its
-`[[fault]]` entry is left out until the benches are shorter. The plan's budgets were 20 CPU
-minutes for the loop bench, 8 for the model bench, 6 for a bypass run and 2 for the ring bench.
+The last `.ci/run` on a clean clone (commit d7d40af) passed in 6208 s, about 103 minutes, on 8
+cores: 80 minutes of sign-off rows, then 23 minutes for the two planted faults, both caught (the
+ring fault by band_overlap, -108 to -120 % at the three corners; the logic fault by the logic
+bench), with pytest beside sign-off (371 passed in 28 minutes). The loop bench's two runs took 45
+to 55 CPU minutes a corner against 67 to 91 for the whole-loop transient before, but the rows are
+bound by the sum of every bench's CPU time on the 8 cores as much as by the longest bench, so the
+sign-off rows took 80 minutes against 93. CI runs far past its 30 minute aim. The plan's budgets
+were 20 CPU minutes for the loop bench, 8 for the model bench, 6 for a bypass run and 2 for the
+ring bench.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this repository's
 environment (ngspice 45, Icarus Verilog 13, Yosys and OpenSTA, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`). The first runs the whole transistor
-loop with the logic co-simulated at the typical corner and prints its lock figures. The second
+`$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`). The first runs the loop bench at the
+typical corner, its settling run with the ring model and its lock run on transistors, with the
+logic co-simulated, and prints its lock figures. The second
 runs the tests as CI does.
 
 ```
