@@ -904,15 +904,17 @@ In the CI run of commit d7d40af, with that step at every corner, the loop locked
 corners, but model_agreement was 44.6 % at tt, 77.4 % at slow and 37.8 % at fast (the same as the
 scratch run at fast, which had the same step). At tt the model's fitted decay moved from 3.17 MHz
 (89 ps step in the ring windows) to 1.64 MHz (74 ps), with the same circuit and the same
-converter table, against 2.95 MHz on transistors. The two ring tables of band 18 differ by 0.03
-to 0.3 % at the same code, without order, while the ring moves by 0.2 to 0.6 % from one hold of
-the converter sweep to the next (params.json of both runs). A ring window counts three cycles
-after one cycle of settling, so its frequency is resolved to about 0.1 to 0.3 %, the same size
-as the step between holds that the model's gain is taken over. The model's loop gain is
-therefore set by the windows' numerical resolution as much as by the circuit. The row stays open
-after three recorded attempts; its best figures are 6.7 % at tt and 39.2 % at slow (scratch runs
-above) and 37.8 % at fast. A next attempt would count more cycles a window, at a finer step, or
-take the gain across several holds.
+converter table, against 2.95 MHz on transistors. The deck of that CI run's band-18 ring windows
+was rerun at 36 and 20 ps (runs build/res, ``windows.py`` and ``agree.py`` there): the ring's
+step from one hold of the converter sweep to the next then agrees within 0.03 % between the two
+steps, and still varies along the code from 0.24 to 0.67 %, while at 74 and 89 ps it is off by up
+to 0.15 % and the whole table runs 0.6 % slow. With the 36 and 20 ps tables in the model, the
+agreement on the CI run's lock run at tt is 35.7 and 38.1 %: the model decays at 0.81 to 0.82 a
+cycle against 0.70 on transistors. The 6.7 % of the 89 ps scratch run was a coincidence of that
+step's error, and the model's slower decay is not the windows' resolution. The row stays open
+after three recorded attempts, with 37.8 % at fast, 38.1 % at tt on a converged ring table and
+39.2 % at slow (scratch run) as its best figures. The windows' step should be made fine enough
+for the table to converge, whatever the next attempt at this row is.
 
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------

@@ -96,10 +96,10 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
   effect on the ring ripples with the stage period. Three attempts are recorded in
   `doc/failures.rst`; meeting the rows needs a new converter design.
 - The model's decay on the lock run's phase step is 38 to 77 % off the transistors' against the
-  20 % limit. The model's gain is taken between holds of the converter sweep whose ring
-  frequencies differ by 0.2 to 0.6 %, while a ring window resolves the frequency to about 0.1 to
-  0.3 %: with the windows' time step moved from 89 to 74 ps the model's decay at tt went from
-  3.17 to 1.64 MHz against 2.95 MHz on transistors. Three attempts are recorded.
+  20 % limit; the model decays more slowly at tt and fast and faster at slow. The ring windows'
+  time step (73 to 89 ps) moves the model's gain by up to a third; with a converged ring table
+  (20 ps) the figure at tt is 38 %, so the gap is in the model, not only in its measurement.
+  Three attempts are recorded.
 - The whole transistor loop settled with a slow tail after its fast decay (line 5 drifting over
   about 400 ns); ten cycles of the lock run can't show it, and its cause is not found.
 - A reset that reaches the mux 80 to 350 ps before a rising edge of the selected clock still cuts
