@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ROOT, STDCELLS, Environment, check_temperature, device_count, report  # noqa: E402
+import bypass as bypass_bench  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from meas import MeasError, edges, loop, power, spice, spur  # noqa: E402
@@ -42,7 +43,6 @@ PHASE_STEP = 0.5e-9      # REF leads its lock phase by this much more at the fir
 SPUR_CYCLES = 8          # the last REF cycles of the lock run, for spur and power
 PROBE_STOP = 24e-9       # FB phase with REF held low
 EARLIEST_REF = 0.5e-9    # first REF edge, after the wrapper's presets at 12 ps
-SEL_LOOP = 0             # analog/gfmux.spice takes the loop side with sel low
 CORE_CONTROLS = ["band4", "band3", "band2", "band1", "band0", "cal", "sel", "en", "clr_pll", "clr_byp", "rstn"]
 LOGIC_NODES = {
     "ref": "ref", "fb": "fb", "ring4": "d4", "byp": "byp", "rstn": "rst_n", "lo": "lo", "hi": "hi",
@@ -99,11 +99,12 @@ Vrst_n rst_n 0 {env.vdd}
 
 # DECKS
 
-def supplies_and_clocks(ref_source):
+def supplies_and_clocks(ref_source, ramp=True):
     edge = 60e-12
+    supply = f"pwl(0 0 {RAMP} {{vdd}})" if ramp else "{vdd}"
     return f"""
 * SUPPLIES
-Vsup vsup 0 pwl(0 0 {RAMP} {{vdd}})
+Vsup vsup 0 {supply}
 Rgrid vsup vdd 1
 Vdrv vdrv 0 {{vdd}}
 
@@ -215,7 +216,7 @@ def settle_core(core_text, ring_lines):
     for name, line in body:
         if name in SETTLE_DROP:
             continue
-        if name in SETTLE_KEEP or (name.startswith("cw_") and name not in SETTLE_DROP):
+        if name in SETTLE_KEEP or name.startswith("cw_"):
             kept.append(line)
         else:
             raise MeasError(f"laupel_core holds {name}, which the settling run does not place")
@@ -255,24 +256,15 @@ wrdata code.txt {' '.join(LINES)}
 
 
 def lock_preset(env, band, lines):
-    """Core nodes as the logic leaves them in lock, the lines at the given levels, the PFD clear, the
-    mux on the loop side and the divider at a known count. Kit flip-flops hold their state on net5 (Q)
-    and its complement net2."""
-    levels = {f"xcore.st{k}": float(level) for k, level in enumerate(lines, start=1)}
-    levels.update({name: env.vdd * ((band >> bit) & 1) for name, bit in
-                   zip(("band4", "band3", "band2", "band1", "band0"), (4, 3, 2, 1, 0))})
-    levels.update({"cal": 0.0, "sel": env.vdd * SEL_LOOP, "en": env.vdd, "clr_pll": 0.0, "clr_byp": 0.0,
-                   "rstn": env.vdd, "xcore.ring_out": 0.0})
+    """The bypass bench's preset in lock (the logic's outputs, the PFD clear, the mux on the loop side),
+    with the lines at the given levels and the divider at a known count."""
+    levels = bypass_bench.preset_levels(env, band)
+    levels.update({f"xcore.st{k}": float(level) for k, level in enumerate(lines, start=1)})
     # The divider's three toggle stages all high, so that FB falls after four ring cycles and rises
     # after eight: its first rise then comes late enough for a REF edge to lead it
     for stage, tap in zip(("q1", "q2", "q3"), ("d2", "d4", "fb")):
         levels[f"xcore.xdiv.{stage}"] = env.vdd
         levels[tap] = env.vdd
-    flops = {"xcore.xpfd.xffu": 0, "xcore.xpfd.xffd": 0, "xcore.xmux.xpll_s1": 1, "xcore.xmux.xpll_s2": 1,
-             "xcore.xmux.xbyp_s1": 0, "xcore.xmux.xbyp_s2": 0}
-    for flop, state in flops.items():
-        levels[f"{flop}.net5"] = env.vdd * state
-        levels[f"{flop}.net2"] = env.vdd * (1 - state)
     return levels
 
 
@@ -287,7 +279,7 @@ def lock_deck(env, band, vvp, lines, ref_first, stop, name="lock"):
     preset = " ".join(f"v({name})={value:.5g}" for name, value in lock_preset(env, band, lines).items())
     source = "0" if ref_first is None else ref_pulse(ref_first)
     text = [env.preamble(f"lock run on transistors, band {band}", STDCELLS, CORE),
-            supplies_and_clocks(source).replace(f"pwl(0 0 {RAMP} {{vdd}})", "{vdd}"),
+            supplies_and_clocks(source, ramp=False),
             logic, "Vrst_n rst_n 0 {vdd}\n", control_buffers(CORE_CONTROLS)]
     text.append(f"""
 * THE IP

@@ -190,6 +190,17 @@ def lock_verdict(ref_rise, fb_rise, step_time, window=16, tolerance=20e-12, stat
 
 # MODEL AGAINST TRANSISTORS
 
+def _width_sequences(transistor, model):
+    """Both REF-to-FB sequences as arrays of one shape, finite."""
+    transistor = _array(transistor, "transistor widths")
+    model = _array(model, "model widths")
+    if transistor.ndim != 1 or model.shape != transistor.shape:
+        raise MeasError(f"width sequences differ in shape: {transistor.shape} and {model.shape}")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasError("NaN or infinite width")
+    return transistor, model
+
+
 def step_agreement(transistor, transistor_lock, model, model_lock, tolerance=20e-12):
     """Model against transistors on one phase step, both as REF-to-FB times from the same first comparison.
 
@@ -197,14 +208,9 @@ def step_agreement(transistor, transistor_lock, model, model_lock, tolerance=20e
     transistors. The sequence error is the largest difference of the two width errors until the
     transistors' error has decayed to 5 % of the step, as a share of the step.
     """
-    transistor = _array(transistor, "transistor widths")
-    model = _array(model, "model widths")
+    transistor, model = _width_sequences(transistor, model)
     transistor_lock = _number(transistor_lock, "transistor lock width")
     model_lock = _number(model_lock, "model lock width")
-    if transistor.ndim != 1 or model.shape != transistor.shape:
-        raise MeasError(f"width sequences differ in shape: {transistor.shape} and {model.shape}")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
-        raise MeasError("NaN or infinite width")
 
     error_t = transistor - transistor_lock
     error_m = model - model_lock
@@ -268,13 +274,8 @@ def short_step_agreement(transistor, model, model_lock, tolerance=20e-12):
     g = 1 - ratio of the two, against the transistors; the sequence error is the largest difference
     of the two width errors over the run, as a share of the step.
     """
-    transistor = _array(transistor, "transistor widths")
-    model = _array(model, "model widths")
+    transistor, model = _width_sequences(transistor, model)
     model_lock = _number(model_lock, "model lock width")
-    if transistor.ndim != 1 or model.shape != transistor.shape:
-        raise MeasError(f"width sequences differ in shape: {transistor.shape} and {model.shape}")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
-        raise MeasError("NaN or infinite width")
 
     ratio_t, lock_t = short_decay(transistor, tolerance)
     ratio_m, _ = short_decay(model, tolerance)
