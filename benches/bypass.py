@@ -74,7 +74,7 @@ def byp_mhz():
 
 def choose_band(env):
     """Band whose mid code lies nearest the target at this corner, by the model's short ring measurement."""
-    from model import blocks
+    from benches import blocks
     band, frequency, _ = blocks.band_for(env, F_TARGET)
     return band, frequency
 

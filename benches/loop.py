@@ -372,7 +372,7 @@ def handshake_done(t, ack, level):
 # MODEL PART
 
 def model_blocks(env, band):
-    from model import blocks
+    from benches import blocks
 
     params, raw = blocks.measure(env, folder=env.folder / "blocks", bands=[band],
                                  source=f"loop bench, {env.corner}")
@@ -586,7 +586,7 @@ def main():
         raise MeasError(f"the core has {devices} devices, more than {MAX_DEVICES}")
 
     # Band for this corner and the blocks the model and the ring model need, then the two runs side by side
-    from model import blocks
+    from benches import blocks
 
     band, f_mid, _ = blocks.band_for(env, F_TARGET)
     vvp = compile_logic(env.folder / "logic")

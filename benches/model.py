@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.common import Environment, report  # noqa: E402
 from meas import MeasError  # noqa: E402
-from model import blocks  # noqa: E402
+from benches import blocks  # noqa: E402
 from model.loop import band_bandwidths, bandwidth_hz, decay_per_cycle, lock_point, step_response  # noqa: E402
 
 LOOP_F_REF = 62.5e6          # the loop bench's reference, for the comparison figure

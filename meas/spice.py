@@ -4,6 +4,7 @@ import re
 import shutil
 import signal
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,39 @@ IDEAL_ELEMENTS = set("befghswa")
 
 # RUN
 
+ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)", re.MULTILINE)
+ENDC = re.compile(r"^\s*\.endc\b", re.IGNORECASE | re.MULTILINE)
+
+# Every run of this process, for the CPU lines a bench prints
+RUNS = []
+
+
+def _with_usage(deck_text):
+    """The deck with 'rusage all' before its last .endc, so the log counts the accepted time points."""
+    if re.search(r"^\s*rusage\b", deck_text, re.IGNORECASE | re.MULTILINE):
+        return deck_text
+    ends = list(ENDC.finditer(deck_text))
+    if not ends:
+        return deck_text
+    at = ends[-1].start()
+    return deck_text[:at] + "rusage all\n" + deck_text[at:]
+
+
+def _wait(process, timeout_s):
+    """Wait for ngspice alone, returning its exit code and its own CPU seconds."""
+    deadline = time.monotonic() + timeout_s
+    pause = 0.01
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            raise subprocess.TimeoutExpired(process.args, timeout_s)
+        time.sleep(pause)
+        pause = min(2 * pause, 0.5)
+
+
 def run(deck_text, folder, name, timeout_s=1800):
     if not THREADS.search(deck_text):
         raise MeasError(f"{name}: the deck must carry 'set num_threads=1'")
@@ -49,7 +83,7 @@ def run(deck_text, folder, name, timeout_s=1800):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(deck_text)
+    deck.write_text(_with_usage(deck_text))
 
     # Own session, so a time-out can end ngspice together with anything it spawned
     with open(log, "w") as out:
@@ -57,13 +91,16 @@ def run(deck_text, folder, name, timeout_s=1800):
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                    start_new_session=True)
         try:
-            code = process.wait(timeout=timeout_s)
+            code, cpu_s = _wait(process, timeout_s)
         except subprocess.TimeoutExpired:
             os.killpg(process.pid, signal.SIGKILL)
             process.wait()
             raise MeasError(f"{name}: ngspice timed out after {timeout_s} s, log {log}")
 
     text = log.read_text(errors="replace")
+    points = sum(int(count) for count in ACCEPTED.findall(text))
+    RUNS.append((str(folder / name), cpu_s, points))
+    print(f"ngspice run {folder.name}/{name}: {cpu_s:.1f} CPU s, {points} accepted time points", flush=True)
     if code != 0:
         raise MeasError(f"{name}: ngspice exited with {code}, log {log}")
     bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]

@@ -9,7 +9,7 @@ import numpy as np
 from benches.common import STDCELLS, check_temperature
 from meas import MeasError
 from meas.spice import read_wrdata, run
-from model.blocks import instance, ports
+from benches.blocks import instance, ports
 from model.loop import bandwidth_hz, lock_point, loop_poles
 
 F_OUT = 500e6

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
+from meas import spice
 from meas.spice import measures, netlist_is_transistors, read_wrdata, run
 
 RC = """rc step
@@ -28,6 +29,22 @@ def test_run_returns_measure(tmp_path):
     assert (tmp_path / "rc.log").read_text() == log
     # 10 % to 90 % of an RC step is tau * ln 9, tau = 100 ns
     assert measures(log, ["rise_time"])["rise_time"] == pytest.approx(100e-9 * np.log(9), rel=0.02)
+
+
+def test_run_counts_time_points_and_cpu(tmp_path, capsys):
+    # A 1 ns maximum step over 1 us takes at least 1000 points, and far fewer than 10 000
+    run(rc_deck("tran 1n 1u 0 1n"), tmp_path, "rc")
+    name, cpu_s, points = spice.RUNS[-1]
+    assert name.endswith("rc") and 1000 <= points < 10000 and 0 <= cpu_s < 60
+    assert f"{points} accepted time points" in capsys.readouterr().out
+    assert (tmp_path / "rc.sp").read_text().count("rusage all") == 1
+
+
+def test_run_keeps_a_deck_own_rusage(tmp_path):
+    run(rc_deck("tran 1n 1u 0 1n\nrusage all"), tmp_path, "rc")
+    assert (tmp_path / "rc.sp").read_text().count("rusage") == 1
+    # The deck's own call counts the same points
+    assert 1000 <= spice.RUNS[-1][2] < 10000
 
 
 def test_run_raises_on_failed_measure_with_old_value(tmp_path):

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasError  # noqa: E402
-from model import blocks  # noqa: E402
+from benches import blocks  # noqa: E402
 
 NETLIST = """* cells
 .subckt tstc up band4 band3
