@@ -141,8 +141,9 @@ pulse width crept on for over 20 cycles after the first fast decay, so the run d
 lock rule within 0.65 µs (loop bench, tt, on that ring). The creep points to a slow node behind
 two switches in series, the segment switch and the code switch. The ring bench found the same
 hazard from the other side: after a segment change, the newly connected segment's node needed
-several cycles to settle. That candidate is kept in ``dev/ring_segmented.spice`` (391 devices,
-steps of 2.4 to 4.9 % at tt and 2.3 to 5.3 % at fast, not run at slow).
+several cycles to settle. That candidate (391 devices, steps of 2.4 to 4.9 % at tt and 2.3 to
+5.3 % at fast, not run at slow) was dropped, and its netlist ``dev/ring_segmented.spice`` is kept
+only in the repository's history.
 
 The ring now has a binary bank of MOS capacitors alone. Each bit is made of identical unit
 cells, and every code load sits behind exactly one switch, never behind a band switch (see the
