@@ -50,6 +50,11 @@ signoff: setup
 crossings: setup
 	signoff run crossings/crossings.toml
 
+# Mux reset moved over a whole period of the selected clock, outside CI; figures go in doc/blocks.rst
+.PHONY: mux_sweep
+mux_sweep: setup
+	$(VPY) benches/gfmux_sweep.py --out build/gfmux_sweep
+
 pending:
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending

@@ -8,28 +8,31 @@ XMB2n byp_buf byp_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=
 XMB2p byp_buf byp_n vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=1 ad=1.292p as=1.292p pd=8.28u ps=8.28u  ; wp 1.9 wn, delay_inv_l0p13
 
 * CONTROL
-* rstn clears the first flip-flop of a side at once but the enable only while that side's clock is
-* low, so a reset in a high phase lets the phase finish. The flip-flop's reset takes about 0.3 ns,
-* so a reset in the last 0.1 to 0.35 ns of a low phase can still cut the next high phase.
-* The side's clear still clears both flip-flops at any time, for a clock stopped high.
 Xreset_inv rst rstn vdd vss sg13g2_inv_1
 Xsel_inv sel_n sel vdd vss sg13g2_inv_1
 Xpll_rb rb_pll rst clr_pll vdd vss sg13g2_nor2_1
 Xbyp_rb rb_byp rst clr_byp vdd vss sg13g2_nor2_1
+Xpll_clr_inv clrn_pll clr_pll vdd vss sg13g2_inv_1
+Xbyp_clr_inv clrn_byp clr_byp vdd vss sg13g2_inv_1
 Xpll_d d_pll sel en_byp vdd vss sg13g2_nor2_1
 Xbyp_d d_byp sel_n en_pll vdd vss sg13g2_nor2_1
 
 * PLL SYNCHRONISER
+* The enable reaches the gate through a latch that is open only while the clock is low, so a reset
+* that clears q2 in a high phase takes effect at the falling edge. The latch is cleared by clr_pll
+* alone, because rst must never move the gate in a high phase, and a clock stopped high is dropped
+* by its clear. Note that rst reaching the mux in a window of 2 to 16 ps, 245 to 610 ps before a
+* rising edge of the selected clock, still clears q2 as the latch closes and cuts that phase.
 Xpll_ck ck_pll pll vdd vss sg13g2_inv_1
-Xpll_rb_en rb_en_pll rst ck_pll clr_pll vdd vss sg13g2_a21oi_1  ; reset with the clock low
 Xpll_s1 q1_pll q1n_pll ck_pll d_pll rb_pll vdd vss sg13g2_dfrbp_1
-Xpll_s2 en_pll en_pll_n ck_pll q1_pll rb_en_pll vdd vss sg13g2_dfrbp_1
+Xpll_s2 q2_pll q2n_pll ck_pll q1_pll rb_pll vdd vss sg13g2_dfrbp_1
+Xpll_hold en_pll q2_pll pll clrn_pll vdd vss sg13g2_dllrq_1  ; smallest kit latch, one inverter on the clock
 
 * BYP SYNCHRONISER
 Xbyp_ck ck_byp byp_buf vdd vss sg13g2_inv_1
-Xbyp_rb_en rb_en_byp rst ck_byp clr_byp vdd vss sg13g2_a21oi_1  ; reset with the clock low
 Xbyp_s1 q1_byp q1n_byp ck_byp d_byp rb_byp vdd vss sg13g2_dfrbp_1
-Xbyp_s2 en_byp en_byp_n ck_byp q1_byp rb_en_byp vdd vss sg13g2_dfrbp_1
+Xbyp_s2 q2_byp q2n_byp ck_byp q1_byp rb_byp vdd vss sg13g2_dfrbp_1
+Xbyp_hold en_byp q2_byp byp_buf clrn_byp vdd vss sg13g2_dllrq_1  ; smallest kit latch, one inverter on the clock
 
 * PLL GATE
 XMPLLgp1 g_pll pll vdd vdd sg13_lv_pmos w=2.28u l=0.13u ng=1 ad=0.7752p as=0.7752p pd=5.24u ps=5.24u  ; wp 1.9 wn

@@ -24,14 +24,18 @@ XCBP vdd va vdd vdd sg13_lv_pmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 .ends tstc_slow
 
 * CHAIN BIAS
-* The chain runs on a fixed 23 uA, which keeps T_DLY + 8 T_stage inside its budget at every corner.
-* Every code load is a fixed share of its ring node, so the ring's per-line step is the same in
-* every band and the chain needs no band trim.
+* The chain's footers set T_DLY + 8 T_stage inside its budget at tt, slow and fast. Every code load is
+* a fixed share of its ring node, so the ring's per-line step is the same in every band and the
+* chain needs no band trim.
+* vbt carries about 1 pF of footer gates, and every pulse kicks it by 14 to 21 mV. The diode runs
+* at ten times the current of the first mirror so that vbt is back within 1 mV in about 4 ns,
+* before the next pulse at 75 MHz. At 23 uA it took 17 ns, and the next pulse's code moved with
+* the width before it.
 .subckt tstc_bias vbn vbt vdd vss
 XNB m vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u  ; 1.15 times the vbn diode, 23 uA (gmid_nmos_l1.txt)
-XPD m m vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; 1:1 pmos mirror, as vbp in the bias (gmid_pmos_l1.txt)
-XPM vbt m vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XND vbt vbt vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; same diode as vbn, so vbt mirrors like vbn
+XPD m m vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; pmos diode, as vbp in the bias (gmid_pmos_l1.txt)
+XPM vbt m vdd vdd sg13_lv_pmos w=60u l=1u ng=10 ad=20.4p as=20.4p pd=126.8u ps=126.8u  ; ten fingers of XPD, 230 uA; a single 48 um finger carried less than XPD in the kit's model
+XND vbt vbt vss vss sg13_lv_nmos w=19.2u l=1u ng=10 ad=6.528p as=6.528p pd=45.2u ps=45.2u  ; 1.92 um fingers at 12 uA/um, for T_stage near 0.96 ns at tt
 .ends tstc_bias
 
 * DLY AND FALLING-EDGE DETECTOR

@@ -1,5 +1,7 @@
 import math
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -7,45 +9,57 @@ from benches.common import STDCELLS, check_temperature
 from meas import MeasError
 from meas.edges import crossings
 from meas.spice import read_wrdata, run
-from model.params import LINES, CornerParams
+from model.params import LINES, PLAN_F_BOTTOM, PLAN_F_TOP, PLAN_SPAN, CornerParams
 
 F_REF = 62.5e6
 EDGE = 50e-12
-BIAS_SETTLE = 80e-9          # the bias starts within 67 ns at slow
+RING_EN = 0.5e-9             # the bias starts at its operating point, the ring this much later
 LINE_NAMES = [f"st{k}" for k in range(1, LINES + 1)]
 BAND_NAMES = ["band4", "band3", "band2", "band1", "band0"]
 SEARCH_BAND = 16             # band while cal holds the loop open at power-up
+THREADS = int(os.environ.get("LAUPEL_THREADS", "3"))   # ngspice runs side by side, one thread each
 
 # converter sweep
+FIRST_PULSE = 4e-9
 WIDTHS = [0.2e-9 + 0.33e-9 * k for k in range(31)]
 LONG_WIDTH = 9.6e-9
 SHORT_WIDTH = 0.15e-9
 RECOVERY = 4.5e-9            # UP fall to the next pulse, above the chain's recovery at every corner
 CHECK_HOLD = 16e-9           # three ring cycles at band 0, slow corner
-CHECK_EVERY = 8
 CONVERTER_BAND = 0           # the slowest ring, so the converter run takes the fewest time steps, when every
                              # band is measured; a run for one band loads the lines as that band does
-                             # and its ring rate at the lowest code sizes the ring windows
+                             # and its ring rates size that band's windows
 CONVERTER_STEP = 100e-12
 
 # PFD
-PFD_START = 10e-9            # the converter only loads UP here, so the bias need not have settled
+PFD_START = 3e-9
 PFD_SPACING = 12e-9
 PFD_STEP = 40e-12
 
+# start-up from a supply ramp
+RAMP = 5e-9
+STARTUP_STOP = 200e-9
+STARTUP_STEP = 100e-12
+STARTUP_TAIL = 20e-9         # end of the run that gives the settled values
+STARTUP_TOLERANCE = 0.01
+STARTUP_CYCLES = 4           # ring periods averaged, against the coarse step's edge error
+
 # ring windows
+PHASE_CYCLES = 0.6           # wait for a window's first edge, of either kind
 SETTLE_CYCLES = 1
-COUNT_CYCLES = 3
-WINDOW_MARGIN = 1.1          # slowest() already sits below the band; this covers the edges' phase
-LINE_EDGE = 100e-12
-STEPS_PER_CYCLE = 20
+COUNT_CYCLES = 2
+STEPS_PER_CYCLE = 50
+WINDOW_MARGIN = 1.05         # on a period taken from measured windows of the same deck
+RATE_MARGIN = 1.06           # on a period from the converter run's two long holds, whose ring
+                             # drives a lighter load
+BANK_RATIO = (2.0, 3.0)      # band 31 against band 0 at one code, bounds for a band's first windows
+PLAN_SPEED = (0.6, 1.7)      # the ring against the plan, bounds for band_for's first window
+GROUP_SPREAD = 1.15          # fastest against slowest expected rate of one run
 CODE_SPACING = 0.1           # least code step between fine windows: every hold of the sweep, because
                              # the code switches' threshold shapes f within each line
-RING_SETTLE = {"tt": 45e-9, "slow": 80e-9, "fast": 30e-9}   # bias start-up of 30, 67 and 9 ns, with margin
-SLOWEST = {"tt": 200e6, "slow": 140e6, "fast": 250e6}    # below band 0 at all ONE, sizes the band_for windows
-RANGE_LOW = 3.0              # band 31 against band 0, at least
-RANGE_HIGH = 3.7             # and at most
-FINE_BANDS = (0, 16, 31)
+LINE_EDGE = 100e-12
+FINE_BANDS = (0, 31)
+MAX_PASSES = 1               # passes over the bands that the caller wants at every code
 
 
 # DECK PIECES
@@ -90,15 +104,20 @@ def pulses(starts_widths, vdd):
     return pwl(points)
 
 
-def control_block(vdd):
-    return "\n".join([
+def control_block(vdd, ring=True):
+    """Supplies, and the bias enabled from power-up so that it starts at its operating point."""
+    lines = [
         "* SUPPLIES AND ENABLE",
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
-        f"Ven en_src 0 PWL(0 0 0.5n 0 0.58n {vdd:.4g})",
-        "Xen en en_src vdrv 0 sg13g2_buf_1",
-        "Xbias en vbn vbp vdd 0 bias",
-    ])
+        "Xen_bias en_bias vdrv vdrv 0 sg13g2_buf_1",
+        "Xbias en_bias vbn vbp vdd 0 bias",
+    ]
+    if ring:
+        # The ring starts a little after the operating point, from the state that en parks it in
+        lines += [f"Ven en_src 0 PWL(0 0 {RING_EN:.4g} 0 {RING_EN + 80e-12:.4g} {vdd:.4g})",
+                  "Xen en en_src vdrv 0 sg13g2_buf_1"]
+    return "\n".join(lines)
 
 
 def control_end(step, stop, name, vectors):
@@ -108,6 +127,7 @@ def control_end(step, stop, name, vectors):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {' '.join(vectors)}",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         f"wrdata {name}.txt {' '.join(vectors)}",
         ".endc",
@@ -153,10 +173,11 @@ def converter_schedule():
     """UP pulses: two blocked by cal, three shortest, the sweep, then carry-over steps from both rails.
 
     The sweep spaces pulses by their width and RECOVERY, far below a reference period, to save run
-    time. Every CHECK_EVERY-th hold is long, so the ring's rate with its real held lines can be read.
+    time. The first and last holds are long, so the ring's rate with its real held lines can be read
+    at both ends of the code.
     """
     train, marks = [], {}
-    start = BIAS_SETTLE
+    start = FIRST_PULSE
     for _ in range(2):
         train.append((start, 4e-9))
         start += 12e-9
@@ -166,7 +187,7 @@ def converter_schedule():
         start += SHORT_WIDTH + RECOVERY
     for index, width in enumerate(WIDTHS):
         train.append((start, width))
-        start += width + (CHECK_HOLD if index % CHECK_EVERY == 0 else RECOVERY)
+        start += width + (CHECK_HOLD if index in (0, len(WIDTHS) - 1) else RECOVERY)
     middle = 4.1e-9
     for width in [LONG_WIDTH, middle, middle, middle, SHORT_WIDTH, middle, middle, middle]:
         train.append((start, width))
@@ -237,7 +258,7 @@ def converter(env, folder, netlist_text, band=CONVERTER_BAND):
     # cal holds its code and blocks the strobe; the code after release, before the first strobe
     cal_levels = [mean_between(t, w[f"v({line})"], marks["release"] + 0.5e-9, rises[2] - 0.3e-9)
                   for line in LINE_NAMES]
-    cal_window = (t > BIAS_SETTLE - 1e-9) & (t < marks["release"])
+    cal_window = (t > FIRST_PULSE - 1e-9) & (t < marks["release"])
     if np.max(w["v(xdut.s)"][cal_window]) > 0.2 * vdd:
         raise MeasError("cal does not block the strobe")
 
@@ -309,7 +330,7 @@ def pfd_deck(env, edges_ref, edges_fb, stop, netlist_text):
         return pwl(points)
 
     lines = [env.preamble("model bench, PFD delay and reset pulse", STDCELLS).rstrip(), "",
-             control_block(vdd), "",
+             control_block(vdd, ring=False), "",
              "* REF AND FB THROUGH KIT BUFFERS",
              f"Vref ref_src 0 {clock(edges_ref)}",
              "Rref ref_src ref_pin 50",
@@ -365,6 +386,74 @@ def pfd(env, folder, netlist_text):
             "short_up": float(np.mean(short))}
 
 
+# START-UP
+
+def startup_deck(env, netlist_text):
+    vdd = env.vdd
+    nets = {port: port for port in ["up", "cal", "lo", "hi", "vbn", "vdd", "en", "vbp"] + LINE_NAMES + BAND_NAMES}
+    nets.update({"vss": "0", "out": "out"})
+    lines = [env.preamble("model bench, start-up from a supply ramp", STDCELLS).rstrip(), "",
+             "* SUPPLY RAMP",
+             f"Vdd vdd 0 PWL(0 0 {RAMP:.4g} {vdd:.4g})",
+             "",
+             "* EN, CAL AND BAND 16 FROM POWER-UP, UP LOW",
+             "Xen en vdd vdd 0 sg13g2_buf_1",
+             "Xcal cal vdd vdd 0 sg13g2_buf_1",
+             "Xup up 0 vdd 0 sg13g2_buf_1"]
+    for name, level in band_levels(SEARCH_BAND, vdd).items():
+        lines.append(f"X{name} {name} {'vdd' if level else '0'} vdd 0 sg13g2_buf_1")
+    lines += ["",
+              "* BIAS, CONVERTER AND RING WITH ITS LOADS",
+              "Xbias en vbn vbp vdd 0 bias",
+              instance("Xdut", "tstc", netlist_text, nets),
+              instance("Xring", "ring", netlist_text, nets),
+              "Xdiv out d2 d4 d8 vdd 0 div8",
+              "Xmux out byp 0 0 0 vdd mux_out vdd 0 gfmux",
+              "Vbyp byp 0 0",
+              "Cmux mux_out 0 8f"]
+    lines += [f"Cw_{line} {line} 0 8f" for line in LINE_NAMES]
+    lines.append("")
+    vectors = ["v(vbn)", "v(xdut.vbt)", "v(out)"]
+    return "\n".join(lines) + "\n" + control_end(STARTUP_STEP, STARTUP_STOP, "startup", vectors), vectors
+
+
+def settled_after(t, v, tail_start, tolerance):
+    """Last time v lies outside tolerance of its mean over the tail, and that mean."""
+    final = float(np.mean(v[t >= tail_start]))
+    outside = np.flatnonzero(np.abs(v - final) > tolerance * abs(final))
+    return (float(t[outside[-1]]) if len(outside) else float(t[0])), final
+
+
+def startup_figures(t, vbn, vbt, out, vdd, stop=STARTUP_STOP):
+    """Time from the start of the supply ramp until vbn, vbt and the ring period hold within STARTUP_TOLERANCE."""
+    tail = stop - STARTUP_TAIL
+    bias_at, vbn_final = settled_after(t, vbn, tail, STARTUP_TOLERANCE)
+    chain_at, vbt_final = settled_after(t, vbt, tail, STARTUP_TOLERANCE)
+    for name, value in (("vbn", vbn_final), ("vbt", vbt_final)):
+        if not 0.15 * vdd < value < 0.85 * vdd:
+            raise MeasError(f"{name} ends at {value:.3f} V: the bias did not start")
+    rises = crossings(t, out, vdd / 2, "rise")
+    late = rises[rises >= tail]
+    if len(late) < STARTUP_CYCLES + 1:
+        raise MeasError(f"{len(late)} ring edges in the last {STARTUP_TAIL * 1e9:.0f} ns: the ring does not run")
+    period = (late[-1] - late[0]) / (len(late) - 1)
+    averaged = (rises[STARTUP_CYCLES:] - rises[:-STARTUP_CYCLES]) / STARTUP_CYCLES
+    off = np.flatnonzero(np.abs(averaged / period - 1) > STARTUP_TOLERANCE)
+    ring_at = float(rises[off[-1] + STARTUP_CYCLES]) if len(off) else float(rises[0])
+    startup = max(bias_at, chain_at, ring_at)
+    if startup > tail:
+        raise MeasError(f"not settled {tail * 1e9:.0f} ns after the supply ramp began")
+    return {"startup_ns": startup * 1e9, "startup_bias_ns": bias_at * 1e9, "startup_chain_ns": chain_at * 1e9,
+            "startup_ring_ns": ring_at * 1e9, "startup_ring_mhz": 1e-6 / period, "startup_vbn": vbn_final,
+            "startup_vbt": vbt_final}
+
+
+def startup(env, folder, netlist_text):
+    text, vectors = startup_deck(env, netlist_text)
+    t, w = simulate(env, folder, "startup", text, vectors)
+    return startup_figures(t, w["v(vbn)"], w["v(xdut.vbt)"], w["v(out)"], env.vdd)
+
+
 # RING
 
 def ring_deck(env, windows, step, name, netlist_text):
@@ -393,15 +482,25 @@ def ring_deck(env, windows, step, name, netlist_text):
     return "\n".join(lines) + "\n" + control_end(step, windows[-1][3], name, vectors), vectors
 
 
-def ring_run(env, folder, name, cases, netlist_text, slowest, fastest):
-    """cases: (band, lines). slowest(band) is a frequency at or below the band's lowest, which sets the
-    window, and fastest is at or above every case, which sets the time step."""
-    windows, time = [], RING_SETTLE.get(env.corner, BIAS_SETTLE)
-    for band, levels in cases:
-        length = (SETTLE_CYCLES + COUNT_CYCLES + 1) * WINDOW_MARGIN / slowest(band)
-        windows.append((band, levels, time, time + length))
-        time += length
-    step = 1 / fastest / STEPS_PER_CYCLE
+def window_plan(cases):
+    """Windows and time step for cases (band, lines, low, high), low and high bounding each ring frequency.
+
+    A window waits for its first edge, lets one cycle settle and counts two, all at the low bound; the
+    step gives STEPS_PER_CYCLE points a cycle at the highest bound of the run.
+    """
+    length = PHASE_CYCLES + SETTLE_CYCLES + COUNT_CYCLES
+    time = RING_EN + 1 / cases[0][2]
+    windows = []
+    for band, levels, low, _ in cases:
+        windows.append((band, levels, time, time + length / low))
+        time += length / low
+    step = 1 / (STEPS_PER_CYCLE * max(case[3] for case in cases))
+    return windows, step
+
+
+def ring_run(env, folder, name, cases, netlist_text):
+    """cases: (band, lines, low, high). One run through a window for each case."""
+    windows, step = window_plan(cases)
     text, vectors = ring_deck(env, windows, step, name, netlist_text)
     t, w = simulate(env, folder, name, text, vectors)
     d8_rises = crossings(t, w["v(d8)"], env.vdd / 2, "rise")
@@ -411,67 +510,100 @@ def ring_run(env, folder, name, cases, netlist_text, slowest, fastest):
             frequency, delay = window_figures(t, w["v(out)"], d8_rises, start, stop, env.vdd)
         except MeasError as error:
             raise MeasError(f"{name}: band {band}, code {code_of(levels, env.vdd):.2f}: {error}") from None
-        results.append({"band": band, "code": code_of(levels, env.vdd), "f": frequency, "divider_delay": delay})
+        results.append({"band": band, "code": code_of(levels, env.vdd), "f": frequency, "divider_delay": delay,
+                        "step": step, "points_per_cycle": 1 / (frequency * step)})
     return results
 
 
 def window_figures(t, out, d8_rises, start, stop, vdd):
-    """Ring frequency in one window, past its first two edges, and the delay from a ring edge to d8."""
+    """Ring frequency over two cycles after a settling one, and the delay from a ring rising edge to d8.
+
+    The cycles are counted on edges of the kind that comes first in the window.
+    """
     inside = (t >= start) & (t <= stop)
     rises = crossings(t[inside], out[inside], vdd / 2, "rise")
-    settled = rises[1:]
-    if len(settled) < 3:
-        raise MeasError(f"{len(rises)} ring edges in the window, too few to settle and count")
-    periods = np.diff(settled)
+    falls = crossings(t[inside], out[inside], vdd / 2, "fall")
+    edges = min(rises, falls, key=lambda times: times[0] if len(times) else math.inf)
+    if len(edges) < 1 + SETTLE_CYCLES + COUNT_CYCLES:
+        raise MeasError(f"{len(edges)} ring edges of a kind in the window, too few to settle and count")
+    counted = edges[SETTLE_CYCLES:]
+    periods = np.diff(counted)
     if np.ptp(periods) > 0.02 * np.mean(periods):
         raise MeasError(f"the period drifts by {np.ptp(periods) / np.mean(periods):.1%}")
-    frequency = (len(settled) - 1) / (settled[-1] - settled[0])
-    divided = d8_rises[(d8_rises > settled[0]) & (d8_rises < settled[-1])]
-    delays = [edge - settled[settled < edge][-1] for edge in divided]
+    frequency = (len(counted) - 1) / (counted[-1] - counted[0])
+    divided = d8_rises[(d8_rises > counted[0]) & (d8_rises < counted[-1])]
+    delays = [edge - rises[rises < edge][-1] for edge in divided if np.any(rises < edge)]
     return float(frequency), float(np.mean(delays)) if delays else math.nan
 
 
-def band_guess(f_bottom):
-    """Frequency bounds per band from band 0's lowest, to size windows and time steps.
+def ring_groups(cases):
+    """Cases split into runs whose expected rates lie within GROUP_SPREAD, each in band and code order."""
+    def middle(case):
+        return math.sqrt(case[2] * case[3])
 
-    The low bound assumes a capacitor bank (1/f linear in the band) spanning RANGE_LOW, the high bound
-    a geometric spread of RANGE_HIGH and the widest code span. A window too short for its band fails.
-    """
-    def slowest(band):
-        return 0.9 / (1 / f_bottom - band / 31 * (1 / f_bottom - 1 / (RANGE_LOW * f_bottom)))
-
-    def highest(band):
-        return 1.2 * f_bottom * RANGE_HIGH ** (band / 31)
-
-    return slowest, highest
+    groups = []
+    for case in sorted(cases, key=middle):
+        if groups and middle(case) <= GROUP_SPREAD * middle(groups[-1][0]):
+            groups[-1].append(case)
+        else:
+            groups.append([case])
+    # lines at ZERO raise the code, so a falling sum of levels is a rising code
+    return [sorted(group, key=lambda case: (case[0], -sum(case[1]))) for group in groups]
 
 
-def ring_cases(env, folder, name, cases, netlist_text, slowest, highest):
-    """Ring windows in one run for the lower bands and one for the upper, each at its own time step.
+def side_by_side(jobs):
+    """Run callables at most THREADS at a time and return their results in order."""
+    if len(jobs) == 1:
+        return [jobs[0]()]
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
-    The upper run's windows are sized from the lower run's measured bands, taking 1/f as linear in
-    the band (a capacitor bank), less 20 %.
-    """
-    low = [case for case in cases if case[0] < 16]
-    high = [case for case in cases if case[0] >= 16]
-    rows = []
-    if low:
-        rows += ring_run(env, folder, f"{name}_low", low, netlist_text, slowest,
-                         max(highest(band) for band, _ in low))
-        lowest = {}
-        for row in rows:
-            lowest[row["band"]] = min(row["f"], lowest.get(row["band"], math.inf))
-        if len(lowest) >= 2:
-            bands = sorted(lowest)
-            slope, offset = np.polyfit(bands, [1 / lowest[b] for b in bands], 1)
-            measured = slowest
 
-            def slowest(band):
-                return max(measured(band), 0.8 / (offset + slope * band))
-    if high:
-        rows += ring_run(env, folder, f"{name}_high", high, netlist_text, slowest,
-                         max(highest(band) for band, _ in high))
-    return rows
+def ring_cases(env, folder, name, cases, netlist_text):
+    """Every case in runs of similar rate, side by side."""
+    groups = ring_groups(cases)
+    jobs = [lambda group=group, k=k: ring_run(env, folder, f"{name}_{k}", group, netlist_text)
+            for k, group in enumerate(groups)]
+    return [row for rows in side_by_side(jobs) for row in rows]
+
+
+# EXPECTED RATES
+
+def rate_curve(points):
+    """f(code) through measured (code, f), log-linear between them and carried on beyond."""
+    codes, freqs = zip(*sorted(points))
+    codes, logs = np.array(codes, dtype=float), np.log(np.array(freqs, dtype=float))
+
+    def rate(code):
+        return float(np.exp(through(np.array([float(code)]), codes, logs)[0]))
+    return rate
+
+
+def bank_curve(anchors):
+    """f(band, code) from bands measured at a few codes: the period is taken as linear in the band,
+    as a bank of equal capacitor units gives it."""
+    curves = {band: rate_curve(points) for band, points in anchors.items()}
+    bands = sorted(curves)
+    if len(bands) < 2:
+        raise MeasError(f"the bank needs two measured bands, has {bands}")
+
+    def rate(band, code):
+        periods = [1 / curves[b](code) for b in bands]
+        period = float(through(np.array([float(band)]), bands, periods)[0])
+        if period <= 0:
+            raise MeasError(f"band {band} lies beyond the measured bank")
+        return 1 / period
+    return rate
+
+
+def bank_bounds(rate, band, from_band=0):
+    """Bounds of band's rate from from_band's at the same code, over BANK_RATIO on a period linear in
+    the band."""
+    def speed(top, index):
+        return 1 / (1 - index / 31 * (1 - 1 / top))
+    ratios = [speed(top, band) / speed(top, from_band) for top in BANK_RATIO]
+    return rate * min(ratios), rate * max(ratios)
 
 
 # RING TABLE
@@ -528,130 +660,217 @@ def shape_check(coarse, fine, grid, low, high):
 
 # ALL BLOCKS
 
-def measure(env, folder=None, bands=None, f_ref=F_REF, source=None):
-    """Every block the model needs, at env's corner. bands: None for every band at a few codes and the
-    fine bands at every code, or a list of bands, each measured at every code."""
+def code_choice(codes, lo_threshold, hi_threshold):
+    """Holds for the coarse codes (nearest each flag threshold) and the fine codes.
+
+    Fine codes are at least CODE_SPACING apart, cover the flag thresholds with a hold to spare on each
+    side, and take both rails for the table's ends.
+    """
+    coarse = sorted({int(np.argmin(np.abs(codes - target))) for target in (lo_threshold, hi_threshold)})
+    order = [int(k) for k in np.argsort(codes)]
+    spaced = []
+    for k in order:
+        if not spaced or codes[k] - codes[spaced[-1]] >= CODE_SPACING:
+            spaced.append(k)
+    spaced[-1] = order[-1]
+    inside = [n for n, k in enumerate(spaced) if lo_threshold <= codes[k] <= hi_threshold]
+    if not inside:
+        raise MeasError(f"no hold between the flag thresholds {lo_threshold:.2f} and {hi_threshold:.2f}")
+    first, last = max(inside[0] - 1, 0), min(inside[-1] + 1, len(spaced) - 1)
+    fine = set(spaced[first:last + 1]) | {spaced[0], spaced[-1]} | set(coarse)
+    return coarse, sorted(fine, key=lambda k: codes[k])
+
+
+def measure(env, folder=None, bands=None, f_ref=F_REF, source=None, complete=None):
+    """Every block the model needs, at env's corner.
+
+    bands: None for every band at the coarse codes and the fine bands at every code, or a list of one
+    band, measured at every code. complete: with bands None, a function of the parameters that names bands
+    wanted at every code (the bands of the extreme bandwidths); up to MAX_PASSES passes measure them.
+    """
     folder = env.folder if folder is None else folder
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = env.netlist.read_text()
     vdd = env.vdd
 
-    # The code switches that a band puts in load the lines, so a run for one band drives its converter
-    # into that band; the every-band run uses band 0.
-    single = bands is not None and len(set(bands)) == 1
+    # Converter, PFD and start-up side by side. The code switches that a band puts in load the lines,
+    # so a run for one band drives its converter into that band; the every-band run uses band 0.
+    single = bands is not None
+    if single and len(set(bands)) != 1:
+        raise MeasError(f"bands must name one band, or be None for every band, not {bands}")
     converter_band = int(bands[0]) if single else CONVERTER_BAND
-    conv = converter(env, folder, netlist_text, converter_band)
-    timing = pfd(env, folder, netlist_text)
+    jobs = [lambda: converter(env, folder, netlist_text, converter_band), lambda: pfd(env, folder, netlist_text)]
+    if bands is None:
+        jobs.append(lambda: startup(env, folder, netlist_text))
+    results = side_by_side(jobs)
+    conv, timing = results[0], results[1]
+    start_up = results[2] if bands is None else None
     lo_threshold, hi_threshold = flag_thresholds(conv)
 
     holds = conv["holds"]
     codes = np.array([h["code"] for h in holds])
-    if holds[0]["ring"] is None:
-        raise MeasError("the converter run read no ring rate at its lowest code")
-    if single:
-        # the converter run read this band's own rates: windows from its lowest, and a time step as
-        # fine as band_guess gives this band in the every-band run
-        rates = [h["ring"] for h in holds if h["ring"] is not None]
-        low, top = min(rates), max(rates)
+    checked = [k for k, h in enumerate(holds) if h["ring"] is not None]
+    if len(checked) < 2:
+        raise MeasError("the converter run read the ring rate at fewer than two holds")
+    converter_rate = rate_curve([(codes[k], holds[k]["ring"]) for k in checked])
 
-        def slowest(band):
-            return 0.9 * low
-
-        def highest(band):
-            return 1.3 * top
-    else:
-        slowest, highest = band_guess(holds[0]["ring"])
-
-    # coarse codes at the flag thresholds; fine codes at least CODE_SPACING apart, rails included
-    coarse_index = sorted({int(np.argmin(np.abs(codes - target))) for target in (lo_threshold, hi_threshold)})
-    fine_index = []
-    for k in np.argsort(codes):
-        if not fine_index or codes[k] - codes[fine_index[-1]] >= CODE_SPACING:
-            fine_index.append(int(k))
-    fine_index[-1] = int(np.argmax(codes))
-    fine_index = sorted(set(fine_index) | set(coarse_index), key=lambda k: codes[k])
+    coarse_index, fine_index = code_choice(codes, lo_threshold, hi_threshold)
     all_bands = list(range(32)) if bands is None else sorted(set(bands))
-    fine_bands = list(FINE_BANDS) if bands is None else all_bands
-
-    cases = [(band, holds[k]["lines"]) for band in fine_bands for k in fine_index]
+    fine_bands = list(FINE_BANDS) if bands is None else list(all_bands)
     rest = [band for band in all_bands if band not in fine_bands]
-    cases += [(band, holds[k]["lines"]) for band in rest for k in coarse_index]
-    ring_rows = ring_cases(env, folder, "ring", cases, netlist_text, slowest, highest)
-    fine_rows = [row for row in ring_rows if row["band"] in fine_bands]
-    coarse_rows = [row for row in ring_rows if row["band"] not in fine_bands]
 
-    fine = {band: [(r["code"], r["f"]) for r in fine_rows if r["band"] == band] for band in fine_bands}
-    coarse_codes = {round(holds[k]["code"], 9) for k in coarse_index}
-    coarse = {band: [(c, f) for c, f in fine[band] if round(c, 9) in coarse_codes] for band in fine_bands}
-    for band in rest:
-        coarse[band] = [(r["code"], r["f"]) for r in coarse_rows if r["band"] == band]
+    def lines(k):
+        return holds[k]["lines"]
 
+    # First windows: the converter's band from its own rates, the top band from the bank's bounds
+    first = [(converter_band, lines(k), converter_rate(codes[k]) / RATE_MARGIN,
+              converter_rate(codes[k]) * RATE_MARGIN) for k in fine_index if converter_band in all_bands]
+    top = max(all_bands)
+    if top != converter_band:
+        for k in coarse_index:
+            low, high = bank_bounds(converter_rate(codes[k]), top, converter_band)
+            first.append((top, lines(k), low, high))
+    ring_rows = ring_cases(env, folder, "ring_first", first, netlist_text)
+
+    # The rest from the bands measured so far
+    known = {(row["band"], round(row["code"], 9)) for row in ring_rows}
+    anchors = {}
+    for row in ring_rows:
+        anchors.setdefault(row["band"], []).append((row["code"], row["f"]))
+    if len(anchors) >= 2:
+        expected = bank_curve(anchors)
+        cases = [(band, lines(k)) for band in fine_bands for k in fine_index]
+        cases += [(band, lines(k)) for band in rest for k in coarse_index]
+        cases = [(band, levels, expected(band, code_of(levels, vdd)) / WINDOW_MARGIN,
+                  expected(band, code_of(levels, vdd)) * WINDOW_MARGIN) for band, levels in cases
+                 if (band, round(code_of(levels, vdd), 9)) not in known]
+        if cases:
+            ring_rows += ring_cases(env, folder, "ring", cases, netlist_text)
+
+    coarse_codes = {round(codes[k], 9) for k in coarse_index}
     grid = np.array(sorted(codes[fine_index]))
-    table = build_table(coarse, fine, all_bands, grid)
+
+    def assemble():
+        fine = {band: sorted((r["code"], r["f"]) for r in ring_rows if r["band"] == band) for band in fine_bands}
+        coarse = {band: [(c, f) for c, f in fine[band] if round(c, 9) in coarse_codes] for band in fine_bands}
+        for band in rest:
+            coarse[band] = sorted((r["code"], r["f"]) for r in ring_rows if r["band"] == band)
+        return fine, coarse, build_table(coarse, fine, all_bands, grid)
+
+    def corner_params(table, notes):
+        rows = [r for r in ring_rows if math.isfinite(r["divider_delay"])]
+        if not rows:
+            raise MeasError("no divider edge in any ring window")
+        nearest = min(rows, key=lambda r: abs(r["f"] - 8 * f_ref))
+        notes["divider_delay_at_mhz"] = nearest["f"] / 1e6
+        return CornerParams(
+            corner=env.corner, source=source or str(folder), f_ref=f_ref,
+            pfd_delay=timing["pfd_delay"], pfd_reset=timing["pfd_reset"], divider_delay=nearest["divider_delay"],
+            strobe_delay=conv["strobe_delay"], up_width=conv["up_width"].tolist(), code=conv["code"].tolist(),
+            carry_over=conv["carry_over"], cal_code=conv["cal_code"], lo_threshold=lo_threshold,
+            hi_threshold=hi_threshold, ring_code=grid.tolist(), ring_frequency=table.tolist(),
+            ring_bands=all_bands, notes=notes)
+
+    # Passes over the bands the caller wants at every code, sized from the table so far
+    fine, coarse, table = assemble()
+    passes = 0
+    wanted = []
+    while complete is not None and rest:
+        wanted = sorted(set(complete(corner_params(table, {}))) & set(rest))
+        if not wanted or passes == MAX_PASSES:
+            break
+        passes += 1
+        cases = []
+        for band in wanted:
+            row = table[all_bands.index(band)]
+            for k in fine_index:
+                if round(codes[k], 9) in coarse_codes:
+                    continue
+                rate = float(np.interp(codes[k], grid, row))
+                cases.append((band, lines(k), rate / WINDOW_MARGIN, rate * WINDOW_MARGIN))
+        ring_rows += ring_cases(env, folder, f"ring_pass{passes}", cases, netlist_text)
+        fine_bands += wanted
+        rest = [band for band in rest if band not in wanted]
+        fine, coarse, table = assemble()
+
     shape_error = shape_check(coarse, fine, grid, lo_threshold, hi_threshold) if rest and len(fine) > 1 else None
 
-    # divider delay at the window nearest the loop's frequency
-    rows = [r for r in fine_rows + coarse_rows if math.isfinite(r["divider_delay"])]
-    if not rows:
-        raise MeasError("no divider edge in any ring window")
-    nearest = min(rows, key=lambda r: abs(r["f"] - 8 * f_ref))
-
     # the ring in the converter run, with its real held lines, against the replayed lines
-    checked = [k for k, h in enumerate(holds) if h["ring"] is not None]
     replay_error = None
     if converter_band in all_bands:
         row = table[all_bands.index(converter_band)]
         replay_error = max(abs(np.interp(codes[k], grid, row) / holds[k]["ring"] - 1) for k in checked) * 100
 
+    steps_used = sorted({r["step"] for r in ring_rows})
     notes = {
         "carry_from_top": conv["carry_from_top"], "carry_from_bottom": conv["carry_from_bottom"],
         "cal_lines_v": conv["cal_levels"], "short_up_s": timing["short_up"],
         "short_pulse_codes": [h["code"] for h in conv["short"]],
-        "fine_bands": fine_bands, "coarse_codes": sorted(coarse_codes),
+        "fine_bands": sorted(fine_bands), "coarse_codes": sorted(coarse_codes),
+        "passes": passes, "rebuilt_wanted": wanted,
         "shape_error_pct": shape_error, "replay_error_pct": replay_error,
-        "divider_delay_at_mhz": nearest["f"] / 1e6,
+        "ring_windows": len(ring_rows), "ring_step_ps": [step * 1e12 for step in steps_used],
+        "least_points_per_cycle": min(r["points_per_cycle"] for r in ring_rows),
         "code_seen": conv["code_seen"].tolist(), "converter_band": converter_band,
     }
-    params = CornerParams(
-        corner=env.corner, source=source or str(folder), f_ref=f_ref,
-        pfd_delay=timing["pfd_delay"], pfd_reset=timing["pfd_reset"], divider_delay=nearest["divider_delay"],
-        strobe_delay=conv["strobe_delay"], up_width=conv["up_width"].tolist(), code=conv["code"].tolist(),
-        carry_over=conv["carry_over"], cal_code=conv["cal_code"], lo_threshold=lo_threshold,
-        hi_threshold=hi_threshold, ring_code=grid.tolist(), ring_frequency=table.tolist(),
-        ring_bands=all_bands, notes=notes)
-    return params, {"converter": conv, "pfd": timing, "fine": fine_rows, "coarse": coarse_rows}
+    if start_up is not None:
+        notes.update(start_up)
+    params = corner_params(table, notes)
+    return params, {"converter": conv, "pfd": timing, "startup": start_up,
+                    "fine": [r for r in ring_rows if r["band"] in fine_bands],
+                    "coarse": [r for r in ring_rows if r["band"] not in fine_bands]}
 
 
 # BAND FOR A TARGET
 
 def band_for(env, f_target, folder=None):
-    """The band whose cal code (lines 1 to 4 ZERO, 5 to 8 ONE) lies nearest f_target, from a few windows."""
+    """The band whose cal code (lines 1 to 4 ZERO, 5 to 8 ONE) lies nearest f_target.
+
+    Band 16 first, in a window wide enough for PLAN_SPEED about the plan's figures; then bands 0 and 31
+    from the bank's bounds; then the bands about the estimate from the measured bank, and any
+    neighbour of the nearest that is still unmeasured.
+    """
     folder = (env.folder if folder is None else folder) / "band_for"
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = env.netlist.read_text()
     cal_lines = [0.0] * 4 + [env.vdd] * 4
-    slowest, highest = band_guess(SLOWEST.get(env.corner, min(SLOWEST.values())) / 0.9)
-    probes = ring_run(env, folder, "band_probe", [(band, cal_lines) for band in (0, 8, 16, 24, 31)],
-                      netlist_text, slowest, highest(31))
-    known = {row["band"]: row["f"] for row in probes}
-    ordered = sorted(known)
-    logs = [math.log(known[band]) for band in ordered]
-    if np.any(np.diff(logs) <= 0):
-        raise MeasError(f"bands out of order at cal code: {[round(known[b] / 1e6, 1) for b in ordered]} MHz")
-    estimate = int(round(np.interp(math.log(f_target), logs, ordered)))
 
-    # a probe within half a band step of the target needs no second run
-    closest = nearest_band(known, f_target)
-    step = (known[ordered[-1]] / known[ordered[0]]) ** (1 / 31) - 1
-    near = [band for band in range(estimate - 2, estimate + 3) if 0 <= band < 32 and band not in known]
-    if near and abs(known[closest] / f_target - 1) > step / 2:
-        below = [known[b] for b in known if b < min(near)]
-        above = [known[b] for b in known if b > max(near)]
-        floor = 0.9 * (max(below) if below else min(known.values()))
-        top = 1.2 * (min(above) if above else max(known.values()))
-        rows = ring_run(env, folder, "band_near", [(band, cal_lines) for band in near], netlist_text,
-                        lambda band: floor, top)
+    # plan at typical: band 16 at mid code on a bank of equal steps
+    step = (PLAN_F_TOP / (PLAN_F_BOTTOM * (1 + PLAN_SPAN))) ** (1 / 31)
+    plan = PLAN_F_BOTTOM * step ** SEARCH_BAND * (1 + PLAN_SPAN) ** 0.5
+    known = {}
+
+    def probe(name, cases):
+        rows = ring_cases(env, folder, name, [(band, cal_lines, low, high) for band, low, high in cases],
+                          netlist_text)
         known.update({row["band"]: row["f"] for row in rows})
+
+    probe("band_middle", [(SEARCH_BAND, plan * PLAN_SPEED[0], plan * PLAN_SPEED[1])])
+    middle = known[SEARCH_BAND]
+    probe("band_ends", [(band, *bank_bounds(middle, band, SEARCH_BAND)) for band in (0, 31)])
+
+    def estimate():
+        ordered = sorted(known)
+        logs = [math.log(known[band]) for band in ordered]
+        if np.any(np.diff(logs) <= 0):
+            raise MeasError(f"bands out of order at cal code: {[round(known[b] / 1e6, 1) for b in ordered]} MHz")
+        return bank_curve({band: [(0.0, known[band])] for band in ordered})
+
+    for name in ("band_near", "band_side"):
+        expected = estimate()
+        target = float(np.interp(1 / f_target, [1 / expected(b, 0.0) for b in range(31, -1, -1)],
+                                 list(range(31, -1, -1))))
+        if name == "band_near":
+            near = range(math.floor(target) - 1, math.ceil(target) + 2)
+        else:
+            best = nearest_band(known, f_target)
+            near = (best - 1, best + 1)
+        near = [band for band in near if 0 <= band < 32 and band not in known]
+        if not near:
+            continue
+        probe(name, [(band, expected(band, 0.0) / WINDOW_MARGIN, expected(band, 0.0) * WINDOW_MARGIN)
+                     for band in near])
+    estimate()
     band = nearest_band(known, f_target)
     return band, known[band], known
 

@@ -21,10 +21,17 @@ T_REF = 1 / F_REF
 F_TARGET = 500e6
 CORE = ROOT / "analog" / "laupel_core.spice"
 PW_GUESS = 2e-9         # REF ahead of FB at the first edge, near the lock point
+LEAD_TOLERANCE = 0.5e-9
 EARLIEST_REF = 0.5e-9   # first REF edge, after the wrapper's presets at 12 ps
+FB_PRESET_CYCLES = 4    # FB first rises on this ring rise after the preset
+FB_DELAY = 0.9e-9       # first ring rise and divider delay, 0.89 ns at tt
+RUN_REF_CYCLES = 2      # REF rises in the transistor run, the last one the stop
+SNAPSHOT_LEAD = 0.25e-9  # logic state taken this long before the run's first REF rise
+SWITCH_TOLERANCE = 0.5  # periods between the transistor switch and the RTL replay's
+PATH_MARGIN = 1e-9      # BYP to CLK, beyond the BYP cycle kept after the first edge
 SETTLE_CYCLES = 5       # REF cycles before the earliest stop
-AFTER_SWITCH = 9        # nominal periods after the last REF edge before the run may end
-BYP_CYCLES_AFTER = 3    # whole BYP cycles kept at CLK after that
+AFTER_SWITCH = 9        # nominal periods after the last REF edge before the sweep may end
+BYP_CYCLES_AFTER = 3    # whole BYP cycles after that in the sweep
 EDGE = 60e-12           # source edges
 SEL_LOOP = 0            # analog/gfmux.spice takes the loop side with sel low
 STEP = "10p"
@@ -112,8 +119,9 @@ def compile_logic(folder):
 LOGIC_OUTPUTS = ["band4", "band3", "band2", "band1", "band0", "cal", "sel", "en", "clr_pll", "clr_byp", "rstn"]
 
 
-def cosim_logic(env, band, vvp):
-    """The RTL through d_cosim in its locked preset; each output that reaches the core goes through a kit buffer."""
+def cosim_logic(env, band, vvp, state):
+    """The RTL through d_cosim, preset in lock with the monitor state of the sweep; each output that
+    reaches the core goes through a kit buffer."""
     half = env.vdd / 2
     inputs = "ref fb d4 byp vdrv lo hi" + " 0" * 14
     digital_in = " ".join(f"din{bit}" for bit in range(20, -1, -1))
@@ -121,11 +129,13 @@ def cosim_logic(env, band, vvp):
                + [f"d_rdata{bit}" for bit in range(7, -1, -1)])
     bridged = [f"d_{name}" for name in LOGIC_OUTPUTS] + ["d_locked", "d_lost_ref"]
     analog = [f"{name}_logic" for name in LOGIC_OUTPUTS] + ["locked", "lost_ref"]
-    lines = [f"* LOGIC: the RTL in Icarus, preset in lock at band {band}",
+    arguments = [str(vvp), f"+preset={MONITOR_PRESET}", f"+band={band}"] + state_plusargs(state)
+    quoted = " ".join(f'"{argument}"' for argument in arguments)
+    lines = [f"* LOGIC: the RTL in Icarus, preset in lock at band {band} with the monitor state of the sweep",
              f"Alogic_in [{inputs}] [{digital_in}] logic_in",
              f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
              f"Alogic [{digital_in}] [{' '.join(outputs)}] logic_rtl",
-             f'.model logic_rtl d_cosim(simulation="ivlng" sim_args=["{vvp}" "+preset=2" "+band={band}"] delay=1e-12)',
+             f".model logic_rtl d_cosim(simulation=\"ivlng\" sim_args=[{quoted}] delay=1e-12)",
              f"Alogic_out [{' '.join(bridged)}] [{' '.join(analog)}] logic_out",
              f".model logic_out dac_bridge(out_low=0 out_high={env.vdd} out_undef={half} t_rise=20e-12 t_fall=20e-12)"]
     for name in LOGIC_OUTPUTS:
@@ -133,7 +143,53 @@ def cosim_logic(env, band, vvp):
     return "\n".join(lines) + "\n"
 
 
-WAVES = ["ref", "fb", "clk", "byp", "sel", "xcore.ring_out", "lo", "hi", "locked", "lost_ref"]
+# MONITOR STATE
+# Plusarg of the wrapper's preset 3 and the signal below laupel_logic that the sweep prints for it
+MONITOR_PRESET = 3
+MONITOR_STATE = [
+    ("ref_count", "ref_monitor.ref_counter.count"),
+    ("ref_gray", "ref_monitor.ref_counter.gray"),
+    ("gray_meta", "ref_monitor.gray_sync.meta"),
+    ("gray_seen", "ref_monitor.gray_sync.q"),
+    ("previous_gray", "ref_monitor.previous_gray"),
+    ("idle_cycles", "ref_monitor.idle_cycles"),
+    ("stall_armed", "ref_monitor.stall_armed"),
+    ("healthy_cycles", "ref_monitor.healthy_cycles"),
+    ("block_cycle", "ref_monitor.block_cycle"),
+    ("block_start", "ref_monitor.block_start"),
+    ("rate_enabled", "ref_monitor.rate_enabled"),
+    ("rate_armed", "ref_monitor.rate_armed"),
+    ("rate_checked", "ref_monitor.rate_checked"),
+    ("lost_ref", "ref_monitor.lost_ref"),
+    ("lost_meta", "lost_sync.meta"),
+    ("lost_seen", "lost_sync.q"),
+    ("echo_meta", "lost_echo_sync.meta"),
+    ("echo_seen", "lost_echo_sync.q"),
+    ("locked_meta", "bypass_control.locked_sync.meta"),
+    ("locked_seen", "bypass_control.locked_sync.q"),
+    ("loop_on", "bypass_control.loop_on"),
+    ("locked_out", "bypass_control.locked_out"),
+    ("off_cycles", "bypass_control.off_cycles"),
+    ("loop_off", "bypass_control.loop_off"),
+    ("clr_byp", "bypass_control.clr_byp"),
+    ("cal_meta", "cal_sync.meta"),
+    ("cal_seen", "cal_sync.q"),
+    ("sequencer_state", "sequencer.state"),
+    ("sequencer_locked", "sequencer.locked"),
+]
+SEQUENCER_LOCKED = 5    # LOCKED in rtl/laupel_sequencer.sv
+
+
+def state_plusargs(state):
+    names = [name for name, _ in MONITOR_STATE]
+    if sorted(state) != sorted(names):
+        raise MeasError(f"the monitor state does not match the wrapper's list: {sorted(set(state) ^ set(names))}")
+    if state["sequencer_state"] != SEQUENCER_LOCKED or state["sequencer_locked"] != 1:
+        raise MeasError("the sweep left LOCKED before the transistor run starts")
+    return [f"+{name}={state[name]}" for name in names]
+
+
+WAVES = ["ref", "fb", "clk", "byp", "sel", "xcore.ring_out", "d4", "locked", "lost_ref"]
 
 
 def preset_levels(env, band):
@@ -154,9 +210,31 @@ def preset_levels(env, band):
     return levels
 
 
+def run_preset(env, band):
+    """The lock preset with the divider at a known count: q1 and q2 high and q3 (FB) low, so that FB
+    first rises on the fourth ring rise."""
+    levels = preset_levels(env, band)
+    for stage, tap, level in (("q1", "d2", env.vdd), ("q2", "d4", env.vdd), ("q3", "fb", 0.0)):
+        levels[f"xcore.xdiv.{stage}"] = level
+        levels[tap] = level
+
+    # The TSPC stages' own nodes as well, since a node that floats in that state (a of the third
+    # stage) would otherwise take whatever level the operating point gives it and can toggle q3 at once. The first stage's
+    # clock (the ring) is low, so its b is precharged; the others' clocks are high.
+    for stage, a, b in (("xs1", 0.0, env.vdd), ("xs2", 0.0, 0.0), ("xs3", 0.0, env.vdd)):
+        levels[f"xcore.xdiv.{stage}.a"] = a
+        levels[f"xcore.xdiv.{stage}.b"] = b
+
+    # Ring nodes one step from out rising. With out alone preset, out took 2 ns to pass mid-supply
+    # on its first swing, and the divider's first stage toggled twice on it.
+    levels.update({"xcore.xring.n1": env.vdd, "xcore.xring.n2": 0.0, "xcore.xring.n3": 0.0,
+                   "xcore.xring.b1": env.vdd})
+    return levels
+
+
 def deck(env, stimulus, logic):
     byp_period = 1 / stimulus.byp_hz
-    preset = " ".join(f"v({name})={value:g}" for name, value in preset_levels(env, stimulus.band).items())
+    preset = " ".join(f"v({name})={value:g}" for name, value in run_preset(env, stimulus.band).items())
     saved = " ".join(f"v({name})" for name in WAVES)
     return f"""{env.preamble(f"loss of reference, band {stimulus.band}, BYP {stimulus.byp_hz / 1e6:g} MHz", STDCELLS, CORE)}
 * SUPPLIES
@@ -192,25 +270,32 @@ Xlhi nhi hi vdrv 0 sg13g2_inv_1
 Xlfb nfb fb vdrv 0 sg13g2_inv_1
 
 * PRESET: the logic's outputs in lock, the code at mid as band search leaves it, the ring started,
-* the PFD clear and the mux on the loop side. The bridges hold the logic's outputs low until the
-* first digital event, so the operating point would otherwise be found with the bias and ring off.
+* the divider at a known count, the PFD clear and the mux on the loop side. The bridges hold the
+* logic's outputs low until the first digital event, so the operating point would otherwise be
+* found with the bias and ring off.
 .ic {preset}
 
 .save {saved}
-+ v(xcore.st1) v(xcore.st2) v(xcore.st3) v(xcore.st4) v(xcore.st5) v(xcore.st6) v(xcore.st7) v(xcore.st8)
 .control
 set num_threads=1
 tran {STEP} {stimulus.stop:.5e} 0 {MAX_STEP}
 wrdata bypass.txt {saved}
-wrdata code.txt v(xcore.st1) v(xcore.st2) v(xcore.st3) v(xcore.st4) v(xcore.st5) v(xcore.st6) v(xcore.st7) v(xcore.st8)
 .endc
 .end
 """
 
 
+def logic_errors(log):
+    """Lines where the co-simulated logic stopped: ngspice runs on with its outputs held."""
+    return [line.strip() for line in log.splitlines() if line.lstrip().startswith(("FATAL:", "ERROR:"))]
+
+
 def simulate(env, stimulus, logic, name):
     folder = env.folder / name
     log = spice.run(deck(env, stimulus, logic), folder, name, timeout_s=3600)
+    stopped = logic_errors(log)
+    if stopped:
+        raise MeasError(f"the co-simulated logic stopped in {name}: {stopped[0]}")
     check_temperature(log, env.temp)
     t, waves = spice.read_wrdata(folder / "bypass.txt", [f"v({name})" for name in WAVES])
     return t, {name: waves[f"v({name})"] for name in WAVES}
@@ -243,7 +328,7 @@ def sweep_cases():
             for early in (False, True) for step in range(SWEEP_BYP_STEPS)]
 
 
-SWEEP_MODULES = r"""`timescale 1ps/1fs
+CLOCK_MODULES = r"""`timescale 1ps/1fs
 module train #(
     parameter real FIRST = 0.0,
     parameter real PERIOD = 1.0,
@@ -284,7 +369,9 @@ module mux_model (
     // locked preset, after the wrapper's own reset
     initial #20 {q1_pll, en_pll, q1_byp, en_byp} = 4'b1100;
 endmodule
+"""
 
+SWEEP_GROUP = r"""
 // One logic in lock whose REF stops, and a mux model for each BYP phase. The logic's own BYP input
 // takes the first phase, because BYP reaches only its stopped-clock monitor, which a running BYP
 // never trips.
@@ -295,7 +382,8 @@ module sweep_group #(
     parameter int CYCLES = 10,
     parameter bit STOP_HIGH = 1,
     parameter real FB_FIRST = 0.0,
-    parameter real BYP_PERIOD = 1.0
+    parameter real BYP_PERIOD = 1.0,
+    parameter real SNAPSHOT = 0.0
 );
     localparam real T = %(period)s;
     localparam int STEPS = %(steps)d;
@@ -317,6 +405,12 @@ module sweep_group #(
     always @(posedge dout[9]) if ($realtime > 1000 && lost_at == 0) lost_at = $realtime;
     always @(posedge dout[15]) if ($realtime > 1000 && sel_at == 0) sel_at = $realtime;
 
+    // state for the transistor run's preset
+    initial begin
+        #(SNAPSHOT);
+        $display("state %%0d %(state_format)s", GROUP, %(state_values)s);
+    end
+
     for (genvar j = 0; j < 2 * STEPS; j++) begin : phase
         localparam real RAW = BYP_PERIOD * (j %% STEPS) / STEPS - (j >= STEPS ? BACKOFF : 0.0);
         localparam real FIRST = RAW < 0 ? RAW + BYP_PERIOD : RAW;
@@ -335,15 +429,23 @@ endmodule
 """
 
 
+def shift(cycles):
+    """Sweep time less transistor run time, for a stop after this many REF rises."""
+    return (cycles - RUN_REF_CYCLES) * T_REF
+
+
 def sweep_testbench(band, ref_first, byp_hz, stop):
-    lines = [SWEEP_MODULES % {"period": f"{T_REF * 1e12:.3f}", "steps": SWEEP_BYP_STEPS,
-                              "backoff": f"{BACKOFF * 1e12:.1f}", "stop": f"{stop * 1e12:.1f}"},
-             "module sweep;"]
+    group = SWEEP_GROUP % {"period": f"{T_REF * 1e12:.3f}", "steps": SWEEP_BYP_STEPS,
+                           "backoff": f"{BACKOFF * 1e12:.1f}", "stop": f"{stop * 1e12:.1f}",
+                           "state_format": " ".join(["%0d"] * len(MONITOR_STATE)),
+                           "state_values": ", ".join(f"logic_under_test.dut.{path}" for _, path in MONITOR_STATE)}
+    lines = [CLOCK_MODULES + group, "module sweep;"]
     for index, (cycles, high, offset) in enumerate(sweep_groups()):
         fb_first = (ref_first + PW_GUESS + offset) % T_REF
+        snapshot = ref_first + shift(cycles) - SNAPSHOT_LEAD
         lines.append(f"    sweep_group #(.GROUP({index}), .BAND({band}), .REF_FIRST({ref_first * 1e12:.1f}), "
                      f".CYCLES({cycles}), .STOP_HIGH({int(high)}), .FB_FIRST({fb_first * 1e12:.1f}), "
-                     f".BYP_PERIOD({1e12 / byp_hz:.3f})) group_{index} ();")
+                     f".BYP_PERIOD({1e12 / byp_hz:.3f}), .SNAPSHOT({snapshot * 1e12:.1f})) group_{index} ();")
     lines.append(f"    initial #({stop * 1e12 + 1:.1f}) $finish;")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -366,7 +468,7 @@ def run_sweep(folder, band, ref_first, byp_hz, stop):
     (folder / "sweep.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise MeasError(f"the RTL sweep failed, log {folder / 'sweep.log'}")
-    return sweep_results(ran.stdout, ref_first)
+    return sweep_results(ran.stdout, ref_first), sweep_states(ran.stdout)
 
 
 CASE_LINE = re.compile(r"^case (\d+) (\d+) lost (\S+) sel (\S+) first (\S+)$")
@@ -397,6 +499,28 @@ def sweep_results(text, ref_first):
     return results
 
 
+STATE_LINE = re.compile(r"^state (\d+)((?: -?\d+)+)$")
+
+
+def sweep_states(text):
+    """Logic state of every group at its snapshot, by (cycles, stop_high, fb_offset)."""
+    groups = sweep_groups()
+    states = {}
+    for line in text.splitlines():
+        if not line.startswith("state"):
+            continue
+        match = STATE_LINE.match(line.strip())
+        if not match:
+            raise MeasError(f"the RTL sweep printed a garbled state: {line.strip()}")
+        group, values = int(match.group(1)), [int(value) for value in match.group(2).split()]
+        if group >= len(groups) or len(values) != len(MONITOR_STATE) or groups[group] in states:
+            raise MeasError(f"the RTL sweep printed an unknown or repeated state: {line.strip()}")
+        states[groups[group]] = dict(zip((name for name, _ in MONITOR_STATE), values))
+    if len(states) != len(groups):
+        raise MeasError(f"the RTL sweep printed {len(states)} of {len(groups)} states")
+    return states
+
+
 def worst_case(results):
     """The stop and BYP step whose switch time stays longest with BYP BACKOFF earlier and FB moved.
 
@@ -413,22 +537,143 @@ def worst_case(results):
     return (scores[key],) + key
 
 
-# PHASE OF FB BEFORE REF STARTS
+# REF PLACEMENT
 
-def first_ref_edge(fb_rises):
-    """First REF rise, PW_GUESS ahead of the first FB rise, or as early as the logic allows.
+def first_ref_edge(f_ring):
+    """First REF rise of the transistor run, PW_GUESS ahead of the FB rise that the divider preset
+    and the ring rate give.
 
     It must come before the first FB rise, since an FB edge with no REF edge before it sets DN and
     the PFD would then pair every REF edge with the FB edge before it.
     """
-    if len(fb_rises) == 0:
-        raise MeasError("FB never rose in the probe run")
-    first = fb_rises[0] - PW_GUESS
-    if first >= EARLIEST_REF:
-        return float(first)
-    if fb_rises[0] >= EARLIEST_REF + 0.3e-9:
-        return EARLIEST_REF
-    raise MeasError(f"FB rises at {fb_rises[0] * 1e9:.3f} ns, too early for a REF edge to lead it")
+    if not f_ring > 0:
+        raise MeasError(f"ring frequency must be positive, not {f_ring}")
+    first = FB_DELAY + (FB_PRESET_CYCLES - 1) / f_ring - PW_GUESS
+    if first < EARLIEST_REF:
+        raise MeasError(f"FB is expected at {(first + PW_GUESS) * 1e9:.3f} ns, too early for a REF edge to lead it")
+    return first
+
+
+def switch_bound(results, cycles, stop_high, step):
+    """Latest switch of the sweep at this stop and BYP step, over every FB phase and both BYP phases."""
+    values = [periods for case, periods in results.items()
+              if (case.cycles, case.stop_high, case.step) == (cycles, stop_high, step)]
+    if not values:
+        raise MeasError(f"the RTL sweep has no case at {cycles} REF cycles, step {step}")
+    latest = max(values)
+    if not np.isfinite(latest):
+        raise MeasError(f"the RTL sweep has a case at {cycles} REF cycles, step {step} that never switched")
+    return latest
+
+
+# RTL REPLAY OF THE TRANSISTOR RUN
+
+def history(first, period, start, count=None):
+    """Rises of a regular clock before first and after start, at most count of them, earliest first."""
+    rises = []
+    time = first - period
+    while time > start and (count is None or len(rises) < count):
+        rises.append(time)
+        time -= period
+    return rises[::-1]
+
+
+def waveform(name, initial, events):
+    """An initial block that drives name through (time, level) events, times in seconds."""
+    lines = ["    initial begin", f"        {name} = 1'b{initial};"]
+    now = 0.0
+    for time, level in events:
+        moment = round(time * 1e12, 1)
+        lines.append(f"        #({moment - now:.1f}) {name} = 1'b{level};")
+        now = moment
+    lines.append("    end")
+    return lines
+
+
+def replay_events(rises, falls, initial, period, offset, history_rises):
+    """Run edges moved by offset, after a regular history at 50 % duty that ends at the run's start."""
+    events = []
+    for rise in history_rises:
+        events += [(rise, 1), (rise + period / 2, 0)]
+    events = [event for event in events if event[0] < offset]
+    level = events[-1][1] if events else 0
+    if level != initial:
+        events.append((offset, initial))
+    run = sorted([(time + offset, 1) for time in rises] + [(time + offset, 0) for time in falls])
+    return events + run
+
+
+REPLAY_LINE = re.compile(r"^replay lost (\S+) sel (\S+) first (\S+)$")
+
+
+def replay_testbench(band, cycles, edges_by_name, levels, byp_period, stop):
+    """The logic in lock from the sweep's start and a mux model, driven by the transistor run's own
+    edges after the run's start and by regular clocks before it."""
+    offset = shift(cycles)
+    ref_rises, ref_falls = edges_by_name["ref"]
+    if len(ref_rises) != RUN_REF_CYCLES:
+        raise MeasError(f"{len(ref_rises)} REF rises in the transistor run, {RUN_REF_CYCLES} driven")
+    periods = {"ref": T_REF, "fb": T_REF, "d4": T_REF / 2, "xcore.ring_out": T_REF / 8, "byp": byp_period}
+    signals = {"ref": "ref_clk", "fb": "fb_clk", "d4": "ring4", "xcore.ring_out": "ring", "byp": "byp"}
+    lines = [CLOCK_MODULES,
+             "module replay;",
+             "    logic ref_clk, fb_clk, ring4, ring, byp, en_pll, en_byp;",
+             "    logic [21:0] dout;",
+             "    realtime lost_at = 0, sel_at = 0, first_at = 0;"]
+    for name, signal in signals.items():
+        rises, falls = edges_by_name[name]
+        if len(rises) == 0:
+            raise MeasError(f"{name} never rose in the transistor run")
+        count = cycles - RUN_REF_CYCLES if name == "ref" else None
+        before = history(rises[0] + offset, periods[name], 100e-12, count)
+        lines += waveform(signal, 0, replay_events(rises, falls, levels[name], periods[name], offset, before))
+    lines += [f"    logic_cosim #(.PRESET(2), .BAND({band})) logic_under_test (",
+              "        .din({ref_clk, fb_clk, ring4, byp, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'b0, 8'b0}),",
+              "        .dout(dout)",
+              "    );",
+              "    mux_model mux (.pll(ring), .byp(byp), .sel(dout[15]), .clr_pll(dout[13]), .clr_byp(dout[12]),",
+              "                   .mux_rst_n(dout[11]), .en_pll(en_pll), .en_byp(en_byp));",
+              "    always @(posedge dout[9]) if ($realtime > 1000 && lost_at == 0) lost_at = $realtime;",
+              "    always @(posedge dout[15]) if ($realtime > 1000 && sel_at == 0) sel_at = $realtime;",
+              "    always @(posedge byp) if (en_byp && first_at == 0) first_at = $realtime;",
+              "    initial begin",
+              f"        #({(stop + offset) * 1e12:.1f});",
+              '        $display("replay lost %0.1f sel %0.1f first %0.1f", lost_at, sel_at, first_at);',
+              "        $finish;",
+              "    end",
+              "endmodule"]
+    return "\n".join(lines) + "\n", offset + ref_rises[-1]
+
+
+def replay_result(text, last_ref):
+    """Switch time of the replay in nominal periods after its last REF rise."""
+    found = [REPLAY_LINE.match(line.strip()) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise MeasError(f"the RTL replay printed {len(found)} results, 1 expected")
+    lost, _, first = (float(value) * 1e-12 for value in found[0].groups())
+    if 0 < lost < last_ref:
+        raise MeasError("the RTL replay raised LOST_REF while REF was running")
+    if not first > last_ref:
+        raise MeasError("BYP never reached the mux model's output in the RTL replay")
+    return (first - last_ref) / T_REF
+
+
+def run_replay(folder, band, cycles, edges_by_name, levels, byp_period, stop):
+    folder.mkdir(parents=True, exist_ok=True)
+    text, last_ref = replay_testbench(band, cycles, edges_by_name, levels, byp_period, stop)
+    (folder / "replay.sv").write_text(text)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "replay.vvp", "-s", "replay", "replay.sv",
+                               str(COSIM), *sorted(str(path) for path in RTL.glob("*.sv"))],
+                              cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "replay_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise MeasError(f"the RTL replay does not compile, log {folder / 'replay_compile.log'}")
+    ran = subprocess.run(["vvp", "-n", "replay.vvp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "replay.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise MeasError(f"the RTL replay failed, log {folder / 'replay.log'}")
+    return replay_result(ran.stdout, last_ref)
 
 
 # MAIN
@@ -447,32 +692,44 @@ def main():
 
     band, f_mid = choose_band(env)
     vvp = compile_logic(env.folder)
-    logic = cosim_logic(env, band, vvp)
+    ref_first = first_ref_edge(f_mid)
 
-    # FB phase with REF held low, so that the first REF edge can lead FB by PW_GUESS
-    probe = Stimulus(band, byp_hz, ref_first=0.0, ref_cycles=0, stop_high=False, byp_phase=0.5e-9, stop=24e-9)
-    t, waves = simulate(env, probe, logic, "phase")
-    ref_first = first_ref_edge(edges.crossings(t, waves["fb"], env.vdd / 2, "rise"))
-
-    # Worst REF stop and BYP phase from the RTL
+    # Worst REF stop and BYP phase from the RTL, and the logic's state where the transistor run starts
     latest = ref_first + (SETTLE_CYCLES + SWEEP_STOPS - 1) * T_REF
     sweep_stop = latest + AFTER_SWITCH * T_REF + BYP_CYCLES_AFTER * byp_period
-    results = run_sweep(env.folder / "sweep", band, ref_first, byp_hz, sweep_stop)
+    results, states = run_sweep(env.folder / "sweep", band, ref_first, byp_hz, sweep_stop)
     rtl_periods, cycles, stop_high, step = worst_case(results)
+    bound = switch_bound(results, cycles, stop_high, step)
 
-    # Transistor run at that phase
-    last_ref = ref_first + (cycles - 1) * T_REF
-    stimulus = Stimulus(band, byp_hz, ref_first, cycles, stop_high,
-                        byp_phase=(step * byp_period / SWEEP_BYP_STEPS - BACKOFF / 2) % byp_period,
-                        stop=last_ref + AFTER_SWITCH * T_REF + BYP_CYCLES_AFTER * byp_period)
+    # Transistor run from the first of the last two REF rises, to the latest switch the sweep allows
+    # and one BYP cycle after it
+    logic = cosim_logic(env, band, vvp, states[cycles, stop_high, 0.0])
+    last_ref = ref_first + (RUN_REF_CYCLES - 1) * T_REF
+    stimulus = Stimulus(band, byp_hz, ref_first, RUN_REF_CYCLES, stop_high,
+                        byp_phase=(step * byp_period / SWEEP_BYP_STEPS - BACKOFF / 2 - shift(cycles)) % byp_period,
+                        stop=last_ref + (bound + SWITCH_TOLERANCE) * T_REF + byp_period + PATH_MARGIN)
     t, waves = simulate(env, stimulus, logic, "switch")
     figures = measure(env, t, waves, stimulus)
+
+    # The same stop in the RTL from the sweep's start, on the transistor run's own edges
+    half = env.vdd / 2
+    names = ["ref", "fb", "d4", "xcore.ring_out", "byp"]
+    edges_by_name = {name: (edges.crossings(t, waves[name], half, "rise"), edges.crossings(t, waves[name], half, "fall"))
+                     for name in names}
+    levels = {name: int(waves[name][0] > half) for name in names}
+    replayed = run_replay(env.folder / "replay", band, cycles, edges_by_name, levels, byp_period, stimulus.stop)
+    difference = bypass.switch_agreement(figures["switch_periods"], replayed, SWITCH_TOLERANCE)
+
     figures.update({
         "rtl_sweep_worst_periods": max(results.values()),
         "rtl_chosen_periods": rtl_periods,
+        "rtl_latest_periods": bound,
+        "rtl_replay_periods": replayed,
+        "switch_minus_replay_periods": difference,
         "stop_cycles": cycles,
         "stop_high": int(stop_high),
         "byp_phase_ns": stimulus.byp_phase * 1e9,
+        "run_ns": stimulus.stop * 1e9,
         "band": band,
         "f_mid_mhz": f_mid / 1e6,
         "devices": devices,
@@ -502,6 +759,7 @@ def measure(env, t, waves, stimulus):
     if len(ref_rises) != stimulus.ref_cycles:
         raise MeasError(f"{len(ref_rises)} REF rises at the core, {stimulus.ref_cycles} driven")
     last_ref = ref_rises[-1]
+    lead = bypass.ref_lead(ref_rises, rises["fb"], PW_GUESS, LEAD_TOLERANCE)
 
     # CLK on the loop before the stop
     loop_delay = bypass.path_delay(rises["xcore.ring_out"], rises["clk"][rises["clk"] < last_ref])
@@ -519,8 +777,8 @@ def measure(env, t, waves, stimulus):
         raise MeasError(f"CLK ends {side}: {error}") from None
     periods = bypass.switch_periods(ref_rises, first, T_REF)
 
-    # Shortest phase from one period before the stop to the end of the run. An earlier start would
-    # reach the ring's start from the preset, a few cycles into the run.
+    # Shortest phase from the run's first REF rise, one period before the stop, to the end of the run.
+    # An earlier start would reach the ring's start from the preset.
     width, phase_kind, phase_start = bypass.shortest_phase(t, waves["clk"], half, last_ref - T_REF, t[-1])
 
     # Logic and loop around the switch
@@ -538,6 +796,7 @@ def measure(env, t, waves, stimulus):
         "min_phase_is_high": int(phase_kind == "high"),
         "min_phase_at_ns": phase_start * 1e9,
         "last_ref_ns": last_ref * 1e9,
+        "ref_lead_ns": lead * 1e9,
         "lost_ref_periods": (lost - last_ref) / T_REF,
         "locked_low_periods": (unlocked - last_ref) / T_REF,
         "sel_periods": (sel - last_ref) / T_REF,

@@ -19,13 +19,13 @@ T_REF = 1 / F_REF
 F_TARGET = 500e6
 DIVIDE = 8               # ring cycles a REF cycle
 T_BYP = 1 / 50e6         # the slowest bypass clock, so the switch to the loop takes longest
-RAMP = 5e-9              # supply ramp at power-up
 REF_DELAY = 0.5e-9       # first REF edge, after the wrapper's presets at 12 ps
-ALIGN_AT = 90e-9         # the last search step ends here, with the bias up at every corner
+ALIGN_AT = 2e-9          # the last search step ends here, just after the first REF edge
 REQUEST = (15e-9, 110e-9)
 LOCK_WINDOW = 8          # REF cycles, the least the register takes
 ALIGN_TIMER = 28         # ALIGN has waited this many REF cycles at ALIGN_AT, so cal falls within 4
-STOP = 1.0e-6            # settling run: release near 0.16 us, then the decay to the lock window
+ALIGN_CYCLES = 32        # the sequencer's ALIGN time-out
+CHECK_EVERY = 1          # REF cycles between the settling run's halts
 MAX_DEVICES = 1500
 WINDOW = 16              # REF cycles judged for lock
 TOLERANCE = 20e-12
@@ -41,8 +41,9 @@ SHARPNESS = 60           # tanh gain on the divided phase: edges near 2 % of a r
 LOCK_CYCLES = 10         # REF cycles on transistors
 PHASE_STEP = 0.5e-9      # REF leads its lock phase by this much more at the first edge
 SPUR_CYCLES = 8          # the last REF cycles of the lock run, for spur and power
-PROBE_STOP = 24e-9       # FB phase with REF held low
 EARLIEST_REF = 0.5e-9    # first REF edge, after the wrapper's presets at 12 ps
+FIRST_RING_EDGE = 0.22   # ring cycles from the preset to the ring's first rising edge (0.44 ns at tt)
+LOCK_BOUND = PHASE_STEP / 2  # lock run's end against the settling run's lock width
 CORE_CONTROLS = ["band4", "band3", "band2", "band1", "band0", "cal", "sel", "en", "clr_pll", "clr_byp", "rstn"]
 LOGIC_NODES = {
     "ref": "ref", "fb": "fb", "ring4": "d4", "byp": "byp", "rstn": "rst_n", "lo": "lo", "hi": "hi",
@@ -56,7 +57,7 @@ LOCK_LOGIC_NODES = {port: node for port, node in LOGIC_NODES.items()
                     if port not in ("req", "we") and not port.startswith(("addr", "wdata"))}
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(lo)", "v(hi)", "v(cal)",
                   "v(locked_l)", "v(lost_ref_l)", "v(ack_l)"]
-LOCK_VECTORS = ["v(ref)", "v(fb)", "v(clk)", "v(up)", "v(dn)", "v(sel)", "v(locked_l)", "v(lost_ref_l)", "i(vsup)"]
+LOCK_VECTORS = ["v(ref)", "v(fb)", "v(clk)", "v(sel)", "v(locked_l)", "v(lost_ref_l)", "i(vsup)"]
 LINES = [f"v(xcore.st{k})" for k in range(1, 9)]
 
 
@@ -99,12 +100,11 @@ Vrst_n rst_n 0 {env.vdd}
 
 # DECKS
 
-def supplies_and_clocks(ref_source, ramp=True):
+def supplies_and_clocks(ref_source):
     edge = 60e-12
-    supply = f"pwl(0 0 {RAMP} {{vdd}})" if ramp else "{vdd}"
     return f"""
 * SUPPLIES
-Vsup vsup 0 {supply}
+Vsup vsup 0 {{vdd}}
 Rgrid vsup vdd 1
 Vdrv vdrv 0 {{vdd}}
 
@@ -224,10 +224,20 @@ def settle_core(core_text, ring_lines):
             + ".ends laupel_settle\n")
 
 
+def settle_preset(env, band):
+    """The lock preset's levels on the nodes the settling run keeps, with cal still asserted."""
+    kept = ("xcore.st", "xcore.xpfd.", "band", "en")
+    levels = {name: value for name, value in bypass_bench.preset_levels(env, band).items() if name.startswith(kept)}
+    levels["cal"] = env.vdd
+    levels["xcore.phase"] = PHASE_START
+    return levels
+
+
 def settle_deck(env, band, vvp, params, netlist_text):
     """Settling run: the logic releases cal as the product does, with the ring model in the loop."""
     core = settle_core(CORE.read_text(), ring_model(env, params, band, netlist_text))
     names = ["band4", "band3", "band2", "band1", "band0", "cal", "en"]
+    preset = " ".join(f"v({name})={value:.5g}" for name, value in settle_preset(env, band).items())
     lines = [env.preamble(f"settling run with the ring model, band {band}", STDCELLS), core,
              supplies_and_clocks(ref_pulse(REF_DELAY)), logic_block(env, band, vvp), control_buffers(names)]
     lines.append(f"""
@@ -241,18 +251,31 @@ Xllo nlo lo vdrv 0 sg13g2_inv_1
 Xlhi nhi hi vdrv 0 sg13g2_inv_1
 Xlfb nfb fb vdrv 0 sg13g2_inv_1
 {"".join(f"Cw_{name} {name} 0 10f{chr(10)}" for name in names[:5])}
-.ic v(xcore.phase)={PHASE_START}
+* PRESET: bias, band and cal as band search leaves them, the code at mid and the PFD clear; the
+* bridges hold the logic's outputs low until its first event, so the operating point needs them
+.ic {preset}
+
 .save {' '.join(SETTLE_VECTORS)}
 + {' '.join(LINES)}
-.control
-set num_threads=1
-tran 10p {STOP:.4e} 0 20p
-wrdata settle.txt {' '.join(SETTLE_VECTORS)}
-wrdata code.txt {' '.join(LINES)}
-.endc
 .end
 """)
     return "".join(lines)
+
+
+def settle_cap(params, band):
+    """Latest end of the settling run: the release at the ALIGN time-out, a whole REF period of phase
+    pulled in at the slower of the band's two rails, then five time constants at half the model's
+    gain, the verdict's window and LOCKED's two windows and hold."""
+    from model import loop as model_loop
+
+    rails = [params.converter_code(params.up_width[0]), params.converter_code(params.up_width[-1])]
+    offsets = [abs(DIVIDE / params.frequency(band, code) - T_REF) for code in rails]
+    pull_in = T_REF / max(min(offsets), 1e-3 * T_REF)
+    code, _ = model_loop.lock_point(params, band)
+    gain = 2 * math.pi * model_loop.bandwidth_hz(params, band, code) / F_REF
+    settling = 5 / (gain / 2) + WINDOW + 3 * LOCK_WINDOW
+    release = ALIGN_AT + (ALIGN_CYCLES - ALIGN_TIMER + 1) * T_REF
+    return release + (pull_in + settling) * T_REF
 
 
 def lock_preset(env, band, lines):
@@ -260,16 +283,27 @@ def lock_preset(env, band, lines):
     with the lines at the given levels and the divider at a known count."""
     levels = bypass_bench.preset_levels(env, band)
     levels.update({f"xcore.st{k}": float(level) for k, level in enumerate(lines, start=1)})
+
+    # The ring one stage before its first rising edge: n3 low holds the output low, as the
+    # preset's ring_out, and n3 rises first
+    levels.update({"xcore.xring.n1": env.vdd, "xcore.xring.n2": 0.0, "xcore.xring.n3": 0.0})
+
     # The divider's three toggle stages all high, so that FB falls after four ring cycles and rises
-    # after eight: its first rise then comes late enough for a REF edge to lead it
+    # after eight. Each TSPC stage's a and b nodes are dynamic, so they are preset as a stage holds
+    # them with q high: a low, b precharged while its clock is low (the first stage) and
+    # discharged while it is high (the other two). Left to the operating point, FB fell at the
+    # first ring edge.
     for stage, tap in zip(("q1", "q2", "q3"), ("d2", "d4", "fb")):
         levels[f"xcore.xdiv.{stage}"] = env.vdd
         levels[tap] = env.vdd
+    for stage, precharged in (("xs1", True), ("xs2", False), ("xs3", False)):
+        levels[f"xcore.xdiv.{stage}.a"] = 0.0
+        levels[f"xcore.xdiv.{stage}.b"] = env.vdd if precharged else 0.0
     return levels
 
 
-def lock_deck(env, band, vvp, lines, ref_first, stop, name="lock"):
-    """Lock run: laupel_core on transistors, the logic preset in lock, from ref_first on (None: REF low)."""
+def lock_deck(env, band, vvp, lines, ref_first, stop):
+    """Lock run: laupel_core on transistors, the logic preset in lock, REF from ref_first on."""
     from benches.cosim import cosim
 
     try:
@@ -277,9 +311,8 @@ def lock_deck(env, band, vvp, lines, ref_first, stop, name="lock"):
     except cosim.CosimError as error:
         raise MeasError(str(error)) from None
     preset = " ".join(f"v({name})={value:.5g}" for name, value in lock_preset(env, band, lines).items())
-    source = "0" if ref_first is None else ref_pulse(ref_first)
     text = [env.preamble(f"lock run on transistors, band {band}", STDCELLS, CORE),
-            supplies_and_clocks(source, ramp=False),
+            supplies_and_clocks(ref_pulse(ref_first)),
             logic, "Vrst_n rst_n 0 {vdd}\n", control_buffers(CORE_CONTROLS)]
     text.append(f"""
 * THE IP
@@ -287,7 +320,7 @@ Xcore ref byp clk fb d2 d4 up dn lo hi band4 band3 band2 band1 band0 cal sel en 
 + laupel_core
 
 * LOADS: the fabric and the logic's inputs
-Cfabric clk 0 0.3p
+XCclk clk 0 cap_cmim w=14.1u l=14.1u
 Xld2 nd2 d2 vdrv 0 sg13g2_inv_1
 Xld4 nd4 d4 vdrv 0 sg13g2_inv_1
 Xldn ndn dn vdrv 0 sg13g2_inv_1
@@ -304,7 +337,7 @@ Xlfb nfb fb vdrv 0 sg13g2_inv_1
 .control
 set num_threads=1
 tran 10p {stop:.5e} 0 20p
-wrdata {name}.txt {' '.join(LOCK_VECTORS)}
+wrdata lock.txt {' '.join(LOCK_VECTORS)}
 wrdata code.txt {' '.join(LINES)}
 .endc
 .end
@@ -399,24 +432,21 @@ def lock_start(params, band, holds):
     return list(nearest["lines"]), pw_lock, code
 
 
-def first_ref_edge(fb_rises, lead):
-    """First REF rise, lead ahead of the first FB rise and no earlier than the logic allows.
+# ANALYSIS
 
-    It must come before the first FB rise, since an FB edge with no REF edge before it sets DN and
-    the PFD would then pair every REF edge with the FB edge before it.
-    """
-    if len(fb_rises) == 0:
-        raise MeasError("FB never rose in the probe run")
-    first = float(fb_rises[0] - lead)
-    if first < EARLIEST_REF:
-        raise MeasError(f"FB first rises at {fb_rises[0] * 1e9:.3f} ns, too early for REF to lead it by "
-                        f"{lead * 1e9:.2f} ns after {EARLIEST_REF * 1e9:.1f} ns")
+def ref_leads(ref_rises, fb_rises, lead):
+    """REF must open the first comparison, within half the phase step of lead ahead of FB."""
+    if len(ref_rises) == 0 or len(fb_rises) == 0:
+        raise MeasError("no REF or FB rise in the lock run")
+    pairs = loop.pfd_pairs(ref_rises, fb_rises)
+    first = float(pairs.widths[0]) if len(pairs.widths) else math.nan
+    if fb_rises[0] < ref_rises[0] or pairs.ref[0] != ref_rises[0] or not abs(first - lead) <= PHASE_STEP / 2:
+        raise MeasError(f"REF does not lead FB as placed: first REF to FB {first * 1e9:.3f} ns, "
+                        f"{lead * 1e9:.3f} ns intended")
     return first
 
 
-# ANALYSIS
-
-def analyse_settle(env, t, waves):
+def analyse_settle(env, t, waves, record=True):
     """Figures of the settling run: release, slips, rails, lock verdict and the fitted decay."""
     figures, missing = {}, []
     half = env.vdd / 2
@@ -464,14 +494,17 @@ def analyse_settle(env, t, waves):
     except MeasError as error:
         missing.append(f"no decay to fit after the last slip: {error}")
     figures["settle_locked"] = int(verdict["locked"] == 1 and figures["locked_logic"] == 1 and run_taus >= 5)
+    if not record:
+        return figures, missing
     np.savetxt(env.folder / "pulse_widths.txt", np.column_stack([pair_ref * 1e9, widths * 1e9]), fmt="%.5f",
                header=f"settling run: REF edge (ns) and REF to FB (ns) of each comparison after the release "
                       f"at {release * 1e9:.3f} ns")
     return figures, missing
 
 
-def analyse_lock(env, band, t, waves, lines, params):
-    """Figures of the lock run: the count, the correction of the phase step, spur, power and the model."""
+def analyse_lock(env, band, t, waves, lines, params, lead):
+    """Figures of the lock run: the count, the correction of the phase step, spur, power and the model.
+    Also returns the REF to FB widths for the check against the settling run."""
     figures, missing = {}, []
     half = env.vdd / 2
     ref_rises = edges.crossings(t, waves["v(ref)"], half, "rise")
@@ -489,6 +522,8 @@ def analyse_lock(env, band, t, waves, lines, params):
     pairs = loop.pfd_pairs(ref_rises, fb_rises)
     counts = loop.cycle_counts(ref_rises, fb_rises, clk_rises, DIVIDE)
     widths = pairs.widths
+
+    ref_leads(ref_rises, fb_rises, lead)
     figures.update({
         "lock_run_slips": len(pairs.slip_times),
         "lock_run_clk_rises": counts["clk"],
@@ -504,9 +539,7 @@ def analyse_lock(env, band, t, waves, lines, params):
         figures["lock_run_bw_mhz"] = (1 - ratio) * F_REF / (2 * math.pi) / 1e6
     except MeasError as error:
         missing.append(f"lock run: no correction to fit: {error}")
-    # The right sign: each cycle takes the width toward its end value, and the error falls below half
-    corrected = ratio is not None and abs(widths[-1] - final) < 0.5 * abs(widths[0] - final)
-    figures["lock_run_corrected"] = int(corrected)
+    figures["lock_run_corrected"] = 0
 
     # Spur and power over the last cycles
     window = (ref_rises[-SPUR_CYCLES - 1], ref_rises[-1])
@@ -542,7 +575,7 @@ def analyse_lock(env, band, t, waves, lines, params):
                    header="lock run: cycle, REF edge (ns), REF to FB on transistors (ns), in the model (ns)")
     except MeasError as error:
         missing.append(f"model comparison: {error}")
-    return figures, missing
+    return figures, missing, widths
 
 
 def logic_power(folder):
@@ -557,20 +590,83 @@ def logic_power(folder):
 
 # MAIN
 
+def settle_decided(env, t, waves):
+    """The settling run may end: LOCKED has held for the lock window and the bench's own verdict is in."""
+    half = env.vdd / 2
+    falls = edges.crossings(t, waves["v(cal)"], half, "fall")
+    if len(falls) != 1:
+        return False
+    locked_at, held = logic_lock(t, waves["v(locked_l)"], half, float(falls[0]))
+    if locked_at is None or not held or t[-1] < locked_at + LOCK_WINDOW * T_REF:
+        return False
+    try:
+        figures, _ = analyse_settle(env, t, waves, record=False)
+    except MeasError:
+        return False
+    return figures["settle_locked"] == 1
+
+
 def settle(env, band, vvp, params, netlist):
-    t, waves, _ = run(env, "settle", settle_deck(env, band, vvp, params, netlist), SETTLE_VECTORS, 3600)
-    return analyse_settle(env, t, waves)
+    folder = env.folder / "settle"
+    cap = settle_cap(params, band)
+
+    def next_stop(reached):
+        t, waves = spice.read_wrdata(folder / "settle.txt", SETTLE_VECTORS)
+        return None if settle_decided(env, t, waves) else reached + CHECK_EVERY * T_REF
+
+    first = ALIGN_AT + (WINDOW + LOCK_WINDOW) * T_REF
+    log = spice.run_in_pieces(settle_deck(env, band, vvp, params, netlist), folder, "settle", (10e-12, cap, 20e-12),
+                              next_stop, [("settle.txt", SETTLE_VECTORS), ("code.txt", LINES)], first, 3600)
+    check_temperature(log, env.temp)
+    t, waves = spice.read_wrdata(folder / "settle.txt", SETTLE_VECTORS)
+    figures, missing = analyse_settle(env, t, waves)
+    figures["settle_stop_ns"] = t[-1] * 1e9
+    figures["settle_cap_ns"] = cap * 1e9
+    if not settle_decided(env, t, waves):
+        figures["settle_locked"] = 0
+        missing.append(f"the settling run reached its cap of {cap * 1e9:.0f} ns unsettled")
+    return figures, missing
+
+
+def lock_ref_first(params, band, code, pw_lock):
+    """First REF rise, pw_lock + PHASE_STEP ahead of the first FB rise, which the divider's preset puts
+    a divider delay after the ring's eighth rising edge at the held code."""
+    fb_first = (FIRST_RING_EDGE + DIVIDE - 1) / params.frequency(band, code) + params.divider_delay
+    first = fb_first - pw_lock - PHASE_STEP
+    if first < EARLIEST_REF:
+        raise MeasError(f"FB first rises near {fb_first * 1e9:.3f} ns, too early for REF to lead it by "
+                        f"{(pw_lock + PHASE_STEP) * 1e9:.2f} ns after {EARLIEST_REF * 1e9:.1f} ns")
+    return first
 
 
 def lock(env, band, vvp, params, holds):
     lines, pw_lock, _ = lock_start(params, band, holds)
-    t, waves, _ = run(env, "probe", lock_deck(env, band, vvp, lines, None, PROBE_STOP, "probe"), LOCK_VECTORS, 1800)
-    ref_first = first_ref_edge(edges.crossings(t, waves["v(fb)"], env.vdd / 2, "rise"), pw_lock + PHASE_STEP)
+    held = sum(1 - float(level) / env.vdd for level in lines)
+    ref_first = lock_ref_first(params, band, held, pw_lock)
     stop = ref_first + LOCK_CYCLES * T_REF + pw_lock + PHASE_STEP + 2e-9
     t, waves, code = run(env, "lock", lock_deck(env, band, vvp, lines, ref_first, stop), LOCK_VECTORS, 3600)
-    figures, missing = analyse_lock(env, band, t, waves, code, params)
+    figures, missing, widths = analyse_lock(env, band, t, waves, code, params, pw_lock + PHASE_STEP)
     figures["lock_run_ref_first_ns"] = ref_first * 1e9
-    return figures, missing
+    return figures, missing, widths
+
+
+def lock_check(figures, widths, bound):
+    """The lock run's correction against the settling run's lock width."""
+    if widths is None or "pw_lock_ns" not in figures:
+        return ["lock run: no correction to hold against the settling run"]
+    try:
+        check = loop.lock_run_check(widths, figures["pw_lock_ns"] * 1e-9, bound, TOLERANCE)
+    except MeasError as error:
+        return [f"lock run: {error}"]
+    figures.update({
+        "lock_offset_ps": check["offset"] * 1e12,
+        "lock_bound_ps": bound * 1e12,
+        "lock_run_share_left": check["share_left"],
+        "lock_run_share_fit": check["share_fit"],
+        "lock_run_judged_cycles": check["judged"],
+        "lock_run_corrected": int(check["passed"]),
+    })
+    return [f"lock run: {problem}" for problem in check["problems"]]
 
 
 def main():
@@ -595,9 +691,9 @@ def main():
         settled = pool.submit(settle, env, band, vvp, params, netlist)
         locked = pool.submit(lock, env, band, vvp, params, holds)
         figures, missing = settled.result()
-        lock_figures, lock_missing = locked.result()
+        lock_figures, lock_missing, widths = locked.result()
     figures.update(lock_figures)
-    missing += lock_missing
+    missing += lock_missing + lock_check(figures, widths, LOCK_BOUND)
     figures["locked"] = int(figures["settle_locked"] == 1 and figures["lock_run_count_right"] == 1
                             and figures["lock_run_corrected"] == 1)
     figures.update({"band": band, "f_mid_mhz": f_mid / 1e6, "devices": devices})

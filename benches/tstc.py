@@ -6,6 +6,7 @@ import csv
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 from benches.common import STDCELLS, Environment, check_temperature, report  # noqa: E402
 from meas import MeasError  # noqa: E402
 from meas.edges import crossings  # noqa: E402
-from meas.spice import read_wrdata, run  # noqa: E402
-from meas.tstc import chain_times  # noqa: E402
+from meas.spice import RUNS, read_wrdata, run  # noqa: E402
+from meas.tstc import chain_times, code_memory, recovery_time, threshold_voltage, window_ratio  # noqa: E402
 
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 1.20, 25),
@@ -32,6 +33,15 @@ SETTLE = 3  # extra shortest pulses that bring the cal code to all ONE before th
 LINES = [f"st{k}" for k in range(1, 9)]
 TAPS = ["xdut.d0"] + [f"xdut.t{k}" for k in range(2, 10)]
 VAS = [f"xdut.va{k}" for k in range(1, 9)]
+
+# UP widths of the memory trains, from the model's c(PW) at tt, slow and fast
+MEMORY_WIDTHS = {"lock": 4.2e-9, "two": 2.6e-9, "four": 4.6e-9, "six": 6.2e-9}
+# each width after and before the lock width, and two lines against six both ways
+MEMORY_ORDER = ["lock", "two", "six", "two", "lock", "six", "lock", "four", "lock"]
+MEMORY_PULSES = 3
+MEMORY_RATES = {"50mhz": 50e6, "75mhz": 75e6}
+VBT_TOLERANCE = 1e-3
+SWITCH = "w=1.208u l=0.13u ng=1 ad=0.4108p as=0.4108p pd=3.096u ps=3.096u"  # code switch of ring_fixed
 
 
 # DECK PIECES
@@ -81,8 +91,10 @@ def loads(args, vdd):
         # the ring at a fixed band, running, with the estimated wire of each code line
         bands = "".join(f"Vband{bit} band{bit} vss {vdd if (RING_BAND >> bit) & 1 else 0}\n" for bit in range(5))
         wires = "".join(f"Cw_st{k} st{k} vss 8f\n" for k in range(1, 9))
-        return (bands + wires +
-                "Xring st1 st2 st3 st4 st5 st6 st7 st8 band4 band3 band2 band1 band0 vdd vbp ring_out vdd vss ring\n"
+        # en rises after the operating point, because a ring held at its balance point starts late
+        enable = f"Ven en_src vss pwl(0 0 0.5n 0 0.6n {vdd})\nXen en en_src vdd vss sg13g2_buf_1\n"
+        return (bands + wires + enable +
+                "Xring st1 st2 st3 st4 st5 st6 st7 st8 band4 band3 band2 band1 band0 en vbp ring_out vdd vss ring\n"
                 "Xdivin div_in ring_out vdd vss sg13g2_inv_1\n")
     # Stand-in until the ring is loaded: 80 fF MOS cap per code line (moscap_nmos table, 12.8 fF/um2)
     return "".join(f"XL{k} vss st{k} vss vss sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u\n"
@@ -232,12 +244,12 @@ def timing(args, vdd):
     marks["droop"] = now - p62
     now += 25e-9
     stop = now
-    vectors = ["up", "xdut.d0", "xdut.s", "xdut.sb"] + LINES + TAPS + VAS + ["lo", "hi"]
+    vectors = ["up", "xdut.d0", "xdut.s", "xdut.sb", "xdut.vbt"] + LINES + TAPS + VAS + ["lo", "hi"]
     t, w = simulate(args, f"timing_{args.corner}", pulses, [(20e-9, False)], stop, vectors)
     return t, w, marks, pulses
 
 
-def analyse_timing(t, w, marks, pulses, vdd, args):
+def analyse_timing(t, w, marks, pulses, vdd, args, threshold):
     up = w["v(up)"]
     d0 = w["v(xdut.d0)"]
     s = w["v(xdut.s)"]
@@ -351,6 +363,22 @@ def analyse_timing(t, w, marks, pulses, vdd, args):
     out["injection_one_mv"] = max(one, key=abs)
     out["lo_mid"] = int(at(t, w["v(lo)"], sf + 1e-9) > half)
     out["hi_mid"] = int(at(t, w["v(hi)"], sf + 1e-9) > half)
+
+    # vbt kick and recovery after the last mid pulse
+    vbt = w["v(xdut.vbt)"]
+    first = first_after(up_r, marks["short"] - 0.1e-9, "first pulse")
+    rest = mean(t, vbt, first - 4e-9, first - 0.2e-9)
+    out["vbt_v"] = rest
+    out["vbt_kick_mv"] = float(np.max(np.abs(vbt[t > first] - rest))) * 1e3
+    out["vbt_recovery_ns"] = recovery_time(t, vbt, rest, f, VBT_TOLERANCE) * 1e9
+
+    # line window against T_stage, on the long pulse's ramps
+    rise = first_after(up_r, marks["long"] - 0.1e-9, "long pulse")
+    window = window_ratio(t, [w[f"v({va})"] for va in VAS], vdd, threshold, out["t_stage_ns"] * 1e-9, rise)
+    out["switch_threshold_v"] = threshold
+    out["window_ns"] = window["window_ns"]
+    out["window_each_ns"] = window["window_each_ns"]
+    out["window_ratio"] = window["window_ratio"]
     return out
 
 
@@ -358,6 +386,90 @@ def power_mw(t, w, vdd, start, stop):
     window = (t >= start) & (t <= stop)
     current = -w["i(Vdut)"][window]
     return float(np.trapezoid(current, t[window]) / (stop - start) * vdd * 1e3)
+
+
+# MEMORY OF THE LAST PULSE
+
+def memory_schedule(rate):
+    period = 1 / rate
+    start = 6e-9
+    pulses, trains = [], []
+    for name in MEMORY_ORDER:
+        trains.append(name)
+        for _ in range(MEMORY_PULSES):
+            pulses.append((start, MEMORY_WIDTHS[name]))
+            start += period
+    return pulses, trains
+
+
+def memory_run(args, label):
+    pulses, trains = memory_schedule(MEMORY_RATES[label])
+    last_start, last_width = pulses[-1]
+    stop = last_start + last_width + 4.5e-9
+    vectors = ["up", "xdut.s", "xdut.vbt"] + LINES
+    if args.load == "ring":
+        vectors.append("ring_out")
+    t, w = simulate(args, f"memory_{label}_{args.corner}", pulses, [(3e-9, False)], stop, vectors)
+    return t, w, pulses, trains
+
+
+def analyse_memory(t, w, pulses, trains, vdd):
+    half = vdd / 2
+    rises = crossings(t, w["v(up)"], half, "rise")
+    falls = crossings(t, w["v(up)"], half, "fall")
+    strobe_ends = crossings(t, w["v(xdut.s)"], half, "fall")
+    if len(rises) != len(pulses):
+        raise MeasError(f"{len(rises)} UP pulses at the converter for {len(pulses)} sent")
+    if "v(ring_out)" in w:
+        edges = np.concatenate([crossings(t, w["v(ring_out)"], half, edge) for edge in ("rise", "fall")])
+        if np.count_nonzero(edges < rises[0]) < 2:
+            raise MeasError("the ring does not run before the first pulse")
+    vbt = w["v(xdut.vbt)"]
+    rest = mean(t, vbt, rises[0] - 2e-9, rises[0] - 0.2e-9)
+
+    codes, widths, residuals = [], [], []
+    for rise in rises:
+        fall = first_after(falls, rise, "UP fall")
+        end = first_after(strobe_ends, fall - 0.2e-9, "strobe end")
+        # fixed delay after the strobe, so both rates are read alike
+        codes.append(code(t, w, end + 3e-9, vdd))
+        widths.append(fall - rise)
+        residuals.append(at(t, vbt, rise) - rest)
+    segments = [codes[k:k + MEMORY_PULSES] for k in range(0, len(codes), MEMORY_PULSES)]
+    result = code_memory(segments, trains)
+    result["cases"] = [f"{before}>{after}" for before, after in zip(trains[:-1], trains[1:])]
+    result["widths_ns"] = (np.array(widths) * 1e9).tolist()
+    result["trains"] = trains
+    result["codes"] = codes
+    result["vbt_residual_mv"] = max(residuals[1:], key=abs) * 1e3
+    # vbt at a train's first pulse against its last, the bias's own memory of the width before
+    result["vbt_memory_mv"] = max((residuals[k] - residuals[k + MEMORY_PULSES - 1]
+                                   for k in range(MEMORY_PULSES, len(residuals), MEMORY_PULSES)), key=abs) * 1e3
+    result["power_lock_mw"] = power_mw(t, w, vdd, rises[0], rises[MEMORY_PULSES])
+    return result
+
+
+def threshold_run(args):
+    """Gate voltage of the ring's code switch at 100 nA W/L, drain at 0.1 V."""
+    name = f"threshold_{args.corner}"
+    text = f"""* tstc bench {name}
+{header(args)}Vd d 0 0.1
+Vg g 0 0
+XS d g 0 0 sg13_lv_nmos {SWITCH}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vg 0 {args.vdd} 2m
+wrdata {name}.dat i(Vd)
+.endc
+.end
+"""
+    log = run(text, args.folder, name, timeout_s=600)
+    if args.env is not None:
+        check_temperature(log, args.env.temp)
+    gate, data = read_wrdata(args.folder / f"{name}.dat", ["i(Vd)"])
+    return threshold_voltage(gate, data["i(Vd)"], 100e-9 * 1.208 / 0.13)
 
 
 # MAIN
@@ -372,6 +484,7 @@ def main():
     parser.add_argument("--long-pw", type=float, default=9.6e-9)
     parser.add_argument("--skip-sweep", action="store_true")
     parser.add_argument("--sweep", action="store_true", help="run the c(PW) sweep under signoff too")
+    parser.add_argument("--jobs", type=int, choices=[1, 2], default=2, help="ngspice runs at once")
     args = parser.parse_args()
 
     # Under signoff the converter is loaded by the ring and its wires, and the sweep (the model
@@ -393,20 +506,51 @@ def main():
         (args.folder / ".spiceinit").write_text(init.read_text())
     vdd = args.vdd
 
-    t, w, marks, pulses = timing(args, vdd)
-    f = analyse_timing(t, w, marks, pulses, vdd, args)
+    # longest runs first, two ngspice at a time
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        swept = None if args.skip_sweep else pool.submit(sweep, args, vdd)
+        memories = {label: pool.submit(memory_run, args, label) for label in MEMORY_RATES}
+        threshold = pool.submit(threshold_run, args)
+        timed = pool.submit(timing, args, vdd)
+        t, w, marks, pulses = timed.result()
+        f = analyse_timing(t, w, marks, pulses, vdd, args, threshold.result())
+        memory = {label: analyse_memory(*future.result(), vdd) for label, future in memories.items()}
+
     lists = {key: value for key, value in f.items() if isinstance(value, (list, str))}
+    lists["memory"] = memory
     (args.folder / f"timing_{args.corner}.json").write_text(json.dumps(lists, indent=1) + "\n")
     eq1 = f["t_stage_ns"] < f["tau_ns"] < 2 * f["t_stage_ns"]
     eq2 = f["t_fed_ns"] < f["t_dly_ns"] and f["t_chain_ns"] < 1e9 / 75e6
     figures = {key: value for key, value in f.items() if key not in lists}
     figures["eq1_met"] = int(eq1)
     figures["eq2_timing_met"] = int(eq2)
+
+    # memory beyond the carry-over, worst case over both rates
+    for label, result in memory.items():
+        for case, left in zip(result["cases"], result["memory"]):
+            print(f"memory {label} {case}: {left:+.4f} line")
+        figures[f"carry_over_{label}"] = result["carry_over"]
+        figures[f"memory_lines_{label}"] = result["memory_lines"]
+        figures[f"vbt_residual_mv_{label}"] = result["vbt_residual_mv"]
+        figures[f"vbt_memory_mv_{label}"] = result["vbt_memory_mv"]
+        figures[f"power_lock_mw_{label}"] = result["power_lock_mw"]
+    figures["carry_over"] = float(np.mean([result["carry_over"] for result in memory.values()]))
+    figures["memory_lines"] = max((result["memory_lines"] for result in memory.values()), key=abs)
+    # the part that moves with the reference rate
+    pairs = zip(memory["75mhz"]["memory"], memory["50mhz"]["memory"])
+    figures["memory_rate_lines"] = max((fast - slow for fast, slow in pairs), key=abs)
+    settled = {label: {} for label in memory}
+    for label, result in memory.items():
+        for train, value in zip(result["trains"], result["settled"]):
+            settled[label].setdefault(train, []).append(value)
+    shifts = [float(np.mean(settled["75mhz"][name]) - np.mean(settled["50mhz"][name])) for name in MEMORY_WIDTHS]
+    figures["rate_shift_lines"] = max(shifts, key=abs)
     report(figures)
 
-    if args.skip_sweep:
+    if swept is None:
+        report_cpu()
         return 0
-    rows, cal_lines, strobe_blocked, (ts, ws) = sweep(args, vdd)
+    rows, cal_lines, strobe_blocked, (ts, ws) = swept.result()
     table = args.folder / f"c_pw_{args.corner}.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
@@ -430,7 +574,12 @@ def main():
     k = int(np.argmin(abs(c - 4)))
     start = 40e-9 + (SETTLE + k * args.repeat) / 62.5e6
     print(f"power_mid_mw = {power_mw(ts, ws, vdd, start, start + args.repeat / 62.5e6):.4f}")
+    report_cpu()
     return 0
+
+
+def report_cpu():
+    print(f"cpu_min = {sum(cpu for _, cpu, _ in RUNS) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -120,40 +120,93 @@ and over the bands that reach 400 to 600 MHz at that corner.
      - Band 16, mid code
      - Power, band 16
    * - tt
-     - build/ring/ring2_tt
-     - 308.1 MHz
-     - 846.5 MHz
-     - 59.9 %
-     - 11.40 to 11.95 %
+     - build/h_ring/ring_tt
+     - 308.3 MHz
+     - 848.5 MHz
+     - 59.8 %
+     - 11.50 to 12.09 %
      - 1.90 to 4.63 %
-     - 2.05 to 3.97 %
-     - 472.2 MHz
-     - 1.074 mW
+     - 1.97 to 3.97 %
+     - 472.3 MHz
+     - 1.076 mW
    * - slow
-     - build/ring/ring2_slow
-     - 229.3 MHz
-     - 613.4 MHz
-     - 60.6 %
-     - 11.09 to 11.77 %
-     - 1.88 to 4.41 %
-     - 2.65 to 4.41 %
-     - 349.4 MHz
-     - 0.696 mW
+     - build/h_ring/ring_slow
+     - 229.6 MHz
+     - 614.4 MHz
+     - 60.5 %
+     - 11.19 to 11.87 %
+     - 1.86 to 4.42 %
+     - 2.69 to 4.42 %
+     - 349.3 MHz
+     - 0.697 mW
    * - fast
-     - build/ring/ring2_fast
-     - 389.3 MHz
-     - 1106.2 MHz
+     - build/h_ring/ring_fast
+     - 389.6 MHz
+     - 1110.8 MHz
      - 59.6 %
-     - 11.67 to 12.40 %
-     - 1.93 to 4.87 %
-     - 1.93 to 3.18 %
-     - 601.9 MHz
-     - 1.590 mW
+     - 11.67 to 12.69 %
+     - 1.85 to 4.86 %
+     - 1.85 to 3.30 %
+     - 602.0 MHz
+     - 1.594 mW
 
-Every band is in order at every corner. Band 31 at slow lies 2.2 % above 600 MHz and band 0 at
-fast 2.7 % below 400 MHz. The same ring before its output buffer was changed gave 308.2 to
+Every band is in order at every corner. Band 31 at slow lies 2.4 % above 600 MHz and band 0 at
+fast 2.6 % below 400 MHz. The same ring before its output buffer was changed gave 308.2 to
 846.6 MHz at tt (run build/ring/ring_tt), so the buffer moves the frequencies by nothing that
 matters.
+
+Ring bench windows
+~~~~~~~~~~~~~~~~~~
+
+The ring bench sizes every window from measurement, so it runs at any corner. Two probe runs
+measure band 0 at both codes and band 31 at all-ZERO, with windows that hold their cycles
+anywhere from 0.6 to 1.6 times the typical speed. The other 62 cases are placed on a straight
+line through those two bands in the bank capacitance that each band leaves in, which the bench
+reads from the capacitor sizes of the netlist. A bank bit of the wrong size therefore moves its
+own windows, and the ring fault is measured without a rerun. At tt the prediction is within
+0.92 % of every measured period.
+
+Each window holds three cycles of its predicted period, with 5 % margin. The count starts at the
+first edge of out, rising or falling, half a cycle after the lines move, and covers two whole
+cycles, each edge paired with the edge of the same sense a cycle later. A step that switches in
+more than three units of the bank gets one more cycle, because the cycle after such a step ran
+28 % short (run build/h_ring/new_tt). The cases are cut into four runs by period, each stepped at
+50 points a cycle of its fastest window taken 8 % shorter than predicted, and the runs go two
+side by side. Within a run the windows go code by code and band by band. The margins come from
+the ring fault, a bank bit 3 with twice its capacitor behind its own switch: its bands ran from
+3.1 % slower to 5.8 % faster than the prediction (run build/h_ring/fault_tt, on a patched copy). With those margins the bench measured
+the ring fault's least overlap as -117.4 % at tt without a rerun, in 7.5 CPU minutes (run
+build/h_ring/fault2_tt, on a patched copy).
+
+Every deck of the bench finds its operating point by source stepping alone, in about 90
+iterations against about 900 with gmin stepping. At tt that gave the same figures to five digits
+(runs build/h_ring/new2_tt and ring_tt). The runs in the table above were made with 4 % margin on
+both windows and steps, before the ring fault showed the need for more, and the slow run also
+before the change of operating point.
+
+Against the earlier bench, which counted rising edges in windows of about 4.4 cycles (run
+build/h_ring/before_tt), every band's frequency at tt agrees within 0.17 %, except band 31 at
+all-ZERO, 0.23 % higher. That window runs in the probe at about 80 points a cycle at tt, and the
+ring reads a little faster at a finer step. Band 31 at fast, whose probe window runs at about
+63 points a cycle, reads 0.41 % above the CI run of commit d7d40af, and its span (12.69 % against
+12.40 %) carries the offset.
+
+The bench now takes about 14 500 accepted time points a corner against 18 400 before (runs
+build/h_ring/before_tt and ring_tt). It printed 6.8, 7.7 and 7.3 CPU minutes at tt, slow and fast
+on a machine loaded to about twice its cores, against 8.8 for the earlier bench at tt under a
+lighter load. Three cycles of 50 points for each of the 65 cases make 9 750 points, so the 5 CPU
+minutes planned for this bench are not reached. The probe's windows (about 1 700 points) and the
+spread of periods within each run make up most of the difference.
+
+The bench ran at the crossings with its final margins (run build/h_ring/ring_crossings,
+schematic). At fast_hot_low it gave 273.8 to 783.7 MHz with a least overlap of 60.1 %, and at
+slow_fast_rc 232.0 to 620.0 MHz with 60.6 %. At slow_cold it gave 257.3 to 683.3 MHz with 58.4 %
+and at fast_slow_rc 369.3 to 1063.5 MHz with 58.7 %. At slow_cold the first window of each run
+reads fast while the ring's supply settles, which widens the spans to 10.1 to 13.7 % (see "Ring
+bench windows too short after a band jump" in the design failures). The spans at fast_slow_rc
+(11.3 to 13.4 %) look the same, but were not traced. The slow_cold run took 25.5 CPU minutes,
+most of it in matrix factorisation (47 s of factorisation against 21 s of device evaluation in
+the shortest probe's transient).
 
 Converter
 ---------
@@ -164,9 +217,10 @@ the delayed pulse falls, so the chain is ready for the next pulse long before it
 drives a slow inverter whose output ramps down with a time constant tau, and a transmission gate
 samples that ramp onto the code line at the end of a strobe that follows the fall of UP. The
 strobe opens as UP rises, so even the PFD's reset pulse gives a full-width strobe and samples
-every line at ONE. The chain runs on a fixed 23 µA mirrored from vbn. Every code load of the
-ring is a fixed share of its node in every band, so the ring's step per line is the same in every
-band and the chain needs no band trim.
+every line at ONE. The footers are biased from vbn through a mirror and a diode at 230 µA (vbt),
+stiff enough to recover from each pulse before the next. Every code load of the ring is a fixed
+share of its node in every band, so the ring's step per line is the same in every band and the
+chain needs no band trim.
 
 The converter bench (``benches/tstc.py``) drives the chain with the ring as its load, with 8 fF
 of wire on each code line. The chain time is T_DLY + 8 T_stage, from UP rising to the ninth tap.
@@ -184,32 +238,32 @@ of wire on each code line. The chain time is T_DLY + 8 T_stage, from UP rising t
      - Recovery margin at 75 MHz
      - Hold memory
    * - tt
-     - build/ring/tstc_tt
+     - build/h_tstc/final_tt
      - 8.36 ns
      - 0.62 ns
-     - 0.959, 0.987 ns
-     - 1.49 ns
+     - 0.968, 0.983 ns
+     - 1.51 ns
      - 0.43 ns
-     - 2.21 ns
-     - 0.136
+     - 2.20 ns
+     - 0.151
    * - slow
-     - build/ring/tstc_slow
-     - 7.99 ns
+     - build/h_tstc/final_slow
+     - 7.95 ns
      - 0.90 ns
-     - 0.879, 0.901 ns
+     - 0.881, 0.897 ns
      - 1.60 ns
      - 0.61 ns
      - 1.59 ns
-     - 0.141
-   * - fast
-     - build/ring/tstc_fast
-     - 8.04 ns
-     - 0.45 ns
-     - 0.940, 0.970 ns
-     - 1.52 ns
-     - 0.31 ns
-     - 2.62 ns
      - 0.143
+   * - fast
+     - build/h_tstc/final_fast
+     - 8.10 ns
+     - 0.45 ns
+     - 0.956, 0.969 ns
+     - 1.55 ns
+     - 0.31 ns
+     - 2.64 ns
+     - 0.142
 
 Eq. (1) and Eq. (2) of the pulse-width controlled PLL paper hold at all three corners, with the
 75 MHz reference period (13.3 ns) as the bound. The chain time leaves 1.1 ns to the 9.5 ns
@@ -227,6 +281,125 @@ fall to nothing before it tripped. The model bench gives lo and hi thresholds of
 lines at tt, 0.46 and 6.77 at slow and 0.40 and 6.58 at fast (runs build/s3/model_tt, model_slow
 and model_fast, schematic).
 
+Chain bias memory and line window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every pulse kicks vbt, the footer bias of the chain and the slow inverters, by 14 to 21 mV. vbt
+comes from a 10:1 mirror of the chain bias into a diode of ten 1.92 µm fingers at 230 µA, so it
+is back within 1 mV of rest 2.7 to 4.2 ns after UP falls, well before the next pulse at 75 MHz.
+With the first bias (a 2/1 µm diode at 23 µA) it took 17.1 ns at tt, and the code of a pulse
+moved with the width of the one before (see "Chain bias kept a memory of the last pulse" in the
+design failures).
+
+The converter bench measures this memory in two runs, at 50 and 75 MHz. Each fires trains of
+three equal pulses, at the lock width (4.2 ns) and near two, four and six lines (2.6, 4.6 and
+6.2 ns), in the order lock, two, six, two, lock, six, lock, four, lock, so every step is also
+taken back. A train's settled code comes from its last two holds. The carry-over is the share
+of the old code that a train's first pulse leaves, averaged over each step and its reverse, as
+the loop model takes it. The memory is what the first pulse leaves beyond that carry-over, and
+``memory_lines`` is the worst case over both runs. Codes are read 1 to 3 ns after the strobe
+closes at both rates. The bench also prints vbt at each pulse against its value before the
+first (``vbt_residual_mv``) and the change of vbt from a train's first pulse to its last
+(``vbt_memory_mv``).
+
+The line window W is the span of UP over which one line moves the ring: from its ramp leaving
+0.95 vdd to the ramp crossing the code switch's threshold, on the ramps of a 9.6 ns pulse. The
+threshold is the gate voltage at which the switch (1.208/0.13 µm) carries 100 nA W/L with 0.1 V
+on its drain, from a DC run at the corner. ``window_ratio`` is W over the mean T_stage.
+
+.. list-table:: Converter bench memory and window, schematic, ring as load
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Carry-over
+     - Memory at 50, 75 MHz
+     - vbt recovery
+     - vbt memory at 75 MHz
+     - Power at 4.2 ns, 50 and 75 MHz
+     - W
+     - W / T_stage
+   * - tt
+     - build/h_tstc/final_tt
+     - 0.138
+     - 0.263, 0.259 line
+     - 3.3 ns
+     - 0.04 mV
+     - 0.42, 0.48 mW
+     - 0.77 ns
+     - 0.80
+   * - slow
+     - build/h_tstc/final_slow
+     - 0.132
+     - 0.311, 0.290 line
+     - 4.2 ns
+     - 0.12 mV
+     - 0.44, 0.49 mW
+     - 0.76 ns
+     - 0.86
+   * - fast
+     - build/h_tstc/final_fast
+     - 0.141
+     - 0.258, 0.220 line
+     - 2.7 ns
+     - 0.02 mV
+     - 0.45, 0.52 mW
+     - 0.88 ns
+     - 0.92
+   * - slow_cold
+     - build/h_tstc/final_slow_cold
+     - 0.179
+     - -0.127, -0.098 line
+     - no figure
+     - 0.03 mV
+     - 0.25, 0.29 mW
+     - no figure
+     - no figure
+   * - fast_hot_low
+     - build/h_tstc/final_fast_hot_low
+     - 0.101
+     - 0.292, 0.293 line
+     - 3.9 ns
+     - 0.03 mV
+     - 0.64, 0.72 mW
+     - 0.80 ns
+     - 1.38
+   * - slow_fast_rc
+     - build/h_tstc/final_slow_fast_rc
+     - 0.114
+     - 0.249, 0.251 line
+     - 4.0 ns
+     - 0.08 mV
+     - 0.54, 0.61 mW
+     - 0.69 ns
+     - 0.92
+
+The memory that is left is the hold's, not the bias's. vbt moves by at most 0.12 mV between a
+train's first pulse and its last, and the memory differs between the two reference rates by at
+most 0.03 line at tt, 0.05 at slow and 0.07 at fast. The worst case at tt, slow and fast is the
+step from two lines to six. Per strobe, a line pulled down to ZERO keeps about 0.02 of its old value
+and a line restored to ONE about 0.11, while the line caught mid-ramp keeps 0.2 to 0.3 (tt, both
+rates). The share of the old code that survives therefore depends on the step's direction and on
+which lines change, and a single carry-over cannot follow it. The memory is above the 0.02 line
+that the converter is allowed, and stands as an open failure ("Boundary line keeps more than the
+carry-over" in the design failures). W stays at 0.8 to 0.9 T_stage at tt, slow and fast, well
+short of the 2 T_stage that the next converter aims at.
+
+At the crossings the converter does not hold its timing everywhere. At slow_cold (ss, 1.14 V,
+-40 °C) a stage takes about 1.64 ns, so the 9.6 ns pulse of the timing run reaches only the sixth
+tap and the bench stops with no timing figure. The chain time there is near 13.8 ns against
+8.6 ns, and the memory runs read the lock width as 2.3 lines (run build/h_tstc/final_slow_cold).
+The first chain bias gives the same tap times there within 15 ps (run build/h_tstc/old_slow_cold,
+timing run only). At fast_hot_low (ff, 1.14 V, 125 °C) the chain time is 5.33 ns with T_stage at
+0.58 ns, so tau (1.35 ns) exceeds two stage periods and Eq. (1) is not met, and the converter
+takes 0.72 mW at 75 MHz. At slow_fast_rc (ss, 1.14 V, 125 °C, fast resistors and capacitors) the
+chain time is 6.94 ns and both equations hold. The fast_slow_rc crossing was not run.
+
+A run of the converter bench takes 13.6 CPU minutes at tt (the 50 and 75 MHz runs 5.9 and 4.6,
+the timing run 3.2), 12.1 at slow, 15.9 at fast, 14.6 at fast_hot_low, 13.1 at slow_fast_rc and
+43 at slow_cold, against 2.9 at tt for the timing run alone before the memory runs were added.
+The runs start from the operating point and go two at a time.
+
 Divider
 -------
 
@@ -239,77 +412,286 @@ Mux and output buffer
 ---------------------
 
 Each side of the glitch-free mux has two kit flip-flops on its own clock's falling edge, and the
-enables are cross-coupled. The side's clear drops both flip-flops at once, even when its clock has
-stopped. rstn clears the first flip-flop at once, but the second, whose output is the side's
-enable, only while that side's clock is low. Its RESET_B comes from a kit a21oi, NOT((rst AND ck)
-OR clr), where ck is the inverted clock that clocks both flip-flops. The gate is NAND(clock,
-enable), so a reset that lands in a high phase lets the phase finish and clears the enable at its
-falling edge. With the clocks running or low during reset both enables are defined at power-up. A
-clock held high through the whole reset leaves its enable unknown until the side's clear drops it.
+enables are cross-coupled. rstn and the side's clear reset both flip-flops at once. The second
+flip-flop reaches the gate through a kit latch (``sg13g2_dllrq_1``) that is open only while that
+side's clock is low, and the cross-coupling takes the latched enables. The gate is NAND(clock,
+enable), so a reset that lands in a high phase lets the phase finish, and the enable falls at the
+falling edge. The latch is cleared by the side's clear and never by rstn, so a side whose clock has
+stopped high stays on through a reset and is dropped by its clear. With the clocks running or low
+during reset both enables are defined at power-up. A clock held high through the whole reset
+leaves its enable unknown until the side's clear drops it.
 The BYP pin buffer is inside the mux. The output buffer is four inverters into the 0.3 pF fabric
 load, with fingers of at most 4 µm. Its first stage has its PMOS at 1.1 µm (wp = 1.47 wn), so that
 it stretches the high phase by about as much as the BYP pin, driven by a kit buffer into 50 fF,
 shortens it. With a balanced first stage the BYP high phase at CLK ran 27 to 57 ps short of the low
 phase.
 
-``benches/gfmux.sp`` at tt leaves reset with neither side on, switches both ways, and leaves a
-stopped clock after a clear. Before the output buffer's first stage was changed its shortest
-phase was 0.817 ns (BYP at 600 MHz), and the mux and buffer drew 0.56 mW with the loop at
-500 MHz. With the present output buffer ``tests/test_gfmux.py`` passes, which requires every
-phase of the deck to be at least 0.8 ns. The deck of the BYP path alone (nominal models, scratch
-runs outside the build tree) gives a high phase at CLK longer than the low phase by 3.6 ps at tt,
--5.3 ps at slow and 0.2 ps at fast.
+Five decks in ``benches/gfmux/`` simulate the mux, each with one mux and its output buffer into
+0.3 pF, and ``tests/test_gfmux.py`` runs them two at a time. The switch deck moves between the
+loop at 500 MHz and BYP at 600 MHz both ways, and the byp50 deck does the same with BYP at
+50 MHz. In the stopped deck BYP stops high and the loop clock stops low, and each is dropped by
+its clear. The reset decks reset the mux with BYP or the loop selected, in a high phase, 200 ps
+before a rising edge, for 200 ps inside a high phase, and 300 ps before a falling edge. A phase is
+held to 0.8 ns with BYP at 600 MHz and to 0.9 of the selected clock's half period otherwise.
+The decks set no supply or temperature of their own. The test runs them at tt, and the sweep
+script and sign-off put them at any corner.
 
-A further mux in the deck runs with BYP at 600 MHz selected and is reset in a BYP high phase, in
-a low phase, and for 200 ps inside a high phase. The high phase that the first reset lands in
-runs its full 0.840 ns, CLK stays low until two BYP falling edges after each release, and the
-shortest phase from the first release on is 0.8271 ns, the shortest before the resets (run
-build/mux/pytest_tmp2/gfmux0, schematic, tt). The mux that cleared both flip-flops at once cut
-that phase to 0.533 ns in the same deck (run build/mux/oldnet). The deck's other figures are
-those of the earlier mux within 0.1 ps (run build/mux/gfmux_before), and the mux and buffer now
-draw 0.561 mW, 4 µW more with an a21oi on each ck. The clkout bench at tt without mismatch
-gives 49.041 % duty and a shortest BYP phase of 0.8315 ns with either mux (runs
-build/mux/clkout_tt and build/mux/clkout_tt_before).
+.. list-table:: Mux decks, schematic, 20 ps step (runs build/h_mux/pytest_latch at tt and build/h_mux/decks_20ps)
+   :header-rows: 1
 
-Scratch decks (schematic, a mux and output buffer per point) moved a 3 ns reset over a falling
-edge of the selected clock, so that rst reached the mux between 440 ps before and 220 ps after
-the flip-flops' clock edge, 12 points a side (runs build/mux/race/tt, slow and fast). At every
-point the high phase before the edge kept its length within 1.2 ps, CLK stayed low through the
-reset, and the side came back with whole phases. A reset late in a low phase is the weak point.
-The enable's reset then starts while the clock is low, but the flip-flop's reset path is slow
-(280 ps at tt and 350 ps at slow from RESET_B to the enable, runs build/mux/race/probe and
-probe_slow), so the enable can fall after the clock has risen and cut that high phase. The
-earlier mux had the same window.
+   * - Deck
+     - Figure
+     - tt
+     - slow
+     - fast
+   * - switch
+     - shortest phase, loop side
+     - 0.9895 ns
+     - 0.9925 ns
+     - 0.9950 ns
+   * - switch
+     - shortest phase, BYP side
+     - 0.8260 ns
+     - 0.8297 ns
+     - 0.8290 ns
+   * - switch
+     - BYP duty at CLK, 600 MHz
+     - 50.35 %
+     - 50.15 %
+     - 50.12 %
+   * - switch
+     - BYP duty at the pin, 600 MHz
+     - 49.24 %
+     - 48.89 %
+     - 49.37 %
+   * - switch
+     - first CLK edge after reset release
+     - 4.88 ns
+     - 5.02 ns
+     - 4.80 ns
+   * - switch
+     - mux and buffer, loop at 500 MHz
+     - 0.578 mW
+     - 0.529 mW
+     - 0.629 mW
+   * - stopped
+     - CLK edges on the dead side after its clear, BYP and loop
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - stopped
+     - shortest phase, loop side
+     - 0.9904 ns
+     - 0.9938 ns
+     - 0.9954 ns
+   * - stopped
+     - shortest phase, BYP side
+     - 0.8260 ns
+     - 0.8297 ns
+     - 0.8290 ns
+   * - byp50
+     - shortest phase, loop side
+     - 0.9914 ns
+     - 0.9941 ns
+     - 0.9965 ns
+   * - byp50
+     - shortest phase, BYP side
+     - 9.994 ns
+     - 9.998 ns
+     - 9.998 ns
+   * - reset
+     - BYP phase under a reset in it
+     - 0.8399 ns
+     - 0.8355 ns
+     - 0.8358 ns
+   * - reset
+     - BYP phase after a reset 200 ps before its rise
+     - 0.8396 ns
+     - 0.8354 ns
+     - 0.8347 ns
+   * - reset
+     - shortest phase from release on
+     - 0.8250 ns
+     - 0.8292 ns
+     - 0.8283 ns
+   * - reset_pll
+     - loop phase under a reset in it
+     - 1.0084 ns
+     - 1.0065 ns
+     - 1.0037 ns
+   * - reset_pll
+     - loop phase after a reset 200 ps before its rise
+     - 1.0083 ns
+     - 1.0061 ns
+     - 1.0032 ns
+   * - reset_pll
+     - shortest phase from release on
+     - 0.9895 ns
+     - 0.9925 ns
+     - 0.9950 ns
 
-.. list-table:: Reset moved over a BYP rising edge at 600 MHz, scratch decks, schematic, 50 ps steps
+The clkout bench at tt with 12 mismatch samples gives a duty of 48.45 to 49.92 % and a shortest
+BYP phase of 0.8152 to 0.8311 ns with the latched mux (run build/h_mux/clkout, schematic).
+
+The five decks take 3.6 to 5.0 CPU minutes together, the longest 55 to 74 s (byp50), in two runs
+of the test on a loaded machine (build/h_mux/pytest_final and pytest_latch). The earlier single deck
+ran three muxes in one 280 ns transient at a 6 ps step and took most of the 28 minutes that pytest
+ran beside sign-off in the last CI run.
+
+The five decks pass at the four crossings of the specification's ranges as well, with every mux
+row of ``crossings/crossings.toml`` met. slow_cold gives the shortest BYP phase, 0.8242 ns in the
+reset deck.
+
+.. list-table:: Mux decks at the crossings, schematic, 20 ps step (runs build/h_mux/cross)
+   :header-rows: 1
+
+   * - Deck and figure
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_rc
+     - fast_slow_rc
+   * - switch, shortest loop phase
+     - 0.9851 ns
+     - 0.9982 ns
+     - 0.9926 ns
+     - 0.9950 ns
+   * - switch, shortest BYP phase
+     - 0.8244 ns
+     - 0.8310 ns
+     - 0.8294 ns
+     - 0.8290 ns
+   * - switch, BYP duty at CLK
+     - 50.41 %
+     - 49.91 %
+     - 50.16 %
+     - 50.10 %
+   * - stopped, CLK edges on dead BYP and loop
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - stopped, shortest BYP phase
+     - 0.8244 ns
+     - 0.8309 ns
+     - 0.8294 ns
+     - 0.8290 ns
+   * - stopped, shortest loop phase
+     - 0.9867 ns
+     - 0.9977 ns
+     - 0.9935 ns
+     - 0.9955 ns
+   * - byp50, shortest BYP phase
+     - 9.995 ns
+     - 9.998 ns
+     - 9.998 ns
+     - 9.998 ns
+   * - byp50, shortest loop phase
+     - 0.9871 ns
+     - 0.9983 ns
+     - 0.9941 ns
+     - 0.9968 ns
+   * - reset, shortest phase from release on
+     - 0.8242 ns
+     - 0.8310 ns
+     - 0.8290 ns
+     - 0.8281 ns
+   * - reset, phase after a reset 200 ps before its rise
+     - 0.8405 ns
+     - 0.8323 ns
+     - 0.8355 ns
+     - 0.8346 ns
+   * - reset_pll, shortest phase from release on
+     - 0.9851 ns
+     - 0.9981 ns
+     - 0.9926 ns
+     - 0.9950 ns
+   * - reset_pll, phase after a reset 200 ps before its rise
+     - 1.0134 ns
+     - 0.9981 ns
+     - 1.0063 ns
+     - 1.0029 ns
+
+Mux deck time step
+~~~~~~~~~~~~~~~~~~
+
+The decks run at a 20 ps maximum step, 83 points a cycle at 600 MHz, where the earlier deck used
+6 ps. We ran the five decks at both steps at tt, which has the least margin on every phase, and
+at slow (runs build/h_mux/decks_6ps against build/h_mux/pytest_latch and build/h_mux/decks_20ps,
+schematic). Every figure moved by less than a tenth of its margin.
+
+.. list-table:: Largest moves from a 6 ps to a 20 ps step, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Margin at tt
+     - Move at tt
+     - Move at slow
+   * - shortest BYP phase, every deck (0.8 ns)
+     - 27.4 ps
+     - -2.35 ps
+     - -0.90 ps
+   * - shortest loop phase, every deck (0.9 ns)
+     - 90.1 ps
+     - -0.82 ps
+     - -0.58 ps
+   * - BYP duty at CLK (55 %)
+     - 4.66 %
+     - +0.012 %
+     - +0.005 %
+   * - first CLK edge after reset release (1.5 ns)
+     - 3.38 ns
+     - +3.4 ps
+     - +2.3 ps
+
+The counts of edges did not move, and CLK stayed below 1 µV where it must be low. The five decks
+took 8.9 CPU minutes at 6 ps against 5.0 at 20 ps at tt.
+
+Reset sweep
+~~~~~~~~~~~
+
+``benches/gfmux_sweep.py`` (``make mux_sweep``) moves the arrival of a reset over a whole period
+of the selected clock, with the loop at 500 MHz, BYP at 600 MHz and BYP at 50 MHz selected, at
+tt, slow and fast. Each point is a short deck of one mux and output buffer, and two run side by
+side. The deck holds reset until each clock has fallen once, waits two falling edges for the
+side, asserts rstn for good at the swept time, and ends 0.6 ns after the second falling edge
+that follows. Twenty points cover the period, and every interval where the count of CLK
+crossings changes, or the shortest phase crosses 0.8 ns, is refined to 1 ps. With BYP at 50 MHz
+the loop clock is held low, because its edges would set the time step of the whole run. The
+stopped deck runs at each corner with the sweep.
+
+The latch narrows the reset window of the earlier mux (100 to 150 ps wide) but does not close
+it. At every side and corner a reset that reaches the mux inside a window 2 to 16 ps wide before a
+rising edge clears the enable flip-flop just as the latch closes, and the latch passes the fall
+after the clock has risen, or resolves slowly and lets it fall up to 0.3 ns later. The open item
+is logic_reset_runt.
+
+.. list-table:: Reset sweep, schematic (run build/h_mux/sweep), rst at the mux before the selected clock rises at its pin
    :header-rows: 1
 
    * - Corner
-     - Run
-     - rst before BYP rises at the gate, phase cut
-     - Cut high phase
-     - rst before BYP rises, whole phase
+     - Loop at 500 MHz
+     - BYP at 600 MHz
+     - BYP at 50 MHz
+     - Shortest phase
    * - tt
-     - build/mux/race/rise_tt
-     - 155 to 255 ps
-     - 62 to 261 ps
-     - 105 and 305 ps
+     - 423.0 to 431.5 ps
+     - 334.2 to 343.9 ps
+     - 357.7 to 362.2 ps
+     - 0.031 ns
    * - slow
-     - build/mux/race/rise_slow
-     - 192 to 342 ps
-     - 162 to 420 ps
-     - 142 and 392 ps
+     - 594.4 to 608.0 ps
+     - 469.8 to 484.9 ps
+     - 496.5 to 510.4 ps
+     - 0.019 ns
    * - fast
-     - build/mux/race/rise_fast
-     - 82 to 182 ps
-     - 58 to 337 ps
-     - 32 and 232 ps
+     - 305.9 to 312.2 ps
+     - 245.5 to 251.2 ps
+     - 258.0 to 259.7 ps
+     - 0.032 ns
 
-Near the edges of the window the outcome is not settled: an earlier run of six points at tt
-gave a 513 ps phase at a point that gave a whole phase here (build/mux/race/rise_tt,
-race_probe.log). Closing the window needs the enable cleared by reset only on a clock that has
-stopped low, which the mux can't tell from a long low phase (BYP runs down to 50 MHz) without a
-timer of more than 10 ns a side.
+Outside these windows every phase is whole (at least 0.827 ns with BYP at 600 MHz, 0.989 ns with
+the loop and 9.986 ns with BYP at 50 MHz), and CLK is below 1 µV at the end of every point. Both stopped-clock cases pass at the three corners. The sweep took
+318 runs and 38.6 CPU minutes.
 
 The clkout bench (``benches/clkout.py``) runs the ring at the corner's band for 500 MHz at mid
 code, with the divider, the mux and the output buffer into 0.3 pF, then switches to BYP at
@@ -340,8 +722,176 @@ moves more with the corner than with mismatch (sigma 0.43 to 0.48 %), because th
 buffer switches at a fixed level while the ring node's rise and fall move apart over corners.
 These runs were made before the bench started BYP at 0.3 ns, and were not repeated since.
 
+clkout bench band search and time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clkout bench finds its band for 500 MHz in every sample, at cal code (st1 to st4 at ZERO),
+on its own deck with the band lines stepped between windows, so that every device keeps its
+mismatch draw. One window in band 16, long enough for 0.6 to 1.6 times the
+typical speed, gives the ring's speed. The bank's shape at typical, scaled to that window,
+predicts the band nearest 500 MHz, and a second run measures that band and its two neighbours.
+The bench takes the measured band nearest 500 MHz and prints it with its frequency and its step
+toward 500 MHz. It fails when the three bands do not bracket 500 MHz, when the band lies more
+than half its step from 500 MHz, or when the output run in that band runs more than 0.8 % away
+from the search. That limit leaves room for the ring's supply, which still settles during the
+output run's duty window at slow_cold, and stays below half the least band step (1.85 %).
+
+With the band search, 8 duty cycles and the 30 ps step, and the mux with a latch in each side's
+enable path, the 12 samples at tt all took band 18 and gave a duty of 48.45 to 49.92 % and a
+shortest BYP phase of 0.8152 to 0.8311 ns (run build/h_ring/clkout2_tt, schematic). The output
+run ran within 0.03 % of the search in every sample, and at most 0.66 of half a band step from
+500 MHz. At slow only 4 samples were run: band 27, a duty of 52.51 to 53.69 % and a shortest
+phase of 0.8187 to 0.8296 ns, with the output run within 0.06 % of the search (run
+build/h_ring/clkout2_slow4). The fast corner and the rest of the slow samples were not run with
+this bench.
+
+A sample now takes about 3 770 accepted time points, 1 670 of them in the search and 2 100 in the
+output run, against 3 300 for the earlier bench with its band from a table (runs
+build/h_ring/clkout2_tt and clkout_before_tt). It printed 2.2 to 2.8 CPU minutes a sample at tt
+on a machine loaded to about twice its cores, and 1.8 to 1.9 at slow under a lighter load, so the
+1.2 minutes planned for this bench are not reached. The search runs carry the CLK and BYP edges
+of the whole deck, which a search deck with the mux held in reset and BYP stopped would not.
+That was not tried.
+
+The output run counts the duty over 8 cycles instead of 12 and is stepped at 30 ps instead of
+20 ps. We compared both changes on the same mismatch sample (seed 1) and band, in scratch runs of
+the output deck alone (schematic). Every figure moved by less than a tenth of its margin at the
+slow corner, where the last CI run (commit d7d40af) had the least: 0.11 % of duty against its
+53.90 %, and 1.3 ps of shortest phase against its 0.813 ns.
+
+.. list-table:: clkout output run against its length and time step, schematic, sample 1
+   :header-rows: 1
+
+   * - Corner, band
+     - Run
+     - Duty cycles, step
+     - Duty at CLK
+     - Shortest phase through the switch to BYP
+     - Time points
+   * - tt, 18
+     - build/h_ring/clkout_before_tt (sample 1)
+     - 12, 20 ps
+     - 49.2203 %
+     - 0.83195 ns
+     - 3304
+   * - tt, 18
+     - build/h_ring/cmp/tt_86_20ps
+     - 8, 20 ps
+     - 49.2173 %
+     - 0.83195 ns
+     - 2821
+   * - tt, 18
+     - build/h_ring/cmp/tt_86_30ps
+     - 8, 30 ps
+     - 49.2443 %
+     - 0.83186 ns
+     - 2101
+   * - slow, 27
+     - build/h_ring/cmp/slow_old_20ps
+     - 12, 20 ps
+     - 52.9580 %
+     - 0.82631 ns
+     - 3283
+   * - slow, 27
+     - build/h_ring/cmp/slow_86_20ps
+     - 8, 20 ps
+     - 52.9559 %
+     - 0.82749 ns
+     - 2801
+   * - slow, 27
+     - build/h_ring/cmp/slow_86_30ps
+     - 8, 30 ps
+     - 52.9081 %
+     - 0.82747 ns
+     - 2034
+
+The shortest phase at slow moved by 1.2 ps between 12 and 8 duty cycles at 20 ps, with the same
+six BYP cycles after the switch. The select time moved with the duty window, and the BYP high
+phases at CLK after the switch spread from 826.3 to 829.0 ps in the 12-cycle run and from 827.5
+to 828.5 ps in the 8-cycle run, so the shortest of them moves by that much with the cycles it
+samples.
+
 Decoupling
 ----------
 
 Four NMOS capacitors of 250 × 2 µm (50 fingers each), about 27 pF from the MOS cap table. It was
 not simulated alone. It is part of the loop bench's settling run and lock run, and of the bypass runs.
+
+Model bench
+-----------
+
+The model bench (``benches/model.py``) measures the converter, the PFD and the ring at its own
+corner, then runs the model. Every deck starts its bias at the operating point, with the bias
+enabled from power-up and the ring 0.5 ns later. One run a corner starts from a 5 ns supply ramp
+instead, with the bias, the converter (cal asserted, UP low) and the ring at band 16, loaded by
+the divider and the mux. It prints ``startup_ns``, the time from the start of the ramp until vbn,
+the chain bias vbt and the ring period (over four cycles) all stay within 1 % of their final
+values, and it fails if that takes over 180 ns.
+
+Each ring window is sized from its own expected rate:
+
+- A window waits up to 0.6 of a cycle for its first edge, lets one cycle settle and counts two,
+  all at the low bound of the expected rate. The time step gives 50 points a cycle at the highest
+  bound of its run. A run holds windows whose expected rates lie within 1.15 of each other, and
+  runs go side by side, three at a time.
+- The converter run holds the first and last pulses of its sweep for 16 ns, and the ring rates
+  there size the windows of the converter's band within 6 %. Band 31 is first measured at the two
+  coarse codes, within 2.0 to 3.0 times band 0. Every other window is sized within 5 % from the
+  bands measured so far, with the period taken as linear in the band.
+- Bands 0 and 31 are measured at every hold of the converter sweep between the flag thresholds,
+  one hold beyond each and both rails. The other bands are measured at the holds nearest the two
+  flag thresholds and rebuilt with the shape of the fully measured bands. The bands where
+  bw_min_mhz and bw_max_mhz then fall are measured at every code in one more pass. A figure that
+  still falls on a rebuilt band is marked so.
+
+We compared the time step on band 18 at tt, eight codes from one converter sweep (run
+build/h_model/step_tt, schematic). At 37.4 ps (50.5 to 56.5 points a cycle) the frequencies lie
+0.06 to 0.15 % below those at 9.3 ps (about 200 points a cycle), and the step from one code to
+the next differs by at most 0.056 % of frequency. The earlier windows took 73 to 89 ps in this
+band, where the table ran 0.6 % slow.
+
+.. list-table:: Model bench, model with parameters from the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - startup_ns
+     - Windows
+     - bw_min_mhz
+     - bw_max_mhz
+     - lock_time_us
+     - CPU
+   * - tt
+     - build/h_model/after3_tt
+     - 61.9
+     - 140
+     - 1.561 (band 0)
+     - 4.337 (band 5, rebuilt)
+     - 4.070
+     - 24.2 min
+   * - slow
+     - build/h_model/after_slow
+     - 99.3
+     - 136
+     - 1.295 (band 0)
+     - 5.349 (band 26, rebuilt)
+     - 4.098
+     - 25.8 min
+   * - fast
+     - build/h_model/after_fast
+     - 56.2
+     - 104
+     - 0.445 (band 31)
+     - 4.506 (band 0)
+     - 3.707
+     - 21.6 min
+
+The CPU column is the bench's own total, with one ngspice run at a time at slow and fast and two
+at tt, on 8 cores shared with other work (a load of 12 to 18), so it runs high. At tt the start-up deck took 35 ms a time point
+in a trial on a lighter load (50 ps step, run build/h_model/dev_tt_startup) and 60 to 68 ms in
+the bench's runs. The slow figure includes 2.8 minutes of the noise
+estimate (jitter_ps 5.73). Before these changes the bench took 26.5 CPU minutes at tt on the same
+machine (run build/h_model/before_tt), with 20 points a cycle in its ring windows.
+
+The three runs share one netlist. The run before the change had the mux without its enable
+latches and the converter's earlier chain bias (vbt diode of 2 µm against 19.2 µm now).

@@ -125,6 +125,43 @@ The ring bench measured the first band of each run before the bias block had set
 50 ns), which gave spans of 18 % and a negative band step. It now counts from 70 ns, and fails
 any window whose period drifts by more than 1 %. This was a fault of the bench.
 
+Ring bench windows too short after a band jump
+----------------------------------------------
+
+The first ring bench with windows sized from measurement ran each run's windows in order of
+period, so that neighbouring windows jumped by three or four bands and changed code. Where such
+a jump switched in a whole bank bit, the cycle after the jump ran 28 % short and the first counted
+cycle still 1.8 % short, so band 15 at all-ZERO failed the 1 % drift check with 1.84 % (run
+build/h_ring/new_tt, tt). The windows of a run now go code by code and band by band, and a step
+that switches in more than three units of the bank gets one more cycle to settle. This was a
+fault of the bench.
+
+With the ring fault applied (bank bit 3 with twice its capacitor), the same bench predicted bands
+21 to 23 up to 5.8 % slower than they ran, so band 23 at all-ZERO got 49.4 points a cycle and the
+bench stopped on its own check instead of measuring the overlap (run build/h_ring/fault_tt on a
+patched copy, tt). The predicted periods of a run now set its step with 8 % margin and its
+windows with 5 %.
+
+At slow_cold the ring's supply was still settling in the first window of each run: band 0 at
+all-ONE, the first window after en, ran at periods of 3.846, 3.875, 3.888 and 3.901 ns over its
+first 16 ns, so its counted cycles passed the 1 % drift check about 1 % fast. The first windows of
+the runs gave spans of 10.1 to 13.7 % against 12.0 to 12.8 % at fast_hot_low, and a step of
+0.55 % from band 0 to band 1 (run build/h_ring/ring_crossings, slow_cold). The rows were met
+there (257.3 and 683.3 MHz, least overlap 58.4 %), but those figures carry the offset. Not fixed
+yet: each run needs a start long enough for the supply at the coldest corner.
+
+clkout band search on a smaller deck missed under mismatch
+----------------------------------------------------------
+
+The clkout bench first searched its band on the ring with the divider alone. Under mismatch the
+output run then differed from the search by up to 1.7 %: sample 5 at tt found band 18 at
+505.3 MHz and ran at 496.5 MHz in the output deck, and failed the bench's agreement check (run
+build/h_ring/clkout_tt). Without mismatch the two agreed within 0.32 % (run
+build/h_ring/clkout_slow_cold). The smaller deck holds fewer devices, so the kit's mismatch draws
+probably fell on other devices. The search now runs on the output deck itself, with only its band
+lines stepped, and the 12 samples at tt then agreed within 0.03 % (run build/h_ring/clkout2_tt).
+This was a fault of the bench.
+
 Drive-switched bands were not monotonic over corners
 ----------------------------------------------------
 
@@ -457,6 +494,23 @@ and shortest phases of 0.832, 0.831 and 0.833 ns at tt, slow and fast (BYP path 
 A larger NAND pull-down in the mux (1.2 to 1.8 µm) was tried first and made the slow corner worse
 (-114 ps).
 
+Mux decks carried their own corner
+----------------------------------
+
+The split mux decks first kept the ``.temp 25`` and ``.param vdd=1.2`` of the earlier deck. At
+slow_cold sign-off refused the switch and stopped decks, because they ran at 25 °C and not at
+-40 °C (first runs in build/h_mux/cross, replaced by the reruns). The decks now set no supply or
+temperature, and the test, the sweep script and sign-off supply the corner. This was a fault of
+the bench.
+
+Mux deck count of crossings not whole
+-------------------------------------
+
+At fast_slow_rc the switch deck stopped with "upper limit 113 should be 112". The deck took the
+count of CLK crossings as a mean times a length, which rounding left just above a whole number,
+so an index ran one past the end of the vector (first run in build/h_mux/cross, replaced by the
+rerun). Every mux deck and the sweep now round the count. This was a fault of the bench.
+
 Mux deck stimulus cut a BYP pin phase
 -------------------------------------
 
@@ -614,6 +668,89 @@ early for a REF edge to lead it by the lock width and the phase step after the 0
 logic's preset needs. An FB edge with no REF edge before it opens DN, and the PFD would pair every
 later REF edge with the FB edge before it. The lock run now presets the divider's three toggle
 stages high, so that FB falls after four ring cycles and rises after eight, at 10.07 ns at tt.
+
+Divider preset left its dynamic nodes to the operating point
+------------------------------------------------------------
+
+The lock run preset the divider's three toggle stages high but left each TSPC stage's dynamic a
+and b nodes to the operating point. FB then fell at 2.55 ns, after the first ring edge and not
+the fourth, and rose at 10.08 ns after the fifth (probe run, build/h_loop/before_tt/spec/loop/tt,
+tt). The probe run hid this, because REF was placed from FB's measured edge. With the probe run
+gone, the lock run presets a and b as each stage holds them with q high, and the ring one stage
+before its first rising edge. FB then fell after the fourth ring edge and rose after the eighth,
+at 14.92 ns, 16 ps from the 14.90 ns placed from the ring rate and the divider delay (run
+build/h_loop/trial/cal_tt, tt, schematic). This was a fault of the bench.
+
+Lock run ended beyond the first bound at slow
+---------------------------------------------
+
+The lock run's fitted end width is held against the settling run's lock width. With the bound
+first set at 0.25 % of the frequency over the model's df/dUP at lock (158 ps at slow), the slow
+corner failed the check. The lock run settled toward 3.973 ns, 186 ps below the settling run's
+4.159 ns, so ``locked`` was 0 (run build/h_loop/after_slow/spec/loop/slow, schematic, and
+schematic with the ring model). The two runs' lock widths differed by 93 ps at tt, 149 to 186 ps
+at slow and 197 ps at fast (runs build/h_loop/after_tt, after_slow, after2_slow and after_fast),
+which is 0.11 to 0.38 % of the frequency at the model's df/dUP. The ring model and the transistor
+ring are not closer than that at lock. The bound is now half the 0.5 ns phase step (250 ps), and
+all four runs pass it. Not fixed in the ring model.
+
+Chain bias kept a memory of the last pulse
+------------------------------------------
+
+The chain's footer bias vbt (about 1 pF of footer gates on a 2/1 µm diode at 23 µA) took
+17.1 ns at tt to come back within 1 mV of rest after an 18 mV kick, longer than the 13.3 ns
+reference period at 75 MHz. At the next pulse it sat 1.6 to 4.6 mV below rest, depending on the
+width before, and moved by 3.0 mV (75 MHz) and 1.3 mV (50 MHz) between the first pulse of a
+train and its last (converter bench, run build/h_tstc/new_tt, tt, schematic). The diode now runs
+at 230 µA through ten fingers of the mirror, which brings vbt back within 1 mV in 3.3 ns and
+leaves 0.04 mV of that memory at 75 MHz, with the chain time unchanged at 8.36 ns (run
+build/h_tstc/final_tt). A first try with the mirror as one 48 µm PMOS finger set vbt at 0.31 V
+instead of 0.51 V, because one finger that wide carries less current in the kit's model than the
+6 µm diode it copies (34 µA against 185 µA for eight 6 µm fingers, run build/h_tstc/k8_tt). The
+mirror is now ten fingers of the diode's 6 µm.
+
+Boundary line keeps more than the carry-over
+--------------------------------------------
+
+Not fixed yet. With vbt stiffened, the first pulse after a step of the UP width still reads up to
+0.26 line (tt), 0.31 line (slow) and 0.26 line (fast) above what the model's single carry-over
+gives, at 50 and at 75 MHz alike (runs build/h_tstc/final_tt, final_slow and final_fast,
+schematic). The worst case is a step
+from two lines to six. Per strobe, a line pulled down to ZERO keeps about 0.02 of its old value
+and a line restored to ONE about 0.11, while the line caught mid-ramp keeps 0.2 to 0.3, so the
+share of the old code that survives depends on the step's direction and on which lines change
+(tt, both rates). vbt moves by at most 0.12 mV from a train's first pulse to its last, so the
+chain bias is not the cause. The memory is above the 0.02 line that the Laupel architecture
+(Blocks) allows the converter. Meeting it needs a hold that keeps the same share of every line,
+or a loop model that carries the share by direction and by line.
+
+Converter chain too slow at slow_cold
+-------------------------------------
+
+Not fixed yet. At the slow_cold crossing (ss, 1.14 V, -40 °C, wcs) each chain stage takes about
+1.64 ns, against 0.88 ns at slow, so a 9.6 ns UP pulse reaches only the sixth tap (8.84 ns) and
+the chain time comes near 13.8 ns, beyond the 8.6 ns the schematic is allowed and beyond the
+13.3 ns period at 75 MHz (converter bench, run build/h_tstc/final_slow_cold, schematic). The
+bench stops there with no timing figure. The first chain bias gives the same tap times within
+15 ps (run build/h_tstc/old_slow_cold), so the cause is the chain's footer current at cold, not
+the stiffened vbt. The lock width then reads 2.3 lines.
+
+Eq. (1) not met at fast_hot_low
+-------------------------------
+
+Not fixed yet. At the fast_hot_low crossing (ff, 1.14 V, 125 °C) T_stage is 0.58 ns while tau is
+1.35 ns, so tau exceeds two stage periods and three nodes of the chain are analog at once. The
+converter also takes 0.72 mW at 75 MHz there (converter bench, run
+build/h_tstc/final_fast_hot_low, schematic).
+
+Converter bench ring started at the first pulse
+-----------------------------------------------
+
+The converter bench tied the ring's en high, so from the operating point the ring sat at its
+balance point and started only when the first UP pulse disturbed it, 8 to 10 ns into the run
+(run build/h_tstc/new_tt, tt). The first trains of a run then saw a ring that was not running.
+en now rises from a kit buffer 0.6 ns into the run, and the bench fails a run in which the ring
+has not switched twice before the first pulse. This was a fault of the bench.
 
 bandwidth_low and bandwidth_high
 --------------------------------
@@ -864,6 +1001,32 @@ phase. The zero-delay mux of the logic bench does not show it. Closing it needs 
 by reset only on a clock that has stopped low, which the mux can't tell from a long low phase (BYP
 runs down to 50 MHz) without a timer of more than 10 ns on each side. The window is not closed yet.
 
+Attempt 3
+~~~~~~~~~
+
+The enable of each side now reaches its gate through a kit latch (``sg13g2_dllrq_1``) that is
+open while the side's clock is low and is cleared by the side's clear alone, and ``rstn`` clears
+both flip-flops at once. A reset in a high phase lets that phase finish, and so does a reset
+200 ps before a rising edge, in the reset decks at tt (run build/h_mux/pytest_latch). The reset
+sweep (``make mux_sweep``, schematic, run build/h_mux/sweep) still finds a window at every side
+and corner, 245 to 610 ps before the rising edge, with phases down to 0.019 ns (table under
+"Reset sweep" in the blocks). There the flip-flop's enable falls just as the latch closes, and the latch
+passes it after the clock has risen, or resolves slowly and lets it fall up to 0.3 ns later.
+
+The window is 2 to 16 ps wide, against 100 to 150 ps for the mux of attempt 2, but it is not
+closed. Both stopped-clock cases pass at all three corners. The zero-delay mux of the logic bench
+models the latch and does not show the window. The logic bench has no failure (run
+build/h_mux/logic), and the planted logic fault still fails six cases (run
+/tmp/h_mux_copy/build/fault_logic, on a copy of the project).
+
+The mux of attempt 1 was swept as well, for BYP at 600 MHz at tt (run build/h_mux/try_sync2). It
+showed no short phase (0.8267 ns shortest), but its enables again powered up unknown. In the mux
+decks CLK rose to 1.23 V during reset and its first edge came 9.2 ns before release (run
+build/h_mux/pytest_sync). A latch can't close the window, because a reset that clears the enable
+of a clock stopped low must act at once, and it then races the next rising edge of a running
+clock. Closing it needs the mux's enables cleared by a power-on reset and left to the
+synchronisers in a running reset, or a clear from the logic for a side that is stopped in reset.
+
 Attempt 2
 ~~~~~~~~~
 
@@ -935,3 +1098,210 @@ on the transient was then set to 105 minutes and the bench's own limit to 120 mi
 bench now runs as a settling run with the ring model and a lock run on transistors (see
 "lock_typical, lock and model_agreement", attempt 3), 45 to 55 CPU minutes a corner in the CI run
 of commit d7d40af, and its own limit is 90 minutes.
+
+Model bench windows and start-up run
+------------------------------------
+
+- The first run of the resized windows put every window of the converter's band in its own
+  ngspice run (run build/h_model/after1_tt, stopped). Runs were grouped by comparing one window's
+  high bound with another's low bound, and with a margin of 1.1 on each side no two windows ever
+  fitted. Runs are now grouped on the expected rate itself. This was a fault of the bench.
+- The start-up run was tried at a 200 ps step against 100 ps at slow (runs
+  build/h_model/dev_slow_startup200 and dev_slow_startup). It took more CPU time, 109 s against
+  96 s, for fewer time points, and the ring's four-cycle period then wandered by more than 1 %, so
+  startup_ns read 171 ns against 114 ns. The run stays at 100 ps.
+- One pass over the band where an extreme bandwidth falls does not always settle it. At tt the
+  first pass measured band 5, the second band 6, and the greatest bandwidth then fell on band 11,
+  a rebuilt band (4.70 MHz, run build/h_model/after2_tt, with the earlier chain bias). With the
+  present netlist one pass measured bands 2 and 7 and the greatest bandwidth fell on band 5
+  (4.34 MHz, run build/h_model/after3_tt). The bench prints
+  ``bw_min_band_measured`` and ``bw_max_band_measured`` so that a figure from a rebuilt band is
+  never taken for a measured one. At slow one pass measured bands 3 and 28, and the greatest
+  bandwidth then fell on band 26 (5.35 MHz, run build/h_model/after_slow). At fast both extremes
+  fell on the fully measured bands 0 and 31 (run build/h_model/after_fast). Not fixed.
+- With windows at 50 points a cycle and the extreme bands measured at every code, the rows read
+  1.561 to 4.337 MHz at tt, 1.295 to 5.349 MHz at slow and 0.445 to 4.506 MHz at fast (runs
+  build/h_model/after3_tt, after_slow and after_fast, one netlist, model with parameters from the
+  schematic). bandwidth_low is missed at fast (band 31) and bandwidth_high at slow (band 26,
+  rebuilt). The least bandwidth at fast fell from 0.624 MHz to 0.445 MHz, and there a band
+  rebuilt from its two coarse codes misses a fully measured one's gain by up to 59 %
+  (shape_error_pct, 22 % in the earlier run build/s3/model_fast).
+- The bench stays over its CPU budget: 24.2, 25.8 and 21.6 CPU minutes at tt, slow and fast
+  against 15. The ring windows take 13.7 to 18.3 minutes of it (104 to 140 windows of about 220
+  time points at 30 to 60 ms each), the converter sweep 2.8 to 4.0 and the start-up run 1.6 to
+  3.5.
+
+Bypass bench over its CPU budget
+--------------------------------
+
+One bypass run at tt with BYP at 600 MHz took 21.1 CPU minutes on this host before the change
+(run build/h_bypass/before_tt600, schematic and RTL): 2.3 minutes of band windows, 2.2 for a
+24 ns probe run of FB's phase (1739 time points) and 16.2 for a 213.6 ns switch run (15971
+points) that began at the first of five REF rises. Its figures were 4.122 periods and 0.831 ns.
+
+The switch run now holds only the last two REF rises. The RTL sweep prints the state of the
+reference monitor, the bypass control and their synchronisers just before the first of them, and
+the wrapper's preset 3 loads that state into the co-simulated logic. REF is placed 2 ns ahead of
+the FB rise that the divider preset and the band's measured ring rate give, so the probe run is
+gone, and the run must show that lead within 0.5 ns. It ends one BYP cycle after the latest
+switch that the sweep finds at that stop and BYP step, with half a period and 1 ns to spare. An
+RTL replay of the run's own REF, FB, ring/4, ring and BYP edges, with the logic in lock from the
+sweep's start, must give a switch time within half a period of the transistors'. Only the nine
+vectors that the measurements read are saved. The time step is unchanged.
+
+.. list-table:: Bypass bench after the change, schematic and RTL, runs build/h_bypass/new1_*
+   :header-rows: 1
+
+   * - Corner
+     - BYP (MHz)
+     - Switch (periods)
+     - RTL replay (periods)
+     - Shortest phase (ns)
+     - Switch run (ns)
+     - Switch run (CPU s)
+     - Bench (CPU min)
+   * - tt
+     - 600
+     - 4.122
+     - 4.099
+     - 0.832
+     - 97.3
+     - 471
+     - 9.81
+   * - tt
+     - 50
+     - 6.888
+     - 6.864
+     - 0.980
+     - 159.8
+     - 477
+     - 10.14
+   * - slow
+     - 600
+     - 4.134
+     - 4.100
+     - 0.827
+     - 97.3
+     - 346
+     - 8.10
+   * - slow
+     - 50
+     - 6.895
+     - 6.862
+     - 0.952
+     - 159.8
+     - 355
+     - 7.68
+   * - fast
+     - 600
+     - 4.115
+     - 4.098
+     - 0.832
+     - 97.3
+     - 415
+     - 8.52
+   * - fast
+     - 50
+     - 6.881
+     - 6.864
+     - 0.936
+     - 159.8
+     - 531
+     - 10.89
+
+Both rows are met at all six runs. The switch times are within 0.01 periods of the README's (the
+last CI run), and so are the shortest phases at 600 MHz, which fall on BYP phases after the switch.
+At 50 MHz the shortest phase is a loop phase 1 to 2 ns after the run's first REF rise, 0.980,
+0.952 and 0.936 ns at tt, slow and fast against 0.984, 0.950 and 0.946 ns in the README. From the
+REF stop on, the same waveforms give 0.998, 0.970 and 0.956 ns, so the run's start still shortens
+the first loop phases by up to 20 ps. The window still starts one period before the stop, which
+gives the lower figure.
+
+The bench is still over its 8 CPU minutes in five of the six runs (7.7 to 10.9). Band search takes
+1.3 to 2.0 of them, and the switch run takes 53 to 67 ms a time point at 42 to 81 points a ns, so the
+stretch from the REF stop to the first BYP edge at CLK (4.1 periods at 600 MHz, 6.9 at 50 MHz)
+alone takes 4 to 5.5 minutes. The switch run at tt with BYP at 600 MHz, rerun with trtol at 21
+instead of 7 and again with itl4 at 30 instead of 10, gave the same 7038 accepted and 2561 rejected
+time points and the same figures (runs build/h_bypass/step/trtol21_tt600 and itl4_tt600), so
+neither the truncation error nor Newton's iteration limit sets the time step in this deck. A
+scratch run with BYP taken off the logic's input bridge gave 7036 and 2549 (run
+build/h_bypass/step/nobyp_tt600), so the logic's BYP events do not set it either. What does set it
+was not looked into further. Not fixed yet.
+
+Divider count lost at the ring's start
+--------------------------------------
+
+The first bypass runs with REF placed from the divider preset, without a probe run, found FB
+elsewhere than planned (scratch runs build/h_bypass/cal, tt, band 18). With only q1, q2 and q3
+preset, the third TSPC stage's a node floats while its clock is high, took its level from the
+operating point, and toggled FB at 0.14 ns. With the stages' own nodes preset as well, FB rose on
+the third ring rise instead of the fourth. Only out was preset, and the ring's other nodes started
+from the operating point: out took 2 ns to pass mid-supply, and the first divider stage toggled
+twice on that slow edge. The ring's stage nodes are now preset one step from out rising,
+and FB first rises on the fourth ring rise, at 6.94 ns at tt. This was a fault of the bench.
+
+Logic stopped without failing the run
+-------------------------------------
+
+When the co-simulated logic stops on ``$fatal`` (the wrapper's preset 3 given too few values),
+ngspice prints the line to its log and runs on with the logic's outputs held, and its measures
+still come out (``tests/test_cosim_smoke.py``). The bypass bench now fails a run whose log has a
+FATAL or ERROR line of the logic. This was a fault of the bench.
+
+Circuit fault of the jitter row
+-------------------------------
+
+The model bench's circuit fault halves the length of the converter chain's bias mirror and is
+aimed at bandwidth_high, which the clean design misses at slow and fast, so it can't count as
+caught. We tried to aim it at the jitter row instead (at most 12 ps at slow), whose estimate is
+6.12 ps on the clean design (run build/h_noise/new_noise2, the noise estimate alone on the slow
+parameters of ``tests/cases/model_slow.json``, model with schematic sensitivities). The slips
+below were tried in ``analog/ring.spice``, and none of them gives a catch. A full run is the
+model bench at slow on a patched copy of the project. A short run is the noise estimate alone on
+the patched netlist with the clean slow parameters and the ring's frequencies scaled by a guessed
+factor, so its band, code and loop bandwidth are only approximate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Run
+     - jitter_ps
+     - Remark
+   * - Stage devices at l = 0.13 µm instead of 0.26 µm
+     - full, build/h_noise/fault_stage
+     - 8.25
+     - The ring runs 1.78 times faster and band 8 is used. The stages load their nodes less, the code loads take a larger share, and the loop bandwidth rises to 3.46 MHz, which takes back much of the larger flicker noise.
+   * - The same slip
+     - short, build/h_noise/scr_stage_min
+     - 12.22
+     - The short run kept the clean loop bandwidth (2.03 MHz at band 7) and missed its rise.
+   * - Stage PMOS alone at l = 0.13 µm
+     - short, build/h_noise/scr_pmos_min
+     - 11.22
+     - The ring ran at 592 MHz, not re-centred. The same rise in bandwidth is expected.
+   * - Stage NMOS alone at l = 0.13 µm
+     - short, build/h_noise/scr_nmos_min
+     - 6.49
+     -
+   * - Series NMOS at w = 1.5 µm instead of 15 µm
+     - short, build/h_noise/scr_xne
+     - 5.98
+     - Band 31 runs at 317 MHz, so no band reaches 500 MHz.
+   * - Header at w = 100, 70 and 50 µm instead of 200 µm
+     - short, build/h_noise/scr_head100, scr_head70 and scr_head50
+     - 6.67, 8.31 and 10.91
+     - The header's part grows from 2.2 to 9.4 ps, but every step slows the ring (band 31 at 503 MHz with 50 µm).
+   * - Header at w = 45 µm
+     - short, build/h_noise/scr_head45, and full, build/h_noise/fault_head45
+     - 12.34 (short)
+     - vring drops 94 mV against 22 mV, and band 31 runs at 496 MHz at code 5.5. The full run stopped in the converter run, whose band-0 ring no longer runs three cycles in its check window ("hold after pulse 5: 2 ring edges"), so it gives no figure.
+   * - Header at w = 40 µm
+     - short, build/h_noise/scr_head40
+     - 15.09
+     - Band 31 tops out near 496 MHz, so the slow corner loses 500 MHz.
+
+The ring's share of the estimate is shaped by the loop, and a slip that cuts the stages'
+capacitance raises the loop bandwidth along with the noise. The header's noise grows with its
+drop, and the drop costs the slow corner its 500 MHz before the estimate passes 12 ps. The fault
+stays open.

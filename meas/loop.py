@@ -314,3 +314,56 @@ def cycle_counts(ref_rise, fb_rise, clk_rise, divide):
     expected = divide * (len(ref) - 1)
     return {"fb": fb_counts, "clk": clk_total, "clk_expected": expected,
             "right": bool(np.all(fb_counts == 1) and abs(clk_total - expected) <= 1)}
+
+
+# LOCK RUN AGAINST THE SETTLING RUN
+
+def lock_run_check(widths, settled_lock, bound, tolerance=20e-12):
+    """The lock run's correction of a phase step, held against the settling run's own lock width.
+
+    The end width fitted to the short run must lie within bound of settled_lock, and what is left of
+    the step at the last cycle must match the fitted ratio to within tolerance. Every cycle whose
+    remaining step from settled_lock exceeds bound must move the width toward settled_lock; closer
+    than that, the two runs' lock widths differ by more than the step left, so its sign says nothing.
+    """
+    widths = _array(widths, "widths")
+    settled_lock = _number(settled_lock, "settled lock width")
+    bound = _number(bound, "bound")
+    tolerance = _number(tolerance, "tolerance")
+    if bound <= 0 or tolerance <= 0:
+        raise MeasError("bound and tolerance must be positive")
+    ratio, final = short_decay(widths, tolerance)
+
+    # End width and the share left
+    offset = final - settled_lock
+    step = widths[0] - final
+    left = widths[-1] - final
+    left_fit = step * ratio ** (len(widths) - 1)
+
+    # Sign of each correction while the step left exceeds the bound
+    remaining = widths - settled_lock
+    judged = np.flatnonzero(np.abs(remaining[:-1]) > bound)
+    wrong = [int(k) for k in judged if np.sign(widths[k + 1] - widths[k]) != -np.sign(remaining[k])]
+
+    problems = []
+    if abs(offset) > bound:
+        problems.append(f"the fitted end width is {offset * 1e12:.1f} ps from the settling run's, "
+                        f"beyond {bound * 1e12:.0f} ps")
+    if abs(left - left_fit) > tolerance:
+        problems.append(f"{left * 1e12:.1f} ps of the step is left after {len(widths) - 1} cycles, "
+                        f"the fitted ratio gives {left_fit * 1e12:.1f} ps")
+    if len(judged) == 0:
+        problems.append(f"no cycle is more than {bound * 1e12:.0f} ps from the settling run's lock width")
+    if wrong:
+        problems.append(f"cycles {wrong} move away from the settling run's lock width")
+    return {
+        "ratio": ratio,
+        "final": final,
+        "offset": offset,
+        "share_left": left / step,
+        "share_fit": left_fit / step,
+        "judged": len(judged),
+        "wrong": wrong,
+        "passed": not problems,
+        "problems": problems,
+    }

@@ -280,3 +280,102 @@ def netlist_is_transistors(text):
         raise MeasError("unbalanced .subckt/.ends")
     if kit_devices == 0:
         raise MeasError("no kit MOS device in the netlist")
+
+
+# RUN IN PIECES
+
+def run_in_pieces(deck_text, folder, name, tran, next_stop, records, first_stop, timeout_s=1800):
+    """Run one transient through ngspice's pipe mode, halting it at chosen times.
+
+    tran is (step, stop, largest step) in seconds, and its stop ends the run at the latest. At each halt
+    the first of records, a list of (file, vectors) for wrdata, is written and next_stop(time) gives the
+    next halt, or None once the run has what it needs. Every record is written at the end. Returns the
+    log text.
+    """
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise MeasError("ngspice is not on PATH")
+    if re.search(r"^\s*\.control\b", deck_text, re.IGNORECASE | re.MULTILINE):
+        raise MeasError(f"{name}: a deck run in pieces takes its commands from the pipe, not .control")
+    step, stop_at, largest = (float(value) for value in tran)
+    if not 0 < step <= largest < stop_at:
+        raise MeasError(f"{name}: transient of {tran!r} is not step, stop, largest step")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    for old in folder.glob(f"{name}.mark*"):
+        old.unlink()
+    deadline = time.monotonic() + timeout_s
+
+    def write(records_now):
+        return [f"wrdata {path} {' '.join(vectors)}" for path, vectors in records_now]
+
+    with open(log, "w") as out:
+        process = subprocess.Popen([executable, "-p", deck.name], cwd=folder, stdin=subprocess.PIPE, stdout=out,
+                                   stderr=subprocess.STDOUT, text=True, start_new_session=True)
+
+        def send(commands, mark):
+            # ngspice reads the next line only when the last has finished, so the marker file comes
+            # after the analysis and the records are complete
+            marker = folder / f"{name}.mark{mark}"
+            process.stdin.write("\n".join(commands + [f"shell touch {marker.name}"]) + "\n")
+            process.stdin.flush()
+            pause = 0.01
+            while not marker.exists():
+                if process.poll() is not None:
+                    raise MeasError(f"{name}: ngspice ended during the run, log {log}")
+                if time.monotonic() > deadline:
+                    raise subprocess.TimeoutExpired(process.args, timeout_s)
+                time.sleep(pause)
+                pause = min(2 * pause, 0.5)
+
+        try:
+            commands = ["set num_threads=1", f"stop when time > {first_stop:.6e}",
+                        f"tran {step:.4e} {stop_at:.6e} 0 {largest:.4e}"] + write(records[:1])
+            mark, halted = 0, first_stop
+            while True:
+                send(commands, mark)
+                mark += 1
+                reached = float(read_wrdata(folder / records[0][0], records[0][1])[0][-1])
+                if reached >= stop_at * (1 - 1e-9):
+                    break
+                # An analysis that ngspice gave up on leaves the pipe open, so it must be caught here
+                if reached < halted:
+                    raise MeasError(f"{name}: the transient stopped at {reached:.4e} s before its halt, log {log}")
+                following = next_stop(reached)
+                if following is None:
+                    break
+                if following <= reached:
+                    raise MeasError(f"{name}: next halt {following:.4e} s is not after {reached:.4e} s")
+                halted = min(following, stop_at)
+                commands = ["delete all", f"stop when time > {halted:.6e}", "resume"] + write(records[:1])
+            send(write(records) + ["rusage all"], mark)
+            process.stdin.write("quit\n")
+            process.stdin.close()
+            code, cpu_s = _wait(process, max(deadline - time.monotonic(), 10))
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise MeasError(f"{name}: ngspice timed out after {timeout_s} s, log {log}")
+        except BaseException:
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+            raise
+
+    for marker in folder.glob(f"{name}.mark*"):
+        marker.unlink()
+    text = log.read_text(errors="replace")
+    points = sum(int(count) for count in ACCEPTED.findall(text))
+    RUNS.append((str(folder / name), cpu_s, points))
+    print(f"ngspice run {folder.name}/{name}: {cpu_s:.1f} CPU s, {points} accepted time points", flush=True)
+    if code != 0:
+        raise MeasError(f"{name}: ngspice exited with {code}, log {log}")
+    bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
+    if bad:
+        shown = "\n  ".join(bad[:8])
+        raise MeasError(f"{name}: ngspice reported errors, log {log}:\n  {shown}")
+    return text

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import clkout as bench  # noqa: E402
 from common import Environment  # noqa: E402
+from meas import MeasError  # noqa: E402
 
 IP_INPUTS = ["st1", "st2", "st3", "st4", "st5", "st6", "st7", "st8", "band4", "band3", "band2", "band1",
              "band0", "en", "en_bias", "rstn", "sel", "clr_pll", "clr_byp", "byp"]
@@ -71,9 +73,40 @@ def test_sel_moves_to_byp_after_the_loop_window(env):
     assert width + rise == pytest.approx(period / 2, rel=1e-4)
 
 
-def test_every_corner_has_a_band():
-    for corner in ("tt", "slow", "fast", "slow_cold", "fast_hot_low", "slow_fast_rc", "fast_slow_rc"):
-        assert 0 <= bench.BAND_500[corner] <= 31
+def test_band_nearest_the_target_is_chosen():
+    found = {17: 487e6, 18: 502e6, 19: 516e6}
+    band, step = bench.choose_band(found, 500e6)
+    assert band == 18
+    # 502 MHz lies above the target, so the step is to band 17 below
+    assert step == pytest.approx(1 - 487 / 502)
+    assert bench.choose_band({17: 487e6, 18: 497e6, 19: 516e6}, 500e6) == (18, pytest.approx(516 / 497 - 1))
+
+
+def test_band_choice_in_either_order():
+    assert bench.choose_band({19: 516e6, 18: 495e6, 17: 480e6}, 500e6)[0] == 18
+    assert bench.choose_band({17: 480e6, 18: 495e6, 19: 504e6}, 500e6)[0] == 19
+
+
+def test_band_search_that_does_not_bracket_fails():
+    # every measured band runs above the target, and band 16 below was not measured
+    with pytest.raises(MeasError):
+        bench.choose_band({17: 505e6, 18: 520e6, 19: 535e6}, 500e6)
+    with pytest.raises(MeasError):
+        bench.choose_band({}, 500e6)
+
+
+def test_band_search_at_the_end_of_the_bank():
+    band, step = bench.choose_band({30: 470e6, 31: 485e6}, 500e6)
+    assert band == 31
+    assert step == pytest.approx(1 - 470 / 485)
+
+
+def test_search_periods_scale_from_the_start_band():
+    periods = bench.search_periods((ROOT / "analog" / "ring.spice").read_text(), 480e6)
+    assert periods[bench.SEARCH_BAND] == pytest.approx(1 / 480e6)
+    assert np.all(np.diff(periods) < 0)
+    # the bank at typical spans about 2.5 from band 0 to band 31
+    assert 2.2 < periods[0] / periods[31] < 2.8
 
 
 def test_each_block_drives_its_next_stage(env):
@@ -93,3 +126,19 @@ def test_outside_signoff_the_bench_fails(tmp_path):
     assert result.returncode != 0
     assert "signoff" in result.stderr
     assert "duty_pct" not in result.stdout
+
+
+def test_search_deck_keeps_every_device_in_order(env):
+    windows = bench.ring.schedule([("b17", 17, bench.CAL_CODE), ("b18", 18, bench.CAL_CODE)],
+                                  {"b17": 2e-9, "b18": 2e-9})
+    search = bench.search_deck(env, windows, 40e-12, "band_near")
+    devices = [words[0] for words in elements(bench.deck(env, 18)) if words[0][0] in "XxCc"]
+    assert [words[0] for words in elements(search) if words[0][0] in "XxCc"] == devices
+    # the band lines still come through their kit buffers, from stepped sources
+    for name, first, second in zip(("band4", "band3", "band2", "band1", "band0"), "10001", "10010"):
+        assert re.search(rf"^X{name} {name} {name}_src vdd 0 sg13g2_buf_1$", search, re.MULTILINE)
+        source = re.search(rf"^V{name}_src {name}_src 0 PWL\((.*)\)$", search, re.MULTILINE).group(1).split()
+        assert float(source[1]) == (1.2 if first == "1" else 0.0)
+        assert float(source[-1]) == (1.2 if second == "1" else 0.0)
+    assert re.search(r"^\.save v\(rout\)$", search, re.MULTILINE)
+    assert re.search(r"^wrdata band_near\.txt v\(rout\)$", search, re.MULTILINE)

@@ -74,6 +74,48 @@ def test_align_timer_shortens_the_wait(tmp_path):
     assert levels["cal_at_290"] == 1
 
 
+def monitor_state(**values):
+    # Lock as the reference monitor holds it with REF running: the Gray word moved on the last FB edge
+    state = {"ref_count": 5, "ref_gray": 7, "gray_meta": 7, "gray_seen": 6, "previous_gray": 2, "idle_cycles": 0,
+             "stall_armed": 0, "healthy_cycles": 3, "block_cycle": 3, "block_start": 0, "rate_enabled": 1,
+             "rate_armed": 0, "rate_checked": 0, "lost_ref": 0, "lost_meta": 0, "lost_seen": 0, "echo_meta": 0,
+             "echo_seen": 0, "locked_meta": 1, "locked_seen": 1, "loop_on": 1, "locked_out": 1, "off_cycles": 0,
+             "loop_off": 0, "clr_byp": 0, "cal_meta": 1, "cal_seen": 1, "sequencer_state": 5,
+             "sequencer_locked": 1}
+    state.update(values)
+    return [f"+{name}={value}" for name, value in state.items()]
+
+
+def test_monitor_preset_comes_out(tmp_path):
+    levels = smoke(tmp_path, "monitor", band=21, release_ns=0.0, plusargs=monitor_state())
+    assert levels["band_code"] == 21
+    assert (levels["cal_at_80"], levels["sel_at_80"], levels["locked_at_80"], levels["lost_at_80"]) == (0, 0, 1, 0)
+
+
+def test_monitor_preset_takes_the_given_state(tmp_path):
+    # LOST_REF preset high with no echo from the reference domain stays high and selects BYP
+    levels = smoke(tmp_path, "monitor", band=21, release_ns=0.0, plusargs=monitor_state(lost_ref=1))
+    assert (levels["sel_at_80"], levels["lost_at_80"]) == (1, 1)
+
+
+def test_monitor_preset_without_its_state_fails(tmp_path):
+    # ngspice runs on after the logic's $fatal, so the bench reads the log for it. The bench puts
+    # benches/ first on the path, where benches/model.py would hide the model package.
+    saved = list(sys.path)
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        from bypass import logic_errors
+    finally:
+        sys.path[:] = saved
+
+    smoke(tmp_path, "monitor", band=21, release_ns=0.0, plusargs=monitor_state()[1:])
+    log = (tmp_path / "smoke_monitor.log").read_text()
+    errors = logic_errors(log)
+    assert len(errors) == 1 and errors[0].startswith("FATAL: ") and errors[0].endswith("preset 3 needs +ref_count")
+    smoke(tmp_path / "whole", "monitor", band=21, release_ns=0.0, plusargs=monitor_state())
+    assert logic_errors((tmp_path / "whole" / "smoke_monitor.log").read_text()) == []
+
+
 def test_port_lists_match_the_wrapper():
     text = (ROOT / "benches" / "cosim" / "logic_cosim.sv").read_text()
     assert "input  logic [20:0] din" in text and "output logic [21:0] dout" in text

@@ -160,6 +160,16 @@ def test_mux_clear_drops_a_stopped_side():
     assert clk[-1] == (20_000, 0)
 
 
+def test_mux_reset_leaves_a_side_stopped_high_to_its_clear():
+    byp = clock(BYP, 0, 10_000, 300) + [(10_300, 1)]      # stops high
+    inputs = {"pll": clock(RING, 0, 30_000), "byp": byp, "sel": [(0, 1)],
+              "clr_byp": [(0, 0), (20_000, 1)], "rstn": [(0, 0), (1000, 1), (15_000, 0)]}
+    clk, sides = mux_output(inputs, reset="latch")
+    assert side_at(sides, 17_000) == "byp" and clk[-1] == (20_000, 0)
+    clk, sides = mux_output(inputs, reset="both")
+    assert clk[-1] == (15_000, 0)
+
+
 def test_mux_cut_by_reset_shows_a_runt():
     clk, _ = mux_output({"pll": clock(RING, 0, 30_000), "byp": [], "sel": [(0, 0)],
                          "rstn": [(0, 0), (1000, 1), (20_300, 0)]}, reset="both")
@@ -168,7 +178,7 @@ def test_mux_cut_by_reset_shows_a_runt():
 
 def test_mux_reset_in_a_loop_high_phase_lets_it_finish():
     clk, sides = mux_output({"pll": clock(RING, 0, 30_000), "byp": [], "sel": [(0, 0)],
-                             "rstn": [(0, 0), (1000, 1), (20_300, 0)]}, reset="clock_low")
+                             "rstn": [(0, 0), (1000, 1), (20_300, 0)]}, reset="latch")
     assert shortest_phase(clk)[0] == RING // 2
     assert sides[-1] == (21_000, "none") and clk[-1] == (21_000, 0)
 
@@ -184,7 +194,7 @@ def byp_selected(rstn, reset):
 
 
 def test_mux_reset_in_a_byp_high_phase_keeps_the_phase():
-    clk, sides = byp_selected([(17_200, 0)], "clock_low")
+    clk, sides = byp_selected([(17_200, 0)], "latch")
     assert clk[-2:] == [(BYP_RISE, 1), (BYP_FALL, 0)]
     assert shortest_phase(clk)[0] == BYP // 2
     assert sides[-1] == (BYP_FALL, "none")
@@ -195,14 +205,14 @@ def test_mux_reset_in_a_byp_high_phase_keeps_the_phase():
 
 
 def test_mux_reset_with_byp_low_clears_at_once():
-    clk, sides = byp_selected([(17_900, 0)], "clock_low")
+    clk, sides = byp_selected([(17_900, 0)], "latch")
     assert sides[-1] == (17_900, "none")
     assert clk[-1] == (BYP_FALL, 0)
 
 
 def test_mux_short_reset_in_a_high_phase_skips_one_byp_cycle():
     # the enable falls at 17 793 ps and, with the first flip-flop set again there, is on at 19 459 ps
-    clk, sides = byp_selected([(17_100, 0), (17_300, 1)], "clock_low")
+    clk, sides = byp_selected([(17_100, 0), (17_300, 1)], "latch")
     falls = [time for time, level in clk if level == 0]
     rises = [time for time, level in clk if level == 1]
     assert BYP_FALL in falls and first_at_or_after(rises, BYP_FALL) == BYP_RISE + 2 * BYP
@@ -213,8 +223,8 @@ def test_mux_short_reset_in_a_high_phase_skips_one_byp_cycle():
 def test_mux_power_up_with_a_clock_high_leaves_clk_unknown_until_cleared():
     byp_held = {"byp": [(5000, 0)], "sel": [(0, 1)], "rstn": [(0, 0), (3000, 1)]}
     with pytest.raises(BenchError):
-        mux_output(byp_held, reset="clock_low", initial={"byp": 1})
-    clk, sides = mux_output(byp_held, reset="clock_low", initial={"byp": 1, "clr_byp": 1})
+        mux_output(byp_held, reset="latch", initial={"byp": 1})
+    clk, sides = mux_output(byp_held, reset="latch", initial={"byp": 1, "clr_byp": 1})
     assert clk == [] and sides == []
     clk, sides = mux_output(byp_held, reset="both", initial={"byp": 1})
     assert clk == [] and sides == []
@@ -232,27 +242,30 @@ def edited(text, *changes):
     return text
 
 
-BOTH = edited(GFMUX, ("ck_pll q1_pll rb_en_pll", "ck_pll q1_pll rb_pll"),
-              ("ck_byp q1_byp rb_en_byp", "ck_byp q1_byp rb_byp"))
+BOTH = edited(GFMUX, ("Xpll_s2 q2_pll", "Xpll_s2 en_pll"), ("Xbyp_s2 q2_byp", "Xbyp_s2 en_byp"),
+              ("Xpll_hold en_pll", "* Xpll_hold en_pll"), ("Xbyp_hold en_byp", "* Xbyp_hold en_byp"))
 
 
 def test_reset_reach_is_read_from_the_mux_netlist():
-    assert mux_reset() == "clock_low"
-    assert mux_reset(GFMUX) == "clock_low"
+    assert mux_reset() == "latch"
+    assert mux_reset(GFMUX) == "latch"
     assert mux_reset(BOTH) == "both"
 
 
 @pytest.mark.parametrize("changes", [
-    [("rb_en_pll rst ck_pll clr_pll", "rb_en_pll rst pll clr_pll")],           # clock not inverted
-    [("rb_en_byp rst ck_byp clr_byp", "rb_en_byp rst ck_byp zero")],           # no clear
-    [("rb_en_byp rst ck_byp clr_byp", "rb_en_byp rstn ck_byp clr_byp")],       # rstn, not rst
-    [("sg13g2_a21oi_1  ; reset with the clock low\nXpll_s1", "sg13g2_o21ai_1\nXpll_s1")],
-    [("ck_pll q1_pll rb_en_pll", "ck_pll q1_pll rb_pll")],                     # sides differ
-    [("Xbyp_s2 en_byp", "* Xbyp_s2 en_byp")],                                  # flip-flop missing
-    [("Xbyp_s2 en_byp en_byp_n ck_byp q1_byp", "Xbyp_s2 en_byp en_byp_n ck_byp d_byp")],
+    [("en_pll q2_pll pll clrn_pll", "en_pll q2_pll ck_pll clrn_pll")],          # open while high
+    [("en_byp q2_byp byp_buf clrn_byp", "en_byp q1_byp byp_buf clrn_byp")],     # skips a flip-flop
+    [("Xbyp_clr_inv clrn_byp clr_byp", "Xbyp_clr_inv clrn_byp rst")],           # cleared by rst
+    [("en_pll q2_pll pll clrn_pll", "en_pll q2_pll pll rb_pll")],                # cleared by rst
+    [("Xpll_hold en_pll q2_pll", "Xpll_hold en_pll_held q2_pll")],              # latch not at the gate
+    [("Xpll_s2 q2_pll", "Xpll_s2 en_pll"), ("Xpll_hold en_pll", "* Xpll_hold en_pll")],   # sides differ
+    [("ck_byp q1_byp rb_byp", "ck_byp q1_byp clrn_byp")],                      # flip-flops reset apart
+    [("Xbyp_s2 q2_byp", "* Xbyp_s2 q2_byp")],                                  # flip-flop missing
+    [("Xbyp_s2 q2_byp q2n_byp ck_byp q1_byp", "Xbyp_s2 q2_byp q2n_byp ck_byp d_byp")],
     [("Xpll_ck ck_pll pll", "Xpll_ck ck_pll byp_buf")],
     [("Xreset_inv rst rstn", "Xreset_inv rst rst_pin")],
     [("Xpll_rb rb_pll rst clr_pll", "Xpll_rb rb_pll rst clr_byp")],
+    [("clrn_pll vdd vss sg13g2_dllrq_1", "clrn_pll vdd vss sg13g2_dlhrq_1")],      # latch open while high
 ])
 def test_garbled_mux_netlist_fails(changes):
     with pytest.raises(BenchError):

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -11,6 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop as bench  # noqa: E402
 from common import Environment  # noqa: E402
 from meas import MeasError  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model.params import CornerParams  # noqa: E402
 
 
 @pytest.fixture
@@ -38,8 +41,6 @@ def step(t, rise_at=None, fall_at=None, high_first=True):
 
 @pytest.fixture
 def params():
-    from model.params import CornerParams
-
     return CornerParams.from_json(ROOT / "tests" / "cases" / "model_tt.json")
 
 
@@ -61,17 +62,47 @@ def test_settle_deck_bridges_and_delays(ring_env, params):
     assert float(values["rise_delay"]) == float(values["fall_delay"]) == 1e-12
     assert re.search(r"d_cosim\(.*delay=1e-12\)", deck)
     assert re.search(r"dac_bridge\(.*t_rise=2e-11 t_fall=2e-11\)", deck)
-    assert '"/tmp/logic_cosim.vvp" "+preset=1" "+band=13" "+align_at=90000" "+align_timer=28"' in deck
-    assert "set num_threads=1" in deck
+    assert '"/tmp/logic_cosim.vvp" "+preset=1" "+band=13" "+align_at=2000" "+align_timer=28"' in deck
+    # the pipe gives the commands, so the deck has none
+    assert ".control" not in deck and "tran " not in deck
 
 
-def test_settle_deck_nodes_follow_the_wrapper(ring_env, params):
+def test_settle_deck_starts_from_the_operating_point(ring_env, params):
     deck = settle(ring_env, params)
-    inputs = re.search(r"^Alogic_in \[(.*?)\]", deck, re.MULTILINE).group(1).split()
-    assert inputs[:9] == ["ref", "fb", "d4", "byp", "rst_n", "lo", "hi", "req", "we"]
-    assert inputs[9:] == ["a3", "a2", "a1", "a0", "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
-    bridged = re.search(r"^Alogic_out \[.*?\] \[(.*?)\]", deck, re.MULTILINE).group(1).split()
-    assert bridged[5] == "cal_l" and bridged[10] == "rstn_l" and bridged[11] == "locked_l"
+    assert re.search(r"^Vsup vsup 0 \{vdd\}$", deck, re.MULTILINE)
+    preset = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"^\.ic (.*)$", deck, re.MULTILINE).group(1)))
+    assert [float(preset[f"xcore.st{k}"]) for k in range(1, 9)] == [0.0] * 4 + [1.2] * 4
+    assert float(preset["cal"]) == 1.2 and float(preset["en"]) == 1.2
+    assert float(preset["band4"]) == 0 and float(preset["band3"]) == 1.2 and float(preset["band0"]) == 1.2
+    assert float(preset["xcore.phase"]) == bench.PHASE_START
+    assert float(preset["xcore.xpfd.xffu.net5"]) == 0 and float(preset["xcore.xpfd.xffd.net5"]) == 0
+    # nothing the settling run does not place
+    assert not [name for name in preset if "xmux" in name or "ring_out" in name or name in ("sel", "rstn")]
+
+
+class RailParams:
+    up_width = [1e-9, 8e-9]
+
+    def __init__(self, low, high):
+        self.rails = {0.5: low, 7.5: high}
+
+    def converter_code(self, width):
+        return 0.5 if width < 4e-9 else 7.5
+
+    def frequency(self, band, code):
+        return self.rails[code]
+
+
+def test_settle_cap_from_the_slower_rail(monkeypatch):
+    monkeypatch.setattr(model_loop, "lock_point", lambda params, band: (4.0, 3e-9))
+    monkeypatch.setattr(model_loop, "bandwidth_hz", lambda params, band, code: 0.25 * bench.F_REF / (2 * math.pi))
+    # FB periods of 17.78 and 14.55 ns: the 550 MHz rail pulls 16 ns in over 11 cycles, then
+    # 40 cycles for five time constants at half of g = 0.25, 16 for the verdict and 24 for LOCKED
+    release = bench.ALIGN_AT + 5 * bench.T_REF
+    assert bench.settle_cap(RailParams(450e6, 550e6), 13) == pytest.approx(release + 91 * bench.T_REF, rel=1e-6)
+    assert bench.settle_cap(RailParams(550e6, 450e6), 13) == pytest.approx(release + 91 * bench.T_REF, rel=1e-6)
+    # rails at 490 and 510 MHz take 51 cycles
+    assert bench.settle_cap(RailParams(490e6, 510e6), 13) == pytest.approx(release + 131 * bench.T_REF, rel=1e-6)
 
 
 def test_settle_core_keeps_the_converter_and_drops_the_ring(ring_env, params):
@@ -143,11 +174,27 @@ def test_lock_deck_presets_the_logic_in_lock(env):
     assert "tran 10p 2.00000e-07 0 20p" in deck
 
 
-def test_lock_deck_ref_from_its_first_edge_or_held_low(env):
+def test_lock_deck_presets_the_ring_and_every_divider_node(env):
+    deck = lock(env)
+    preset = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"^\.ic (.*)$", deck, re.MULTILINE).group(1)))
+    levels = {name: float(value) for name, value in preset.items()}
+    # ring out low, n3 about to rise
+    assert levels["xcore.ring_out"] == 0 and levels["xcore.xring.n3"] == 0
+    assert levels["xcore.xring.n1"] == 1.2 and levels["xcore.xring.n2"] == 0
+    # every stage high; the first stage's clock is low, so its b is precharged, the others' discharged
+    assert [levels[f"xcore.xdiv.q{k}"] for k in (1, 2, 3)] == [1.2] * 3
+    assert [levels[tap] for tap in ("d2", "d4", "fb")] == [1.2] * 3
+    assert [levels[f"xcore.xdiv.xs{k}.a"] for k in (1, 2, 3)] == [0.0] * 3
+    assert [levels[f"xcore.xdiv.xs{k}.b"] for k in (1, 2, 3)] == [1.2, 0.0, 0.0]
+    # the fabric load is the kit's MIM capacitor
+    assert re.search(r"^XCclk clk 0 cap_cmim ", deck, re.MULTILINE)
+    assert not re.search(r"^C\S* clk ", deck, re.MULTILINE)
+
+
+def test_lock_deck_ref_from_its_first_edge(env):
     source = re.search(r"^Vref refsrc 0 (.*)$", lock(env, 5e-9), re.MULTILINE).group(1)
     assert source.startswith("pulse(0 {vdd} 5.00000e-09 ")
     assert source.endswith(" 1.60000e-08)")
-    assert re.search(r"^Vref refsrc 0 0$", lock(env, None), re.MULTILINE)
 
 
 def test_lock_deck_drives_every_core_control_through_a_kit_buffer(env):
@@ -158,17 +205,36 @@ def test_lock_deck_drives_every_core_control_through_a_kit_buffer(env):
     assert not re.search(r"^V\S+ (band\d|cal|sel|en|clr_pll|clr_byp|rstn) ", deck, re.MULTILINE)
 
 
-def test_first_ref_edge_leads_the_first_fb_rise():
-    assert bench.first_ref_edge(np.array([12e-9, 28e-9]), 4.5e-9) == pytest.approx(7.5e-9)
+def test_lock_ref_first_from_the_ring_rate_and_divider_delay(params):
+    code = 4.0
+    period = 1 / params.frequency(13, code)
+    fb_first = (bench.FIRST_RING_EDGE + 7) * period + params.divider_delay
+    assert bench.lock_ref_first(params, 13, code, 3e-9) == pytest.approx(fb_first - 3e-9 - bench.PHASE_STEP)
+    # a faster ring brings FB earlier by its own share
+    params.ring_frequency = [[2 * f for f in row] for row in params.ring_frequency]
+    assert bench.lock_ref_first(params, 13, code, 3e-9) == pytest.approx(fb_first - 3e-9 - bench.PHASE_STEP
+                                                                         - (fb_first - params.divider_delay) / 2)
     with pytest.raises(MeasError, match="too early"):
-        bench.first_ref_edge(np.array([4e-9, 20e-9]), 4.5e-9)
-    with pytest.raises(MeasError, match="never rose"):
-        bench.first_ref_edge(np.array([]), 4.5e-9)
+        bench.lock_ref_first(params, 13, code, fb_first)
+
+
+def test_ref_leads_fb_as_placed():
+    ref = 1e-9 + np.arange(11) * bench.T_REF
+    lead = 3.5e-9
+    assert bench.ref_leads(ref, ref + lead + 0.1e-9, lead) == pytest.approx(lead + 0.1e-9)
+    # the step a factor of two off, or of the wrong sign
+    with pytest.raises(MeasError, match="does not lead"):
+        bench.ref_leads(ref, ref + lead + bench.PHASE_STEP, lead)
+    with pytest.raises(MeasError, match="does not lead"):
+        bench.ref_leads(ref, ref + lead - bench.PHASE_STEP, lead)
+    # FB before the first REF edge
+    with pytest.raises(MeasError, match="does not lead"):
+        bench.ref_leads(ref, np.concatenate([[0.5e-9], ref + lead]), lead)
+    with pytest.raises(MeasError, match="no REF or FB"):
+        bench.ref_leads(ref, np.array([]), lead)
 
 
 def test_lock_start_takes_the_hold_nearest_the_lock_code(params):
-    from model import loop as model_loop
-
     code, pw_lock = model_loop.lock_point(params, 18)
     holds = [{"code": code - 0.3, "lines": [1.0] * 8}, {"code": code + 0.04, "lines": [0.5] * 8},
              {"code": code - 0.05, "lines": [0.2] * 8}]
@@ -238,3 +304,79 @@ def test_handshake():
     assert bench.handshake_done(t, ack, 0.6)
     assert not bench.handshake_done(t, np.zeros_like(t), 0.6)
     assert not bench.handshake_done(t, step(t, rise_at=rise + 40e-9, high_first=False), 0.6)
+
+
+# RUN IN PIECES
+
+RC_DECK = """rc in pieces
+V1 in 0 pulse(0 1 0 1n 1n 10n 20n)
+R1 in out 1k
+C1 out 0 1p
+.end
+"""
+
+
+def test_run_in_pieces_halts_where_asked_and_ends_on_none(tmp_path):
+    from meas import spice
+
+    halts = []
+
+    def next_stop(reached):
+        halts.append(reached)
+        return reached + 30e-9 if reached < 100e-9 else None
+
+    spice.run_in_pieces(RC_DECK, tmp_path, "rc", (10e-12, 200e-9, 50e-12), next_stop,
+                        [("out.txt", ["v(out)"]), ("in.txt", ["v(in)"])], 50e-9, timeout_s=60)
+    assert halts == [pytest.approx(h, abs=0.1e-9) for h in (50e-9, 80e-9, 110e-9)]
+    t, waves = spice.read_wrdata(tmp_path / "in.txt", ["v(in)"])
+    assert t[-1] == pytest.approx(110e-9, abs=0.1e-9)
+    # the record is whole from the start: the input pulse is high from 1 to 11 ns
+    assert np.interp(5e-9, t, waves["v(in)"]) == pytest.approx(1.0)
+    assert spice.RUNS[-1][2] > 0 and not list(tmp_path.glob("rc.mark*"))
+
+
+def test_run_in_pieces_ends_at_the_transient_stop(tmp_path):
+    from meas import spice
+
+    spice.run_in_pieces(RC_DECK, tmp_path, "rc", (10e-12, 200e-9, 50e-12), lambda reached: reached + 100e-9,
+                        [("out.txt", ["v(out)"])], 50e-9, timeout_s=60)
+    assert spice.read_wrdata(tmp_path / "out.txt", ["v(out)"])[0][-1] == pytest.approx(200e-9)
+
+
+def test_run_in_pieces_refuses_a_deck_with_commands_or_a_bad_transient(tmp_path):
+    from meas import spice
+
+    with pytest.raises(MeasError, match="not .control"):
+        spice.run_in_pieces(RC_DECK.replace(".end", ".control\ntran 1n 10n\n.endc\n.end"), tmp_path, "rc",
+                            (10e-12, 200e-9, 50e-12), lambda reached: None, [("out.txt", ["v(out)"])], 50e-9)
+    with pytest.raises(MeasError, match="not step, stop"):
+        spice.run_in_pieces(RC_DECK, tmp_path, "rc", (10e-12, 200e-9, 300e-9), lambda reached: None,
+                            [("out.txt", ["v(out)"])], 50e-9)
+    with pytest.raises(MeasError, match="not after"):
+        spice.run_in_pieces(RC_DECK, tmp_path, "rc", (10e-12, 200e-9, 50e-12), lambda reached: reached - 1e-9,
+                            [("out.txt", ["v(out)"])], 50e-9, timeout_s=60)
+
+
+# LOCK RUN AGAINST THE SETTLING RUN
+
+def test_lock_check_sets_corrected_from_the_settling_run():
+    widths = 4e-9 + 0.5e-9 * 0.75 ** np.arange(11)
+    figures = {"pw_lock_ns": 4.1}
+    assert bench.lock_check(figures, widths, bench.LOCK_BOUND) == []
+    assert figures["lock_run_corrected"] == 1
+    assert figures["lock_offset_ps"] == pytest.approx(-100, abs=0.01)
+    assert figures["lock_bound_ps"] == pytest.approx(250)
+
+    # the same decay toward a width 300 ps from the settling run's
+    figures = {"pw_lock_ns": 4.3}
+    problems = bench.lock_check(figures, widths, bench.LOCK_BOUND)
+    assert figures["lock_run_corrected"] == 0 and figures["lock_offset_ps"] == pytest.approx(-300, abs=0.01)
+    assert any("beyond 250 ps" in problem for problem in problems)
+
+
+def test_lock_check_without_its_inputs():
+    assert bench.lock_check({}, np.full(11, 4e-9), bench.LOCK_BOUND)
+    assert bench.lock_check({"pw_lock_ns": 4.0}, None, bench.LOCK_BOUND)
+    figures = {"pw_lock_ns": 4.0}
+    assert bench.lock_check(figures, np.full(3, 4e-9), bench.LOCK_BOUND)
+    assert "lock_run_corrected" not in figures

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.bypass import first_following_edge, path_delay, shortest_phase, switch_periods
+from meas.bypass import (first_following_edge, path_delay, ref_lead, shortest_phase, switch_agreement,
+                         switch_periods)
 
 T_REF = 16e-9
 RISE_DELAY = 350e-12
@@ -67,6 +68,28 @@ def test_output_still_on_the_loop_fails():
     byp_rises, byp_falls = clock_edges(1 / 600e6, 0.83e-9, 0.41e-9, 260e-9)
     with pytest.raises(MeasError, match="does not follow"):
         first_following_edge(byp_rises, byp_falls, ring_rises + 0.3e-9, ring_falls + 0.3e-9)
+
+
+def test_first_edge_with_one_byp_cycle_after_it():
+    # The record ends just after the third BYP edge at CLK, as the bench's run does at 50 MHz
+    byp_rises, byp_falls, clk_rises, clk_falls, expected = switch(byp_period=20e-9, byp_first=3.7e-9,
+                                                                  stop=223.7e-9 + 0.5e-9)
+    assert len(clk_rises[clk_rises > 200e-9]) == 2 and len(clk_falls[clk_falls > 200e-9]) == 1
+    time, kind, rise, fall = first_following_edge(byp_rises, byp_falls, clk_rises, clk_falls)
+    assert time == pytest.approx(expected, abs=1e-15)
+    assert kind == "rise"
+    assert (rise, fall) == pytest.approx((RISE_DELAY, FALL_DELAY), abs=1e-15)
+
+
+def test_first_edge_needs_three_following_edges():
+    # Two edges fit any pair of delays, so they prove nothing
+    byp_rises, byp_falls, clk_rises, clk_falls, _ = switch(byp_period=20e-9, byp_first=3.7e-9,
+                                                           stop=213.7e-9 + 0.5e-9)
+    with pytest.raises(MeasError, match="2 edges"):
+        first_following_edge(byp_rises, byp_falls, clk_rises, clk_falls)
+    byp_rises, byp_falls, clk_rises, clk_falls, _ = switch()
+    with pytest.raises(MeasError, match="at least 3"):
+        first_following_edge(byp_rises, byp_falls, clk_rises, clk_falls, least=2)
 
 
 def test_path_delay_needs_tail_edges():
@@ -163,3 +186,44 @@ def test_shortest_phase_fails_on_bad_input():
         shortest_phase(t, v, 0.6, 0, 4e-9)
     with pytest.raises(MeasError):
         shortest_phase(t[:-1], v, 0.6, 0, 4e-9)
+
+
+# AGREEMENT WITH THE RTL
+
+def test_switch_agreement_within_half_a_period():
+    assert switch_agreement(6.88, 6.62, 0.5) == pytest.approx(0.26, abs=1e-12)
+    assert switch_agreement(4.12, 4.40, 0.5) == pytest.approx(-0.28, abs=1e-12)
+
+
+@pytest.mark.parametrize("periods, rtl", [(7.55, 6.95), (6.35, 6.95)])
+def test_switch_agreement_fails_beyond_half_a_period_either_side(periods, rtl):
+    with pytest.raises(MeasError, match="more than 0.5"):
+        switch_agreement(periods, rtl, 0.5)
+
+
+def test_switch_agreement_fails_on_bad_input():
+    for periods, rtl in ((float("nan"), 6.9), (6.9, float("inf")), (None, 6.9), ("6.9", 6.9)):
+        with pytest.raises(MeasError, match="not a finite number"):
+            switch_agreement(periods, rtl, 0.5)
+
+
+# REF AHEAD OF FB
+
+def test_ref_lead_known_answer():
+    ref = np.array([6.6e-9, 22.6e-9])
+    fb = np.array([8.45e-9, 24.4e-9])
+    assert ref_lead(ref, fb, 2e-9, 0.5e-9) == pytest.approx(1.85e-9, abs=1e-18)
+
+
+def test_ref_lead_fails_when_fb_comes_first_or_far_off():
+    ref = np.array([6.6e-9, 22.6e-9])
+    with pytest.raises(MeasError, match="before the first REF rise"):
+        ref_lead(ref, np.array([0.2e-9, 16.2e-9]), 2e-9, 0.5e-9)
+    with pytest.raises(MeasError, match="leads FB by 3.000 ns"):
+        ref_lead(ref, np.array([9.6e-9, 25.6e-9]), 2e-9, 0.5e-9)
+    with pytest.raises(MeasError, match="leads FB by 1.000 ns"):
+        ref_lead(ref, np.array([7.6e-9, 23.6e-9]), 2e-9, 0.5e-9)
+    with pytest.raises(MeasError, match="no REF or no FB"):
+        ref_lead(ref, np.array([]), 2e-9, 0.5e-9)
+    with pytest.raises(MeasError, match="NaN"):
+        ref_lead(ref, np.array([np.nan]), 2e-9, 0.5e-9)

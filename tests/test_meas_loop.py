@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.loop import (cycle_counts, decay_ratio, lock_verdict, pfd_pairs, rail_cycles, short_decay,
-                       short_step_agreement, slips, step_agreement)
+from meas.loop import (cycle_counts, decay_ratio, lock_run_check, lock_verdict, pfd_pairs, rail_cycles,
+                       short_decay, short_step_agreement, slips, step_agreement)
 
 T_REF = 16e-9
 
@@ -518,3 +518,66 @@ def test_cycle_counts_garbled_input():
         cycle_counts(ref, ref + 4e-9, ref, 0)
     with pytest.raises(MeasError):
         cycle_counts(ref[:1], ref + 4e-9, ref, 8)
+
+
+# LOCK RUN AGAINST THE SETTLING RUN
+
+@pytest.mark.parametrize("error", [0.5e-9, -0.5e-9])
+def test_lock_run_check_healthy_step_either_sign(error):
+    # the settling run locks 30 ps from the transistors, inside the 60 ps bound
+    result = lock_run_check(geometric(error=error), 4.03e-9, 60e-12)
+    assert result["passed"] and result["problems"] == []
+    assert result["offset"] == pytest.approx(-30e-12, abs=1e-15)
+    assert result["share_left"] == pytest.approx(0.77 ** 10, abs=1e-6)
+    assert result["share_fit"] == pytest.approx(0.77 ** 10, abs=1e-6)
+
+
+def test_lock_run_check_judges_cycles_beyond_the_bound():
+    # 0.5 ns 0.77^k - 30 ps exceeds 60 ps up to k = 6
+    assert lock_run_check(geometric(), 4.03e-9, 60e-12)["judged"] == 7
+
+
+@pytest.mark.parametrize("settled", [4.08e-9, 3.92e-9])
+def test_lock_run_check_fails_a_decay_toward_a_width_beyond_the_bound(settled):
+    result = lock_run_check(geometric(), settled, 60e-12)
+    assert not result["passed"]
+    assert result["offset"] == pytest.approx(4e-9 - settled, abs=1e-15)
+    assert any("beyond 60 ps" in problem for problem in result["problems"])
+
+
+def test_lock_run_check_fails_a_stalled_decay():
+    # five cycles of decay, then a drift of 3 ps a cycle, below the fit's floor
+    widths = geometric()
+    widths[6:] = widths[5] - 3e-12 * np.arange(1, 6)
+    result = lock_run_check(widths, 4e-9, 60e-12)
+    assert not result["passed"]
+    assert any("left after 10 cycles" in problem for problem in result["problems"])
+
+
+def test_lock_run_check_fails_a_turn_away_from_the_lock_width():
+    # three steps toward 4 ns, a pause, then a step back up while 95 ps away, then down again
+    widths = np.array([4.5, 4.3, 4.15, 4.1, 4.095, 4.25, 4.2, 4.15, 4.11, 4.08, 4.06]) * 1e-9
+    result = lock_run_check(widths, 4.0e-9, 60e-12)
+    assert not result["passed"]
+    assert result["wrong"] == [4]
+
+
+def test_lock_run_check_fails_a_step_within_the_bound():
+    result = lock_run_check(geometric(error=0.2e-9), 4e-9, 250e-12)
+    assert not result["passed"]
+    assert any("no cycle" in problem for problem in result["problems"])
+
+
+def test_lock_run_check_garbled_or_short_input():
+    with pytest.raises(MeasError):
+        lock_run_check(geometric(count=4), 4e-9, 60e-12)
+    widths = geometric()
+    widths[5] = np.nan
+    with pytest.raises(MeasError):
+        lock_run_check(widths, 4e-9, 60e-12)
+    with pytest.raises(MeasError):
+        lock_run_check(geometric(), float("nan"), 60e-12)
+    with pytest.raises(MeasError, match="positive"):
+        lock_run_check(geometric(), 4e-9, 0)
+    with pytest.raises(MeasError):
+        lock_run_check("garbled", 4e-9, 60e-12)

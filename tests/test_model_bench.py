@@ -53,3 +53,24 @@ def test_corner_cases_load_and_name_their_run(corner):
     assert params.corner == corner
     assert "run " in params.source and "build/" in params.source
     assert len(params.bands) == 32
+
+
+def with_span(params, changes):
+    """Plan parameters with the code span of some bands scaled about their mid code."""
+    rows = []
+    for band, row in enumerate(params.ring_frequency):
+        row = list(row)
+        if band in changes:
+            middle = row[len(row) // 2]
+            row = [middle * (value / middle) ** changes[band] for value in row]
+        rows.append(row)
+    return CornerParams(**{**params.__dict__, "ring_frequency": rows})
+
+
+@pytest.mark.parametrize("steep, flat", [(7, 20), (20, 7)])
+def test_bandwidth_extremes_name_the_steepest_and_flattest_band(steep, flat):
+    params = with_span(plan_params(), {steep: 1.3, flat: 0.7})
+    assert bench.bandwidth_extremes(params) == {steep, flat}
+    rows = band_bandwidths(params)
+    assert min(rows, key=lambda row: row["bw_min_mhz"])["band"] == flat
+    assert max(rows, key=lambda row: row["bw_max_mhz"])["band"] == steep

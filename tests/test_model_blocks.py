@@ -198,3 +198,162 @@ def test_converter_deck_loads_the_lines_as_its_band_does(tmp_path):
     assert levels(every) == {f"band{k}": 0.0 for k in (4, 3, 2, 1, 0)}
     one, _ = blocks.converter_deck(env, train, marks["release"], stop, text, band=18)
     assert levels(one) == {"band4": 1.2, "band3": 0.0, "band2": 0.0, "band1": 1.2, "band0": 0.0}
+
+
+# WINDOWS FROM THEIR OWN PERIOD
+
+def test_window_counts_on_the_first_edge_kind():
+    f = 400e6
+    t, out = square(f, 0, 30e-9, phase=math.pi)          # starts low, so a rise comes first
+    frequency, _ = blocks.window_figures(t, out, np.array([]), 0.1e-9, 0.1e-9 + 3.6 / f, 1.2)
+    assert frequency == pytest.approx(f, rel=2e-3)
+    t, out = square(f, 0, 30e-9, phase=0.1)              # starts high, so a fall comes first
+    frequency, _ = blocks.window_figures(t, out, np.array([]), 0.1e-9, 0.1e-9 + 3.6 / f, 1.2)
+    assert frequency == pytest.approx(f, rel=2e-3)
+
+
+def test_window_of_three_cycles_is_too_short_at_the_wrong_phase():
+    f = 400e6
+    t, out = square(f, 0, 30e-9, phase=-0.2)
+    with pytest.raises(MeasError):
+        blocks.window_figures(t, out, np.array([]), 0.0, 2.9 / f, 1.2)
+
+
+def test_window_plan_sizes_each_window_and_the_step():
+    levels = [0.0] * 8
+    cases = [(0, levels, 300e6, 330e6), (3, levels, 400e6, 440e6)]
+    windows, step = blocks.window_plan(cases)
+    cycles = blocks.PHASE_CYCLES + blocks.SETTLE_CYCLES + blocks.COUNT_CYCLES
+    assert windows[0][2] == pytest.approx(blocks.RING_EN + 1 / 300e6)
+    assert windows[0][3] - windows[0][2] == pytest.approx(cycles / 300e6)
+    assert windows[1][2] == pytest.approx(windows[0][3])
+    assert windows[1][3] - windows[1][2] == pytest.approx(cycles / 400e6)
+    assert step == pytest.approx(1 / (50 * 440e6))
+    assert 1 / (440e6 * step) >= 50
+
+
+def test_groups_keep_the_step_near_each_window():
+    levels = [1.2] * 8
+    cases = [(band, levels, f, 1.1 * f) for band, f in [(5, 500e6), (0, 300e6), (1, 310e6), (9, 700e6)]]
+    for ordered in (cases, cases[::-1]):
+        groups = blocks.ring_groups(ordered)
+        assert [[case[0] for case in group] for group in groups] == [[0, 1], [5], [9]]
+        for group in groups:
+            rates = [math.sqrt(case[2] * case[3]) for case in group]
+            assert max(rates) <= blocks.GROUP_SPREAD * min(rates)
+
+
+# EXPECTED RATES
+
+def test_bank_bounds_from_band_zero_and_from_the_middle():
+    low, high = blocks.bank_bounds(300e6, 31)
+    assert (low, high) == (pytest.approx(600e6), pytest.approx(900e6))
+    low, high = blocks.bank_bounds(450e6, 0, 16)
+    assert low < high < 450e6
+    low, high = blocks.bank_bounds(450e6, 31, 16)
+    assert 450e6 < low < high
+
+
+def test_bank_curve_recovers_a_linear_period():
+    def truth(band, code):
+        return 1 / (3.3e-9 - band * 0.065e-9) * (1 + 0.015 * code)
+    anchors = {band: [(code, truth(band, code)) for code in (0.6, 6.7)] for band in (0, 31)}
+    expected = blocks.bank_curve(anchors)
+    for band, code in [(16, 3.0), (7, 0.0), (25, 8.0)]:
+        assert expected(band, code) == pytest.approx(truth(band, code), rel=3e-3)
+    with pytest.raises(MeasError):
+        blocks.bank_curve({0: anchors[0]})
+
+
+def test_rate_curve_carries_on_beyond_its_points():
+    rate = blocks.rate_curve([(4.0, 440e6), (0.0, 400e6)])
+    assert rate(2.0) == pytest.approx(math.sqrt(400e6 * 440e6))
+    assert rate(8.0) == pytest.approx(484e6)
+
+
+def test_code_choice_spans_the_thresholds_and_the_rails():
+    codes = np.linspace(0.0, 8.0, 31)
+    coarse, fine = blocks.code_choice(codes, 0.64, 6.76)
+    assert [round(codes[k], 3) for k in coarse] == [round(codes[np.argmin(abs(codes - 0.64))], 3),
+                                                   round(codes[np.argmin(abs(codes - 6.76))], 3)]
+    chosen = codes[fine]
+    assert chosen[0] == 0.0 and chosen[-1] == 8.0
+    inside = chosen[(chosen >= 0.64) & (chosen <= 6.76)]
+    assert len(inside) == np.sum((codes >= 0.64) & (codes <= 6.76))
+    assert np.sum(chosen < 0.64) == 2 and np.sum(chosen > 6.76) == 2
+    with pytest.raises(MeasError):
+        blocks.code_choice(codes, 3.01, 3.05)
+
+
+# START-UP
+
+def startup_waves(bias_tau=10e-9, ring_tau=15e-9, f=470e6, vdd=1.2, stop=blocks.STARTUP_STOP):
+    t = np.arange(0, stop, 20e-12)
+    vbn = 0.49 * (1 - np.exp(-t / bias_tau))
+    vbt = 0.51 * (1 - np.exp(-np.maximum(t - 10e-9, 0) / (2 * bias_tau)))
+    phase = f * (t - ring_tau * (1 - np.exp(-t / ring_tau)))
+    out = vdd * (np.sin(2 * math.pi * phase) > 0)
+    return t, vbn, vbt, out
+
+
+def test_startup_time_is_the_latest_settling():
+    t, vbn, vbt, out = startup_waves()
+    figures = blocks.startup_figures(t, vbn, vbt, out, 1.2)
+    assert figures["startup_bias_ns"] == pytest.approx(10 * math.log(100), abs=0.5)
+    assert figures["startup_chain_ns"] == pytest.approx(10 + 20 * math.log(100), abs=0.5)
+    assert figures["startup_ns"] == max(figures["startup_bias_ns"], figures["startup_chain_ns"],
+                                        figures["startup_ring_ns"])
+    assert figures["startup_ring_mhz"] == pytest.approx(470, rel=1e-3)
+    # a slower ring settles later
+    slow_ring = blocks.startup_figures(*startup_waves(ring_tau=30e-9), 1.2)
+    assert slow_ring["startup_ring_ns"] > figures["startup_ring_ns"] + 10
+
+
+def test_startup_fails_without_bias_or_ring_or_in_time():
+    t, vbn, vbt, out = startup_waves()
+    with pytest.raises(MeasError):
+        blocks.startup_figures(t, 0.01 * vbn, vbt, out, 1.2)
+    with pytest.raises(MeasError):
+        blocks.startup_figures(t, vbn, vbt, np.zeros_like(out), 1.2)
+    with pytest.raises(MeasError):
+        blocks.startup_figures(*startup_waves(bias_tau=60e-9), 1.2)
+
+
+# BAND FOR A TARGET
+
+def bank_truth(band):
+    return 1 / (3.3e-9 - band * 0.063e-9)
+
+
+def fake_probes(monkeypatch, truth):
+    calls = []
+
+    def ring_cases(env, folder, name, cases, netlist_text):
+        rows = []
+        for band, _, low, high in cases:
+            assert low <= truth(band) <= high, (name, band)
+            rows.append({"band": band, "f": truth(band)})
+        calls.append((name, [case[0] for case in cases]))
+        return rows
+    monkeypatch.setattr(blocks, "ring_cases", ring_cases)
+    return calls
+
+
+class FakeEnv:
+    def __init__(self, folder, netlist):
+        self.folder, self.netlist, self.vdd = folder, netlist, 1.2
+
+
+@pytest.mark.parametrize("scale", [0.72, 1.0, 1.3])
+def test_band_for_finds_the_nearest_band_at_any_speed(monkeypatch, tmp_path, scale):
+    def truth(band):
+        return scale * bank_truth(band)
+    calls = fake_probes(monkeypatch, truth)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    band, frequency, known = blocks.band_for(FakeEnv(tmp_path, netlist), 500e6)
+    best = min(range(32), key=lambda b: abs(truth(b) - 500e6))
+    assert band == best and frequency == truth(best)
+    assert band - 1 in known or band == 0
+    assert band + 1 in known or band == 31
+    assert [name for name, _ in calls][:2] == ["band_middle", "band_ends"]

@@ -1,3 +1,4 @@
+import ast
 import json
 import math
 import sys
@@ -252,3 +253,46 @@ def test_flat_top_rail_passes_and_a_fall_fails():
     falling = [row[:-1] + [row[-2] * (1 - 0.01)] for row in params.ring_frequency]
     with pytest.raises(MeasError):
         CornerParams(**{**params.__dict__, "ring_frequency": falling})
+
+
+# MODEL LAYERING
+
+FORBIDDEN = ("benches", "meas.spice", "subprocess")
+
+
+def imported_modules(path):
+    names = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            names.append(node.module)
+            names += [f"{node.module}.{alias.name}" for alias in node.names]
+    return names
+
+
+def forbidden_imports(path):
+    return [name for name in imported_modules(path)
+            if any(name == bad or name.startswith(bad + ".") for bad in FORBIDDEN)]
+
+
+def test_model_imports_no_bench_and_runs_no_simulator():
+    modules = sorted((ROOT / "model").glob("*.py"))
+    assert len(modules) >= 3
+    found = {path.name: forbidden_imports(path) for path in modules}
+    assert not any(found.values()), found
+
+
+def test_layering_check_sees_each_forbidden_import(tmp_path):
+    cases = {
+        "top.py": "from benches import blocks\n",
+        "nested.py": "def f():\n    from benches.blocks import measure\n",
+        "spice.py": "from meas import spice\n",
+        "run.py": "from meas.spice import run\n",
+        "shell.py": "import subprocess\n",
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        assert forbidden_imports(tmp_path / name), name
+    (tmp_path / "clean.py").write_text("from meas import MeasError\nimport numpy as np\n")
+    assert forbidden_imports(tmp_path / "clean.py") == []

@@ -1,5 +1,8 @@
+import ast
 import math
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -9,14 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasError  # noqa: E402
+from benches import noise as noise_bench  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop import loop_poles, step_response  # noqa: E402
 from model.params import plan_params  # noqa: E402
 
 F_REF = 62.5e6
 
-
-# LOOP AND INTEGRATION
+# MODEL: LOOP AND INTEGRATION
 
 def test_white_input_through_first_order_loop_has_the_known_integral():
     # sum over 0..f_ref/2 of g^2 / |z - 1 + g|^2 is f_ref g / (2 (2 - g))
@@ -89,7 +92,7 @@ def test_phase_noise_matches_hajimiri_and_lee_for_a_constant_isf():
     assert noise.phase_noise_dbc(time_psd, f0) == pytest.approx(expected, abs=0.01)
 
 
-# RING
+# MODEL: RING PHASE NOISE
 
 def spectra_for(points, pull_up, pull_down, header, frequencies):
     spectra = {}
@@ -125,55 +128,7 @@ def test_flicker_of_two_devices_adds_as_independent_sources():
     assert parts["ring_pu_flicker"][0] == pytest.approx(parts["ring_pd_flicker"][0], rel=0.05)
 
 
-def kicked_edges(kicks, shifts, period=2e-9, drift=3e-13):
-    series = []
-    for offset in (0.0, 0.3e-9, 0.7e-9):
-        times = 10e-9 + offset + np.arange(30) * period
-        times = times + drift * ((times - 10e-9) / 40e-9) ** 2
-        for (kick, _), shift in zip(kicks, shifts):
-            times = np.where(times > kick, times + shift, times)
-        series.append(times)
-    return series
-
-
-def test_kick_fit_recovers_known_shifts_under_drift():
-    kicks = [(20e-9 + k * 4.1e-9, 3e-9) for k in range(8)]
-    shifts = np.array([1.0, -1.0, 0.3, -0.3, -1.2, 1.2, 0.7, -0.7]) * 1e-12
-    found, residual = noise.kick_shifts(kicked_edges(kicks, shifts), kicks, 2e-9, 9.9e-9)
-    assert np.allclose(found, shifts, atol=2e-15)
-    assert residual < 1e-15
-
-
-def test_kick_fit_fails_without_edges_after_the_last_kick():
-    kicks = [(15e-9, 3e-9), (80e-9, 3e-9)]
-    with pytest.raises(MeasError):
-        noise.kick_shifts(kicked_edges(kicks, np.array([1e-12, 1e-12])), kicks, 2e-9, 9.9e-9)
-
-
-def test_kick_schedule_pairs_opposite_kicks_at_one_phase():
-    period = 2e-9
-    node, supply, stop = noise.kick_schedule(period)
-    assert len(node) == 2 * noise.PAIRS and 20 <= len(node) + len(supply) <= 50
-    for (plus, first), (minus, second) in zip(node[0::2], node[1::2]):
-        assert (first, second) == (1.0, -1.0)
-        assert (minus - plus) / period == pytest.approx(noise.PAIR_CYCLES, abs=1e-9)
-    phases = [((time - node[0][0]) / period) % 1.0 for time, _ in node[0::2]]
-    assert max(np.diff(sorted(phases))) == pytest.approx(1 / noise.PAIRS, rel=1e-6)
-    assert stop > supply[-1][0] > node[-1][0]
-
-
-def test_fine_crossings_on_a_sine_and_edge_sense():
-    t = np.linspace(0, 4e-9, 401)
-    v = 0.6 + 0.5 * np.sin(2 * math.pi * 1e9 * t)
-    rises = noise.fine_crossings(t, v, 0.6, "rise")
-    falls = noise.fine_crossings(t, v, 0.6, "fall")
-    assert np.allclose(rises, [1e-9, 2e-9, 3e-9], atol=1e-15)
-    assert np.allclose(falls, [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], atol=1e-15)
-    with pytest.raises(MeasError):
-        noise.fine_crossings(t, v, 0.6, "both")
-
-
-# TIMING PATH
+# MODEL: EDGE NOISE
 
 def crossing(source, slew, current, level):
     sweep = np.geomspace(1e3, 2e9, 20)
@@ -211,84 +166,7 @@ def test_summary_shares_follow_variances():
         noise.summary({"ring": 0.0})
 
 
-# INPUTS
-
-def test_split_ring_needs_a_ring():
-    with pytest.raises(MeasError):
-        noise.split_ring(".subckt other a b\nR1 a b 1k\n.ends other\n")
-
-
-def test_split_ring_moves_pull_up_and_header_drains():
-    text = (".subckt ring n1 vbp vdd vss\n"
-            "XH vring vbp vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
-            "XP1 n1 n3 vring vdd sg13_lv_pmos w=1u l=0.13u\n"
-            "XN1 n1 n3 vss vss sg13_lv_nmos w=1u l=0.13u\n"
-            ".ends ring\n")
-    split = noise.split_ring(text)
-    assert "XH vhead vbp" in split and "XP1 n1p n3" in split and "XN1 n1 n3" in split
-    assert split.startswith(".subckt ring_split") and split.rstrip().endswith(".ends ring_split")
-
-
-def test_garbled_and_missing_wrdata_fail(tmp_path):
-    with pytest.raises(MeasError):
-        noise.read_all(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n2e-9 3 4\n")
-    with pytest.raises(MeasError):
-        noise.read_all(garbled)
-    garbled.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
-    with pytest.raises(MeasError):
-        noise.read_all(garbled)
-
-
-def test_line_levels_are_a_soft_thermometer_code():
-    levels = noise.line_levels(2.25, 1.2)
-    assert levels[:2] == [0.0, 0.0]
-    assert levels[2] == pytest.approx(0.9)
-    assert levels[3:] == [1.2] * 5
-    with pytest.raises(MeasError):
-        noise.line_levels(9, 1.2)
-
-
-def test_hierarchy_nodes_name_every_inner_node():
-    text = (".subckt inv a y vdd vss\nXP y a vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
-            "XN y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends inv\n"
-            ".subckt pair a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends pair\n")
-    library = noise.subckt_library([text])
-    assert noise.hierarchy_nodes(library, "pair", "xp.") == {"xp.m"}
-    assert noise.hierarchy_nodes(library, "absent", "xa.") == set()
-
-
-def test_crossings_are_sorted_into_sources_by_window():
-    vdd = 1.2
-    t = np.linspace(0, 12e-9, 12001)
-
-    def step(at, rising=True):
-        wave = vdd / (1 + np.exp(-(t - at) / 20e-12))
-        return wave if rising else vdd - wave
-
-    waves = {"ref": step(1e-9), "up": step(1.5e-9) - step(6e-9, True) + 0.0, "fb": step(5e-9),
-             "xtstc.s": step(6.5e-9, False) + step(2e-9) * (t < 6e-9), "clk": step(8e-9), "d8": step(8.4e-9),
-             "xpfd.refc": step(1.2e-9), "xpfd.upq": step(5.6e-9), "xdiv.q1": step(8.2e-9),
-             "xtstc.t2": step(3e-9), "xtstc.late": step(10e-9)}
-    waves["up"] = np.clip(waves["up"], 0, vdd)
-    found, windows = noise.timing_crossings(t, waves, list(waves), vdd)
-    sources = {(c["node"], c["source"]) for c in found}
-    assert ("xpfd.refc", "ref_buffer") in sources
-    assert ("xpfd.upq", "pfd") in sources
-    assert ("xtstc.t2", "converter") in sources
-    assert ("xdiv.q1", "divider") in sources
-    assert not any(c["node"] == "xtstc.late" for c in found)
-    assert windows["ref_up"][0] < windows["ref_up"][1] < windows["fb_up"][1]
-
-
-def test_crossings_fail_without_the_converter_strobe():
-    vdd = 1.2
-    t = np.linspace(0, 4e-9, 401)
-    flat = np.zeros_like(t)
-    with pytest.raises(MeasError):
-        noise.timing_crossings(t, {"ref": flat, "up": flat, "fb": flat, "clk": flat, "d8": flat}, ["ref"], vdd)
-
+# MODEL: BAND AND TREE
 
 class Bands:
     cal_code = 4.0
@@ -305,3 +183,219 @@ def test_band_nearest_500_mhz_is_chosen_in_either_order():
     assert noise.choose_band(Bands({3: 470e6, 4: 510e6})) == 4
     assert noise.choose_band(Bands({3: 490e6, 4: 530e6})) == 3
     assert noise.choose_band(Bands({4: 530e6, 3: 490e6})) == 3
+
+
+def simulator_imports(text):
+    found = []
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, ast.Import):
+            names = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            names = [node.module or ""]
+        else:
+            continue
+        found += [name for name in names
+                  if name.split(".")[0] in ("benches", "subprocess") or name.startswith("meas.spice")]
+    return found
+
+
+def test_model_imports_no_bench_and_no_simulator():
+    assert simulator_imports("import numpy\nfrom meas import MeasError\n") == []
+    assert simulator_imports("def f():\n    from benches.blocks import instance\n") == ["benches.blocks"]
+    assert simulator_imports("from meas.spice import run\nimport subprocess\n") == ["meas.spice", "subprocess"]
+    sources = sorted((ROOT / "model").glob("*.py"))
+    assert ROOT / "model" / "noise.py" in sources
+    for path in sources:
+        assert simulator_imports(path.read_text()) == [], path.name
+
+
+# BENCH: KICK FIT AND EDGES
+
+def kicked_edges(kicks, shifts, period=2e-9, drift=3e-13):
+    series = []
+    for offset in (0.0, 0.3e-9, 0.7e-9):
+        times = 10e-9 + offset + np.arange(30) * period
+        times = times + drift * ((times - 10e-9) / 40e-9) ** 2
+        for (kick, _), shift in zip(kicks, shifts):
+            times = np.where(times > kick, times + shift, times)
+        series.append(times)
+    return series
+
+
+def test_kick_fit_recovers_known_shifts_under_drift():
+    kicks = [(20e-9 + k * 4.1e-9, 3e-9) for k in range(8)]
+    shifts = np.array([1.0, -1.0, 0.3, -0.3, -1.2, 1.2, 0.7, -0.7]) * 1e-12
+    found, residual = noise_bench.kick_shifts(kicked_edges(kicks, shifts), kicks, 2e-9, 9.9e-9)
+    assert np.allclose(found, shifts, atol=2e-15)
+    assert residual < 1e-15
+
+
+def test_kick_fit_fails_without_edges_after_the_last_kick():
+    kicks = [(15e-9, 3e-9), (80e-9, 3e-9)]
+    with pytest.raises(MeasError):
+        noise_bench.kick_shifts(kicked_edges(kicks, np.array([1e-12, 1e-12])), kicks, 2e-9, 9.9e-9)
+
+
+def test_kick_schedule_pairs_opposite_kicks_at_one_phase():
+    period = 2e-9
+    node, supply, stop = noise_bench.kick_schedule(period)
+    assert len(node) == 2 * noise_bench.PAIRS and 20 <= len(node) + len(supply) <= 50
+    for (plus, first), (minus, second) in zip(node[0::2], node[1::2]):
+        assert (first, second) == (1.0, -1.0)
+        assert (minus - plus) / period == pytest.approx(noise_bench.PAIR_CYCLES, abs=1e-9)
+    phases = [((time - node[0][0]) / period) % 1.0 for time, _ in node[0::2]]
+    assert max(np.diff(sorted(phases))) == pytest.approx(1 / noise_bench.PAIRS, rel=1e-6)
+    assert stop > supply[-1][0] > node[-1][0]
+
+
+def test_fine_crossings_on_a_sine_and_edge_sense():
+    t = np.linspace(0, 4e-9, 401)
+    v = 0.6 + 0.5 * np.sin(2 * math.pi * 1e9 * t)
+    rises = noise_bench.fine_crossings(t, v, 0.6, "rise")
+    falls = noise_bench.fine_crossings(t, v, 0.6, "fall")
+    assert np.allclose(rises, [1e-9, 2e-9, 3e-9], atol=1e-15)
+    assert np.allclose(falls, [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], atol=1e-15)
+    with pytest.raises(MeasError):
+        noise_bench.fine_crossings(t, v, 0.6, "both")
+
+
+# BENCH: DECKS AND THEIR OUTPUT
+
+def test_split_ring_needs_a_ring():
+    with pytest.raises(MeasError):
+        noise_bench.split_ring(".subckt other a b\nR1 a b 1k\n.ends other\n")
+
+
+def test_split_ring_moves_pull_up_and_header_drains():
+    text = (".subckt ring n1 vbp vdd vss\n"
+            "XH vring vbp vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+            "XP1 n1 n3 vring vdd sg13_lv_pmos w=1u l=0.13u\n"
+            "XN1 n1 n3 vss vss sg13_lv_nmos w=1u l=0.13u\n"
+            ".ends ring\n")
+    split = noise_bench.split_ring(text)
+    assert "XH vhead vbp" in split and "XP1 n1p n3" in split and "XN1 n1 n3" in split
+    assert split.startswith(".subckt ring_split") and split.rstrip().endswith(".ends ring_split")
+
+
+def test_garbled_and_missing_wrdata_fail(tmp_path):
+    with pytest.raises(MeasError):
+        noise_bench.read_all(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a) v(b)\n0 1 2\n1e-9 1\n2e-9 3 4\n")
+    with pytest.raises(MeasError):
+        noise_bench.read_all(garbled)
+    garbled.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(MeasError):
+        noise_bench.read_all(garbled)
+
+
+def test_line_levels_are_a_soft_thermometer_code():
+    levels = noise_bench.line_levels(2.25, 1.2)
+    assert levels[:2] == [0.0, 0.0]
+    assert levels[2] == pytest.approx(0.9)
+    assert levels[3:] == [1.2] * 5
+    with pytest.raises(MeasError):
+        noise_bench.line_levels(9, 1.2)
+
+
+def test_hierarchy_nodes_name_every_inner_node():
+    text = (".subckt inv a y vdd vss\nXP y a vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+            "XN y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends inv\n"
+            ".subckt pair a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends pair\n")
+    library = noise_bench.subckt_library([text])
+    assert noise_bench.hierarchy_nodes(library, "pair", "xp.") == {"xp.m"}
+    assert noise_bench.hierarchy_nodes(library, "absent", "xa.") == set()
+
+
+def test_crossings_are_sorted_into_sources_by_window():
+    vdd = 1.2
+    t = np.linspace(0, 12e-9, 12001)
+
+    def step(at, rising=True):
+        wave = vdd / (1 + np.exp(-(t - at) / 20e-12))
+        return wave if rising else vdd - wave
+
+    waves = {"ref": step(1e-9), "up": step(1.5e-9) - step(6e-9, True) + 0.0, "fb": step(5e-9),
+             "xtstc.s": step(6.5e-9, False) + step(2e-9) * (t < 6e-9), "clk": step(8e-9), "d8": step(8.4e-9),
+             "xpfd.refc": step(1.2e-9), "xpfd.upq": step(5.6e-9), "xdiv.q1": step(8.2e-9),
+             "xtstc.t2": step(3e-9), "xtstc.late": step(10e-9)}
+    waves["up"] = np.clip(waves["up"], 0, vdd)
+    found, windows = noise_bench.timing_crossings(t, waves, list(waves), vdd)
+    sources = {(c["node"], c["source"]) for c in found}
+    assert ("xpfd.refc", "ref_buffer") in sources
+    assert ("xpfd.upq", "pfd") in sources
+    assert ("xtstc.t2", "converter") in sources
+    assert ("xdiv.q1", "divider") in sources
+    assert not any(c["node"] == "xtstc.late" for c in found)
+    assert windows["ref_up"][0] < windows["ref_up"][1] < windows["fb_up"][1]
+
+
+def test_crossings_fail_without_the_converter_strobe():
+    vdd = 1.2
+    t = np.linspace(0, 4e-9, 401)
+    flat = np.zeros_like(t)
+    with pytest.raises(MeasError):
+        noise_bench.timing_crossings(t, {"ref": flat, "up": flat, "fb": flat, "clk": flat, "d8": flat}, ["ref"], vdd)
+
+
+def test_no_more_than_two_ngspice_runs_at_once(monkeypatch, tmp_path):
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def fake_run(text, folder, name, timeout_s):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return name
+
+    monkeypatch.setattr(noise_bench, "run", fake_run)
+    threads = [threading.Thread(target=noise_bench.simulate, args=("", tmp_path, f"r{k}", 10)) for k in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+
+
+def test_block_noise_fails_on_a_missing_hold_current(monkeypatch, tmp_path):
+    crossings = [{"node": "xpfd.a", "source": "pfd"}, {"node": "xpfd.b", "source": "pfd"}]
+    log = "Doing analysis at TEMP = 125.000000\ni(vh0) = 1.0e-04\n"
+    monkeypatch.setattr(noise_bench, "timing_static_deck", lambda *args: "")
+    monkeypatch.setattr(noise_bench, "simulate", lambda *args: log)
+    env = type("Env", (), {"temp": 125.0})()
+    with pytest.raises(MeasError, match="1 hold currents for 2 crossings"):
+        noise_bench.block_noise(env, tmp_path, 4e-9, "pfd", crossings, [], None, {})
+
+
+# PLOT
+
+def test_plot_reads_its_table_and_figure_and_refuses_garbled_ones(tmp_path):
+    sys.path.insert(0, str(ROOT / "tools"))
+    import plot_noise
+
+    table = tmp_path / "phase_noise.csv"
+    table.write_text("offset_hz,ring_dbc_hz,total_dbc_hz\n1e4,-80.5,-80.0\n1e6,-120.25,-119.5\n")
+    spectra = plot_noise.read_spectra(table)
+    assert list(spectra["offset_hz"]) == [1e4, 1e6]
+    assert list(spectra["ring_dbc_hz"]) == [-80.5, -120.25]
+    figures = tmp_path / "figures.txt"
+    figures.write_text("# estimate\njitter_ps_total = 1\njitter_ps = 6.12\n")
+    assert plot_noise.read_jitter(figures) == pytest.approx(6.12)
+
+    with pytest.raises(MeasError):
+        plot_noise.read_spectra(tmp_path / "absent.csv")
+    table.write_text("offset_hz,ring_dbc_hz\n1e4,-80\n")
+    with pytest.raises(MeasError):
+        plot_noise.read_spectra(table)
+    table.write_text("offset_hz,total_dbc_hz\n1e4,nan-ish\n")
+    with pytest.raises(MeasError):
+        plot_noise.read_spectra(table)
+    figures.write_text("ring_ps = 5\n")
+    with pytest.raises(MeasError):
+        plot_noise.read_jitter(figures)
+    figures.write_text("jitter_ps = six\n")
+    with pytest.raises(MeasError):
+        plot_noise.read_jitter(figures)

@@ -12,7 +12,7 @@ INPUTS = (["ref", "fb", "ring4", "byp", "rstn", "lo", "hi", "req", "we"]
 OUTPUTS = ([f"band{i}" for i in range(4, -1, -1)]
            + ["cal", "sel", "en", "clr_pll", "clr_byp", "mux_rstn", "locked", "lost_ref", "ack"]
            + [f"rdata{i}" for i in range(7, -1, -1)])
-PRESETS = {"none": 0, "search_done": 1, "locked": 2}
+PRESETS = {"none": 0, "search_done": 1, "locked": 2, "monitor": 3}
 
 
 class CosimError(Exception):
@@ -44,7 +44,8 @@ def cosim_lines(preset="none", band=16, vdd=1.2, nodes=None, edge_ps=20, image=I
     nodes maps a wrapper port (INPUTS, OUTPUTS) to an analog node. Inputs left out are tied low;
     outputs left out stay digital. align_at_ps holds the search-done preset until then, and
     align_timer starts the ALIGN timer there (the release comes by 32 REF cycles). plusargs are
-    passed on to the simulation as they are. Every delay is set explicitly.
+    passed on to the simulation as they are; the monitor preset needs its whole state there. Every
+    delay is set explicitly.
     """
     if preset not in PRESETS:
         raise CosimError(f"unknown preset {preset!r}")

@@ -8,7 +8,9 @@
 //
 // PRESET 0 starts from reset (hold rst_n low as long as the bench needs). PRESET 1 is the end of
 // band search at BAND, cal still asserted, and PRESET 2 is lock at BAND with the loop side selected.
-// Both presets need rst_n high from time zero; the wrapper resets the logic internally for 10 ps
+// PRESET 3 is lock with the reference monitor, the bypass control and their synchronisers in the
+// state an RTL run left them, one plusarg for each (see MONITOR STATE below).
+// Presets 1 to 3 need rst_n high from time zero; the wrapper resets the logic internally for 10 ps
 // and forces the preset state at 11 ps. +preset=N and +band=N override the parameters.
 // +align_at=T (ps) holds the search-done preset in ALIGN until T, as if the last search step
 // ended then; from T on the release follows the product's rule. +align_timer=N starts the ALIGN
@@ -21,11 +23,20 @@ module logic_cosim #(
     output logic [21:0] dout
 );
 
+    // MONITOR STATE
+    localparam int STATE_COUNT = 29;
+
+    task automatic read_state(input string name, output int value);
+        if (!$value$plusargs({name, "=%d"}, value))
+            $fatal(1, "preset 3 needs +%0s", name);
+    endtask
+
     logic power_on_n = 1'b1;
     int   preset;
     int   band;
     int   align_at;
     int   align_timer;
+    int   state [0:STATE_COUNT-1];
 
     laupel_logic dut (
         .ref_clk(din[20]), .fb_clk(din[19]), .ring4_clk(din[18]), .byp_clk(din[17]),
@@ -80,7 +91,7 @@ module logic_cosim #(
         end
 
         // locked: the reference monitor's pipeline is filled as if REF had been running
-        if (preset == 2) begin
+        if (preset == 2 || preset == 3) begin
             force dut.sequencer.state = dut.sequencer.LOCKED;
             force dut.sequencer.cal_request = 1'b0;
             force dut.sequencer.cal = 1'b0;
@@ -97,6 +108,68 @@ module logic_cosim #(
             force dut.ref_monitor.gray_sync.meta = 6'd3;
             force dut.ref_monitor.gray_sync.q = 6'd1;
             force dut.ref_monitor.previous_gray = 6'd0;
+        end
+
+        // locked, as an RTL run left it; every value must be given
+        if (preset == 3) begin
+            read_state("ref_count", state[0]);
+            read_state("ref_gray", state[1]);
+            read_state("gray_meta", state[2]);
+            read_state("gray_seen", state[3]);
+            read_state("previous_gray", state[4]);
+            read_state("idle_cycles", state[5]);
+            read_state("stall_armed", state[6]);
+            read_state("healthy_cycles", state[7]);
+            read_state("block_cycle", state[8]);
+            read_state("block_start", state[9]);
+            read_state("rate_enabled", state[10]);
+            read_state("rate_armed", state[11]);
+            read_state("rate_checked", state[12]);
+            read_state("lost_ref", state[13]);
+            read_state("lost_meta", state[14]);
+            read_state("lost_seen", state[15]);
+            read_state("echo_meta", state[16]);
+            read_state("echo_seen", state[17]);
+            read_state("locked_meta", state[18]);
+            read_state("locked_seen", state[19]);
+            read_state("loop_on", state[20]);
+            read_state("locked_out", state[21]);
+            read_state("off_cycles", state[22]);
+            read_state("loop_off", state[23]);
+            read_state("clr_byp", state[24]);
+            read_state("cal_meta", state[25]);
+            read_state("cal_seen", state[26]);
+            read_state("sequencer_state", state[27]);
+            read_state("sequencer_locked", state[28]);
+            if (state[27] != dut.sequencer.LOCKED || state[28] != 1)
+                $fatal(1, "preset 3 needs the sequencer in LOCKED");
+            force dut.ref_monitor.ref_counter.count = state[0][5:0];
+            force dut.ref_monitor.ref_counter.gray = state[1][5:0];
+            force dut.ref_monitor.gray_sync.meta = state[2][5:0];
+            force dut.ref_monitor.gray_sync.q = state[3][5:0];
+            force dut.ref_monitor.previous_gray = state[4][5:0];
+            force dut.ref_monitor.idle_cycles = state[5][4:0];
+            force dut.ref_monitor.stall_armed = state[6][0];
+            force dut.ref_monitor.healthy_cycles = state[7][5:0];
+            force dut.ref_monitor.block_cycle = state[8][2:0];
+            force dut.ref_monitor.block_start = state[9][5:0];
+            force dut.ref_monitor.rate_enabled = state[10][0];
+            force dut.ref_monitor.rate_armed = state[11][0];
+            force dut.ref_monitor.rate_checked = state[12][0];
+            force dut.ref_monitor.lost_ref = state[13][0];
+            force dut.lost_sync.meta = state[14][0];
+            force dut.lost_sync.q = state[15][0];
+            force dut.lost_echo_sync.meta = state[16][0];
+            force dut.lost_echo_sync.q = state[17][0];
+            force dut.bypass_control.locked_sync.meta = state[18][0];
+            force dut.bypass_control.locked_sync.q = state[19][0];
+            force dut.bypass_control.loop_on = state[20][0];
+            force dut.bypass_control.locked_out = state[21][0];
+            force dut.bypass_control.off_cycles = state[22][1:0];
+            force dut.bypass_control.loop_off = state[23][0];
+            force dut.bypass_control.clr_byp = state[24][0];
+            force dut.cal_sync.meta = state[25][0];
+            force dut.cal_sync.q = state[26][0];
         end
 
         #1;
@@ -133,6 +206,20 @@ module logic_cosim #(
         release dut.ref_monitor.gray_sync.meta;
         release dut.ref_monitor.gray_sync.q;
         release dut.ref_monitor.previous_gray;
+        release dut.ref_monitor.idle_cycles;
+        release dut.ref_monitor.stall_armed;
+        release dut.ref_monitor.healthy_cycles;
+        release dut.ref_monitor.block_cycle;
+        release dut.ref_monitor.block_start;
+        release dut.ref_monitor.rate_enabled;
+        release dut.ref_monitor.rate_armed;
+        release dut.ref_monitor.rate_checked;
+        release dut.ref_monitor.lost_ref;
+        release dut.lost_sync.meta;
+        release dut.lost_sync.q;
+        release dut.lost_echo_sync.meta;
+        release dut.lost_echo_sync.q;
+        release dut.bypass_control.clr_byp;
     end
 
     // HELD RELEASE

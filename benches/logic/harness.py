@@ -166,10 +166,11 @@ SIDE_CLOCKS = {"pll": "pll", "byp": "byp_buf"}   # the gfmux nets that drive eac
 
 
 def mux_reset(netlist=None):
-    """How gfmux's rstn reaches the enable flip-flop of each side, read from analog/gfmux.spice.
+    """How gfmux's rstn reaches the gate of each side, read from analog/gfmux.spice.
 
-    "both" when the enable shares the first flip-flop's RESET_B, "clock_low" when an a21oi clears it
-    from rst and the side's inverted clock, with the side's clear on B1. Anything else is an error.
+    Both flip-flops of a side take RESET_B from NOR(rst, clr). "both" when the second drives the
+    gate's enable itself, "latch" when it reaches the gate through a kit latch that is open while
+    the side's clock is low and is cleared by the side's clear alone. Anything else is an error.
     """
     text = (ROOT / "analog" / "gfmux.spice").read_text() if netlist is None else netlist
     cells = {}
@@ -205,13 +206,21 @@ def mux_reset(netlist=None):
             raise BenchError(f"gfmux: the {side} flip-flops are not clocked by the inverse of {clock}")
         if set(driver(first[4], "sg13g2_nor2_")[1:3]) != {rst, f"clr_{side}"}:
             raise BenchError(f"gfmux: the first {side} flip-flop is not reset by NOR(rst, clr_{side})")
-        if second[4] == first[4]:
+        if second[4] != first[4]:
+            raise BenchError(f"gfmux: the {side} flip-flops take different resets")
+        enable = f"en_{side}"
+        if second[0] == enable:
             kinds[side] = "both"
             continue
-        pins = driver(second[4], "sg13g2_a21oi_")
-        if set(pins[1:3]) != {rst, clock_inverted} or pins[3] != f"clr_{side}":
-            raise BenchError(f"gfmux: the {side} enable's reset is not NOT((rst AND {clock_inverted}) OR clr_{side})")
-        kinds[side] = "clock_low"
+        latches = [pins for cell, pins in cells.values() if cell.startswith("sg13g2_dllrq_") and pins[0] == enable]
+        if len(latches) != 1 or len(latches[0]) != 6:
+            raise BenchError(f"gfmux: {enable} comes neither from x{side}_s2 nor from one latch (Q D GATE_N RESET_B)")
+        latch = latches[0]
+        if latch[1] != second[0] or latch[2] != clock:
+            raise BenchError(f"gfmux: the {side} latch does not pass x{side}_s2 while {clock} is low")
+        if driver(latch[3], "sg13g2_inv_")[1] != f"clr_{side}":
+            raise BenchError(f"gfmux: the {side} latch is not cleared by clr_{side} alone")
+        kinds[side] = "latch"
     if kinds["pll"] != kinds["byp"]:
         raise BenchError("gfmux: the two sides take their reset differently")
     return kinds["pll"]
@@ -222,17 +231,19 @@ class GlitchFreeMux:
 
     Each side has two flip-flops on the falling edge of its own clock. The first samples
     NOR(sel, en_byp) on the loop side and NOR(not sel, en_pll) on the BYP side, so sel high asks
-    for BYP. The side's clear resets both flip-flops at once, clock or no clock. rstn resets the
-    first at once, and the enable at once ("both") or only while the side's clock is low
-    ("clock_low"). Flip-flops power up unknown (None), and inputs are taken as low at power-up
-    unless `initial` says otherwise.
+    for BYP. rstn and the side's clear reset both flip-flops at once, clock or no clock. The gate's
+    enable is the second flip-flop ("both"), or that flip-flop through a latch open while the
+    side's clock is low and cleared by the side's clear alone ("latch"), so that rstn reaches the
+    gate only in a low phase. Flip-flops power up unknown (None), and inputs are taken as low at
+    power-up unless `initial` says otherwise.
     """
 
-    def __init__(self, reset="clock_low", initial=None):
-        if reset not in ("both", "clock_low"):
-            raise BenchError(f"mux reset {reset!r} is neither 'both' nor 'clock_low'")
+    def __init__(self, reset="latch", initial=None):
+        if reset not in ("both", "latch"):
+            raise BenchError(f"mux reset {reset!r} is neither 'both' nor 'latch'")
         self.reset = reset
         self.q1 = {"pll": None, "byp": None}
+        self.q2 = {"pll": None, "byp": None}
         self.enable = {"pll": None, "byp": None}
         self.inputs = {"pll": 0, "byp": 0, "sel": 0, "clr_pll": 0, "clr_byp": 0, "rstn": 0}
         self._set(initial or {})
@@ -248,12 +259,12 @@ class GlitchFreeMux:
 
     def _clear(self):
         for side in ("pll", "byp"):
+            if self.inputs[f"clr_{side}"] or not self.inputs["rstn"]:
+                self.q1[side], self.q2[side] = 0, 0
+            if self.reset == "both" or not self.inputs[side]:
+                self.enable[side] = self.q2[side]
             if self.inputs[f"clr_{side}"]:
-                self.q1[side], self.enable[side] = 0, 0
-            if not self.inputs["rstn"]:
-                self.q1[side] = 0
-                if self.reset == "both" or not self.inputs[side]:
-                    self.enable[side] = 0
+                self.enable[side] = 0
 
     def _d(self, side):
         if side == "pll":
@@ -283,7 +294,7 @@ class GlitchFreeMux:
         sampled = {side: (self._d(side), self.q1[side]) for side in falling}
         self._set(changes)
         for side, (d, q1) in sampled.items():
-            self.q1[side], self.enable[side] = d, q1
+            self.q1[side], self.q2[side] = d, q1
         self._clear()
 
 
