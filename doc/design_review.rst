@@ -7,7 +7,8 @@ landed design and its loop bench waveforms at tt, added D1 to D6. The loop bench
 whole-loop transient to two runs (a settling run with a model of the ring and divider, fitted at
 that corner, and ten reference cycles of the whole transistor loop started in lock, as the
 specification allows for a loop of over 30 minutes a corner) was reviewed the same way and added
-E1 to E3. Each row below names the failing
+E1 to E3. A review of the logic, the model and the corner benches added F1 to F8. Each row
+below names the failing
 case, its severity, the fix taken into the design, and the test or run that covers it. "Open"
 says what is still missing, a part not built or a run not made, and the case then stands in
 ``signoff/pending``. Logic bench cases run the RTL in Icarus around the edge-by-edge model at the
@@ -186,9 +187,7 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - The README's CPU table, from the CI run of commit d7d40af (6208 s in all, 80 minutes of
        rows and 23 of faults). The loop bench runs as a settling run with the ring model and a
        lock run of ten cycles on transistors (E1 to E3), 45 to 55 CPU minutes a corner against 67
-       to 91. Open: the benches exceed their budgets at one corner (ring 11 to 12, model 36 to
-       40, loop 45 to 55, bypass 27 to 32 CPU minutes, clkout 2.4 to 2.9 minutes a sample), and
-       CI takes about 103 minutes.
+       to 91. The CPU work that followed is F4.
    * - D4
      - The flow would time FB at the reference rate, while FB reaches about 142 MHz at fast
        during band search and in the top band.
@@ -245,3 +244,102 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        measures every band, keeps band 0.
      - ``tests/test_model_blocks.py`` (converter deck of one band); the loop bench's params.json
        names the band in ``notes.converter_band``. Open for the model bench's bandwidth rows.
+   * - F1
+     - The ring hears each code line only while the line is between the code switch's threshold
+       and vdd, a window W of about 0.8 T_stage, so the loop gain along UP ripples 2.7 to 1
+       with the stage period in every band and corner. This one cause gives the missed
+       bandwidth rows, the settling tail and most of the model's disagreement.
+     - major
+     - Taken up as the next attempt at bandwidth_low, bandwidth_high and model_agreement once
+       the specification is built: a converter with W = 2 T_stage on a linear ramp.
+     - The converter bench prints ``window_ratio`` at every corner and crossing: 0.80 (tt), 0.86
+       (slow), 0.92 (fast), 1.38 (fast_hot_low), 0.92 (slow_fast_rc), schematic (runs
+       build/h_tstc/final_*). It gates nothing. Open: the converter's next attempt.
+   * - F2
+     - The chain bias vbt (about 1 pF of footer gates on its diode) is kicked by every pulse and
+       recovers over several ns, so the code may keep a memory of the last width beyond the
+       designed carry-over.
+     - major
+     - Measured first, with trains of one width and one pulse of another at the lock width and
+       near 2, 4 and 6 lines, at 50 and 75 MHz. vbt was 17.1 ns from 1 mV at tt, longer than the
+       13.3 ns period at 75 MHz, so its diode now runs at ten times the first mirror's current
+       (230 µA); vbt is back within 1 mV in 2.7 to 4.2 ns, and chain_ns stays at 7.95 to 8.36 ns.
+     - Converter bench ``memory_lines``, ``carry_over``, ``vbt_recovery_ns`` and
+       ``vbt_memory_mv`` at every corner and crossing (runs build/h_tstc/final_*, tested in
+       ``tests/test_tstc_meas.py``). Open: ``memory_lines`` is 0.22 to 0.31 line against 0.02,
+       because the hold's carry-over depends on the direction a line moves (0.02 of a line
+       pulled to ZERO, 0.11 of one restored to ONE, 0.2 to 0.3 of one caught mid-ramp), which
+       one carry-over can't describe (``converter_memory`` in ``signoff/pending``).
+   * - F3
+     - A mux reset that reached the mux 80 to 350 ps before a rising edge of the selected clock
+       cut the phase that starts there, because the enable flip-flop's reset lands inside the
+       high phase.
+     - major
+     - Each side's enable reaches its gate through a kit latch open only while that side's
+       clock is low, cleared by that side's clear alone; rstn resets both flip-flops. The clock
+       path is as drawn.
+     - ``make mux_sweep`` sweeps the reset over a whole period of each side at tt, slow and fast,
+       refined to 1 ps (run build/h_mux/sweep, 318 runs); both stopped-clock cases pass, and
+       ``tests/test_gfmux.py`` holds reset cases on both sides. Open: a window of 2 to 16 ps,
+       245 to 610 ps before a rising edge, still cuts the phase, because the reset clears q2 as
+       the latch closes (shortest 0.019 ns at slow). Outside it the shortest phase is 0.827 ns
+       (``logic_reset_runt``).
+   * - F4
+     - CI ran at 103 minutes of its 120 minute limit, with the layout, flow and bring-up still
+       to come.
+     - major
+     - Every ngspice run prints its CPU time and accepted time points. Decks start their bias
+       from the operating point, except the model bench's supply-ramp run, which prints
+       ``startup_ns``. The probe runs are gone (presets place the edges and the benches fail if
+       REF does not lead FB as intended). The settling run releases cal near 89 ns and halts
+       once LOCKED and its own verdict are in, capped at the slowest pull-in. The bypass run
+       starts 1.3 REF cycles before the stop from a monitor preset taken from the RTL sweep and
+       fails if it switches more than half a period from an RTL replay. Ring windows are sized
+       from their own expected period at 50 points a cycle. The gfmux deck is five decks run
+       side by side. Benches are listed longest first.
+     - The README's CPU table, from the clean-clone CI run of commit c289ec6: 2717 s against
+       6208 s before, 42 minutes of rows and 3 of faults. Open while CI runs past its 30 minute
+       aim (``bench_cpu``): the model bench takes 20 to 24 CPU minutes a corner against 15, the
+       ring bench 6.8 against 5 and clkout 1.5 to 2.6 a sample against 1.2.
+   * - F5
+     - The lock run's correction check fitted its end width from the same ten widths, so any
+       decaying sequence passed.
+     - minor
+     - The fitted end width must lie within 250 ps (half the phase step) of the settling run's
+       lock width, the share left after ten cycles must match the fitted decay within 20 ps, and
+       every cycle further than the bound from the settling run's width must move toward it. The
+       bound was set after the runs at slow and fast showed the two lock widths 149 to 197 ps
+       apart, where the review had expected 15 to 40 ps.
+     - ``meas/loop.py`` (``lock_run_check``) and its tests, with decays toward a width beyond the
+       bound on both sides, a stalled decay and a turn away, which fail. The loop bench prints
+       ``lock_offset_ps``: 86 (tt), -149 (slow) and 197 ps (fast), schematic (runs
+       build/h_loop/final_tt, after2_slow, final_fast).
+   * - F6
+     - Benches picked their band or window from tables keyed by corner names, so they could not
+       run at the crossings; the clkout band was accepted at ±5 %, wider than a band step; the
+       bandwidth rows' extreme bands were rebuilt from two codes.
+     - minor
+     - The ring bench predicts every window from two probe bands and the bank's capacitances
+       read from the netlist; the clkout bench searches its band on its own deck under its own
+       mismatch and fails beyond half a band step; the model bench measures, at every code, the
+       bands where bw_min_mhz and bw_max_mhz fall.
+     - Ring bench at the four crossings (run build/h_ring/ring_crossings) and the crossings'
+       figures in ``doc/crossings.rst``; ``bw_min_band_measured`` and ``bw_max_band_measured``
+       in the model bench's output. Open: after one pass the greatest bandwidth at tt and slow
+       can still fall on a rebuilt band.
+   * - F7
+     - The model ran SPICE: model/blocks.py and model/noise.py wrote and ran decks and imported
+       the benches.
+     - minor
+     - The block measurements are in ``benches/blocks.py`` and ``benches/noise.py``; ``model/``
+       keeps the loop, its parameters and the noise shaping. The segmented ring's netlist is
+       gone.
+     - ``tests/test_model_loop.py`` and ``tests/test_noise.py`` fail on an import of benches,
+       meas.spice or subprocess under ``model/``.
+   * - F8
+     - The synthesised logic draws 1.93 mW at typical against the plan's 0.5 mW, most of it
+       flip-flop clock power with BYP at 600 MHz and ring/4 clocking counters during lock.
+     - minor
+     - Taken up once the specification is built: a divided BYP for its monitor, and counters
+       that lock does not need stopped or gated, keeping every detection time.
+     - Open. The power row holds (4.11 mW at tt in the loop bench, run build/h_loop/final_tt).

@@ -904,6 +904,13 @@ fine band's gain, so the coarse bands' figures carry about that much uncertainty
 open after three recorded attempts. Meeting them needs a converter whose effect on the ring is
 smooth along UP at every corner within Eq. (1), which is a new design of the converter.
 
+The model bench's later changes were made for CPU time and to measure the extreme bands at
+every code, not as an attempt at these rows. In the CI run of commit c289ec6 they give 1.56 to
+4.34 MHz at tt, 1.29 to 5.35 MHz at slow and 0.44 to 4.51 MHz at fast (model): bandwidth_low is
+missed at fast (band 31, now measured at every code) and bandwidth_high at slow (band 26). The
+converter bench's window ratio, 0.80 to 0.92 of T_stage at the three corners, is the cause the
+next attempt takes up.
+
 duty
 ----
 
@@ -1079,6 +1086,14 @@ step's error, and the model's slower decay is not the windows' resolution. The r
 after three recorded attempts, with 37.8 % at fast, 38.1 % at tt on a converged ring table and
 39.2 % at slow (scratch run) as its best figures. The windows' step should be made fine enough
 for the table to converge, whatever the next attempt at this row is.
+
+The ring windows now run at 50 points a cycle or more (37.4 ps in band 18 at tt, within 0.15 % of
+a 9.3 ps run), and the loop bench's settling run starts from the operating point and ends once it
+has settled. Neither was an attempt at this row. In the CI run of commit c289ec6 the row gives
+20.3 % at tt, 115.6 % at slow and 16.0 % at fast (model and schematic). The slow figure follows a
+lock run that decays at 0.885 a cycle on transistors, against 0.70 to 0.84 before, with a converter
+whose chain bias changed; its cause is not traced. The best figures are now 20.3 % at tt, 39.2 % at
+slow (scratch run) and 16.0 % at fast.
 
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------
@@ -1305,3 +1320,86 @@ The ring's share of the estimate is shaped by the loop, and a slip that cuts the
 capacitance raises the loop bandwidth along with the noise. The header's noise grows with its
 drop, and the drop costs the slow corner its 500 MHz before the estimate passes 12 ps. The fault
 stays open.
+
+Circuit fault of the model bench
+--------------------------------
+
+The model bench's circuit fault is now a cal preset drawn wrong in the converter, and it is aimed
+at cold_start (at most 5 µs at tt, slow and fast). Lines 2 to 4 are pulled up by cal like lines 5
+to 8, so cal holds only line 1 at ZERO. The converter run of the patched schematic reads a cal code
+of 0.90 lines at tt instead of about 4. Band search then compares the ring with the target at a
+code next to the lo flag's threshold (0.68 lines at tt), and the loop pulls in from there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - lock_time_us
+     - Remark
+   * - Model bench on a patched copy, build/h_fault/cal_tt
+     - tt
+     - 5.046
+     - Missed. Two of the 16 cases of the sweep take over 5 µs, and every case ends in band 11. The
+       bench ran to its end in 830 s wall and 24.2 CPU minutes, of which ngspice took 24.0.
+   * - Model bench on a patched copy, build/h_fault/cal_fast
+     - fast
+     - inf
+     - Cal code 0.93 lines. Two cases take 5.02 µs, and one never raises LOCKED within 15 µs, so
+       the bench prints inf, which the sign-off reads as no value. The bench ran in 1587 s wall
+       and 23.0 CPU minutes, of which ngspice took 22.8.
+
+The clean design meets the row with 4.08, 4.11 and 3.71 µs at tt, slow and fast (model bench,
+runs build/model/tt, build/model/slow and build/model/fast). The tt miss is by 46 ns only. At
+fast the row has no finite figure, because a case that never locks is printed as inf. Slow was not
+run with the fault, and the fault has no [[fault]] entry in the sign-off configuration yet.
+
+Before the full runs we screened converter slips with the model and RTL closure alone, on the
+parameters of ``tests/cases/model_*.json`` with one value changed (runs build/h_fault/cs). The
+worst lock time over the sweep, in µs, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Changed value
+     - tt
+     - slow
+     - fast
+   * - none
+     - 4.08
+     - 4.10
+     - 4.36
+   * - cal code 0.8, 0.9, 1.0
+     - 5.05, 5.37, 5.37
+     - 4.77, 4.77, 4.79
+     - never locks in some cases
+   * - cal code 1.2 and 1.5
+     - 4.65 and 4.36
+     - 4.78 and 4.78
+     - never locks, and 5.01
+   * - cal code 2 and 7
+     - 4.40 and 4.87
+     - 4.77 and 4.76
+     - 4.05 and 3.32
+   * - hi threshold 5.5 and 4.6 (flag on line 6 or 5)
+     - 4.08 and 4.73
+     - 4.10 and 4.76
+     - 4.36 and 4.36
+   * - lo threshold 1.5 and 2.5 (flag on line 2 or 3)
+     - 4.08 and 4.08
+     - 4.10 and 4.10
+     - 4.36 and a crash of the closure
+
+A flag moved by a line or two is not caught, because the loop rarely settles near a rail. A
+cal code near 1 line is caught at tt and fast.
+
+We also tried to aim a ring slip at the jitter row by cutting the code loads, which lowers the
+loop bandwidth without moving the frequency plan much. The ring at slow, band 27, held at codes 0
+and 8 with its bias and loads, ran at 471.0 and 524.4 MHz on the clean schematic, a span of
+11.3 % (runs build/h_fault/span). With every code cap's gate at vss instead of vdd it ran at
+487.7 and 524.4 MHz (7.5 %). With the fixed part's code share typed as 0.00085 in the ring
+generator it ran at 522.4 and 538.0 MHz (3.0 %). From the clean estimate's parts, the bandwidth
+near 500 MHz must fall by about 2.7 times for the estimate to pass 12 ps. The band step at slow is
+3.6 %, so a span cut by more than about 3.2 times leaves gaps between bands. Scaling the clean
+bands by the measured ratios puts 500 MHz at the top of band 25 or in the gap above it, where the
+bench finds no lock code and stops. Neither slip was run in full.

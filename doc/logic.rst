@@ -44,16 +44,15 @@ pass the two flip-flops resets no domain rather than some of them. Those two fli
 reset and settle within two FB cycles of power-up. Without REF the REF domain stays in reset, so
 ``band``, ``cal`` and ``clr_pll`` hold their reset values.
 
-The mux's reset clears the first flip-flop of each side at once, and the enable only while that
-side's clock is low, so a reset that comes while BYP is on CLK lets the BYP phase it lands in
-finish. ``clr_pll`` and ``clr_byp`` still clear both flip-flops for a stopped clock. The logic
-bench's mux (``GlitchFreeMux`` in ``benches/logic/harness.py``, zero delay) reads which reset the
-netlist ``analog/gfmux.spice`` has and stops on any structure it does not know. In the cases of a
-reset during band search and during a switch the shortest CLK phase is 1.0 and 0.833 ns (run
-build/mux/logic2, RTL around the model at the plan's figures). The mux that cleared both
-flip-flops at once gave 63 and 84 ps there. The zero-delay mux does not show the window, 80 to
-350 ps before a rising edge by corner, in which the transistor mux can still cut a phase (see
-"Mux and output buffer" in the blocks).
+The mux's reset clears both flip-flops of each side at once. Each side's enable reaches its gate
+through a kit latch that is open only while that side's clock is low and is cleared by that
+side's clear alone, so a reset that comes while BYP is on CLK lets the BYP phase it lands in
+finish, and ``clr_pll`` and ``clr_byp`` still drop a side whose clock stopped high. The logic
+bench's mux (``GlitchFreeMux`` in ``benches/logic/harness.py``, zero delay) reads which
+structure the netlist ``analog/gfmux.spice`` has and stops on any structure it does not know.
+The zero-delay mux does not show the window, 2 to 16 ps wide and 245 to 610 ps before a rising
+edge by corner, in which the transistor mux can still cut a phase (see "Reset sweep" in the
+blocks). The logic bench gave 0 failures with this mux (run build/h_mux/logic).
 
 Crossings
 ---------
