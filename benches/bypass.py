@@ -457,18 +457,25 @@ def run_sweep(folder, band, ref_first, byp_hz, stop):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasError(f"{tool} is not on PATH")
-    (folder / "sweep.sv").write_text(sweep_testbench(band, ref_first, byp_hz, stop))
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "sweep.vvp", "-s", "sweep", "sweep.sv",
+    output = run_testbench(folder, "sweep", sweep_testbench(band, ref_first, byp_hz, stop), "compile.log",
+                           "sweep.log", "the RTL sweep", 1200)
+    return sweep_results(output, ref_first), sweep_states(output)
+
+
+def run_testbench(folder, top, text, compile_log, run_log, what, timeout_s):
+    """Compile and run one testbench module around the RTL in Icarus, returning what it printed."""
+    (folder / f"{top}.sv").write_text(text)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", f"{top}.vvp", "-s", top, f"{top}.sv",
                                str(COSIM), *sorted(str(path) for path in RTL.glob("*.sv"))],
                               cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    (folder / compile_log).write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
-        raise MeasError(f"the RTL sweep does not compile, log {folder / 'compile.log'}")
-    ran = subprocess.run(["vvp", "-n", "sweep.vvp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / "sweep.log").write_text(ran.stdout + ran.stderr)
+        raise MeasError(f"{what} does not compile, log {folder / compile_log}")
+    ran = subprocess.run(["vvp", "-n", f"{top}.vvp"], cwd=folder, capture_output=True, text=True, timeout=timeout_s)
+    (folder / run_log).write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise MeasError(f"the RTL sweep failed, log {folder / 'sweep.log'}")
-    return sweep_results(ran.stdout, ref_first), sweep_states(ran.stdout)
+        raise MeasError(f"{what} failed, log {folder / run_log}")
+    return ran.stdout
 
 
 CASE_LINE = re.compile(r"^case (\d+) (\d+) lost (\S+) sel (\S+) first (\S+)$")
@@ -662,18 +669,8 @@ def replay_result(text, last_ref):
 def run_replay(folder, band, cycles, edges_by_name, levels, byp_period, stop):
     folder.mkdir(parents=True, exist_ok=True)
     text, last_ref = replay_testbench(band, cycles, edges_by_name, levels, byp_period, stop)
-    (folder / "replay.sv").write_text(text)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "replay.vvp", "-s", "replay", "replay.sv",
-                               str(COSIM), *sorted(str(path) for path in RTL.glob("*.sv"))],
-                              cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "replay_compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise MeasError(f"the RTL replay does not compile, log {folder / 'replay_compile.log'}")
-    ran = subprocess.run(["vvp", "-n", "replay.vvp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "replay.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise MeasError(f"the RTL replay failed, log {folder / 'replay.log'}")
-    return replay_result(ran.stdout, last_ref)
+    output = run_testbench(folder, "replay", text, "replay_compile.log", "replay.log", "the RTL replay", 600)
+    return replay_result(output, last_ref)
 
 
 # MAIN

@@ -72,6 +72,21 @@ def _wait(process, timeout_s):
         pause = min(2 * pause, 0.5)
 
 
+def _finished(folder, name, log, code, cpu_s):
+    """The log of a run that has ended, once its CPU line is printed and its errors are checked."""
+    text = log.read_text(errors="replace")
+    points = sum(int(count) for count in ACCEPTED.findall(text))
+    RUNS.append((str(folder / name), cpu_s, points))
+    print(f"ngspice run {folder.name}/{name}: {cpu_s:.1f} CPU s, {points} accepted time points", flush=True)
+    if code != 0:
+        raise MeasError(f"{name}: ngspice exited with {code}, log {log}")
+    bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
+    if bad:
+        shown = "\n  ".join(bad[:8])
+        raise MeasError(f"{name}: ngspice reported errors, log {log}:\n  {shown}")
+    return text
+
+
 def run(deck_text, folder, name, timeout_s=1800):
     if not THREADS.search(deck_text):
         raise MeasError(f"{name}: the deck must carry 'set num_threads=1'")
@@ -97,17 +112,7 @@ def run(deck_text, folder, name, timeout_s=1800):
             process.wait()
             raise MeasError(f"{name}: ngspice timed out after {timeout_s} s, log {log}")
 
-    text = log.read_text(errors="replace")
-    points = sum(int(count) for count in ACCEPTED.findall(text))
-    RUNS.append((str(folder / name), cpu_s, points))
-    print(f"ngspice run {folder.name}/{name}: {cpu_s:.1f} CPU s, {points} accepted time points", flush=True)
-    if code != 0:
-        raise MeasError(f"{name}: ngspice exited with {code}, log {log}")
-    bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
-    if bad:
-        shown = "\n  ".join(bad[:8])
-        raise MeasError(f"{name}: ngspice reported errors, log {log}:\n  {shown}")
-    return text
+    return _finished(folder, name, log, code, cpu_s)
 
 
 # MEASURES
@@ -368,14 +373,4 @@ def run_in_pieces(deck_text, folder, name, tran, next_stop, records, first_stop,
 
     for marker in folder.glob(f"{name}.mark*"):
         marker.unlink()
-    text = log.read_text(errors="replace")
-    points = sum(int(count) for count in ACCEPTED.findall(text))
-    RUNS.append((str(folder / name), cpu_s, points))
-    print(f"ngspice run {folder.name}/{name}: {cpu_s:.1f} CPU s, {points} accepted time points", flush=True)
-    if code != 0:
-        raise MeasError(f"{name}: ngspice exited with {code}, log {log}")
-    bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
-    if bad:
-        shown = "\n  ".join(bad[:8])
-        raise MeasError(f"{name}: ngspice reported errors, log {log}:\n  {shown}")
-    return text
+    return _finished(folder, name, log, code, cpu_s)
