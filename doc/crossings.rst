@@ -62,10 +62,10 @@ Results
 -------
 
 Each bench was run once at each crossing on the schematic, with the runs named below. The
-figures of the bias, PFD and divider decks come from run build/lead/cross_small, the mux decks'
+figures of the bias, PFD and divider decks come from run build/cross/cross_small, the mux decks'
 from build/h_mux/cross (the full table is in the block notes, section on the mux), the ring
 bench's from build/h_ring/ring_crossings and the converter bench's from build/h_tstc/final_*.
-The clkout figures come from build/lead/cross_clkout, except slow_cold, whose figures come from
+The clkout figures come from build/cross/cross_clkout, except slow_cold, whose figures come from
 build/h_ring/clkout_slow_cold, a run with the band search on a smaller deck, without mismatch.
 
 .. list-table:: Crossings, schematic
@@ -167,7 +167,7 @@ Every row of ``crossings/crossings.toml`` is met at every crossing except on the
 * At fast_hot_low tau is 1.35 ns against T_stage 0.58 ns, so the paper's Eq. (1) is missed
   there (``converter_eq1_fast_hot_low``).
 * At fast_slow_rc the converter bench stops in its timing run: the last chain stage's node never
-  reaches 10 % after the pulse at 86.87 ns (run build/lead/cross_tstc). Its two memory runs
+  reaches 10 % after the pulse at 86.87 ns (run build/cross/cross_tstc). Its two memory runs
   finished, but the bench prints no figure once a run fails. The cause is not traced yet; this
   stands in ``signoff/pending`` as ``converter_fast_slow_rc``.
 * The slow_fast_rc converter run was made with signoff's variables set by hand and a header
