@@ -24,7 +24,8 @@ the fabric clock to the BYP pin when the reference stops.
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
 clone of commit c289ec6 on 2026-12-21 (schematic benches with junction areas and estimated wire
-loads, no extracted layout yet). `signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the
+loads, no extracted layout yet). The run of commit 513b259, whose circuits and benches are the
+same, gave every figure to the last digit. `signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the
 same figures for one bench at one corner. Limits are the specification's; a dash marks a figure
 that no row binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
 
@@ -125,21 +126,22 @@ parts run two or three of their own ngspice runs side by side.
 
 | Bench | Runs in CI | CPU a run | Budget | Notes |
 |---|---|---|---|---|
-| loop | 3 | 22.2 to 26.2 min | 25 | band for the corner and the band's block runs (6 to 9 min), then the settling run (0.56 to 0.64 µs, about 29 000 points) beside the lock run (10 cycles, about 12 000 points) |
-| model | 3 | 20.2 to 24.0 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds about 3 min at slow |
-| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 6.5 to 9.4 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop |
-| ring | 3, and 3 more for its fault | 6.8 to 6.9 min | 5 | two probe runs, then 62 windows in four runs by period |
-| clkout | 36 (12 samples at 3 corners) | 1.5 to 2.6 min | 1.2 | band search on its own deck, then 8 cycles of ring, mux and buffer |
+| loop | 3 | 20.0 to 24.7 min | 25 | band for the corner and the band's block runs (6 to 9 min), then the settling run (0.56 to 0.64 µs, about 29 000 points) beside the lock run (10 cycles, about 12 000 points) |
+| model | 3 | 18.5 to 21.9 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds about 3 min at slow |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 6.4 to 8.7 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop |
+| ring | 3, and 3 more for its fault | 6.1 to 6.2 min | 5 | two probe runs, then 62 windows in four runs by period |
+| clkout | 36 (12 samples at 3 corners) | 1.1 to 2.2 min | 1.2 | band search on its own deck, then 8 cycles of ring, mux and buffer |
 | logic | 1, and once more for its fault | 1 min | 2 | 31 cocotb cases and the reset test |
-| pytest | 1, beside sign-off | 6.7 min wall | 10 | five gfmux decks, two at a time |
+| pytest | 1, beside sign-off | 5.1 min wall | 10 | five gfmux decks, two at a time |
 
-The `.ci/run` on a clean clone of commit c289ec6 passed in 2717 s, about 45 minutes, on 8 cores:
-42 minutes of sign-off rows, then 3 minutes for the two planted faults, both caught (the ring
-fault by band_overlap, -108 to -118 % at the three corners; the logic fault by the logic bench),
-with pytest beside sign-off (492 passed in 6.7 minutes). The run before (commit d7d40af) took
-6208 s. During the first half of this run two crossing runs of the clkout and converter benches
-and a model bench shared the machine. The model, ring and clkout benches and the fast loop run
-are still over their budgets, so CI runs past its 30 minute aim.
+The CPU figures come from the `.ci/run` on a clean clone of commit 513b259, which
+passed in 2049 s, about 34 minutes, on 8 cores with nothing else running: 32 minutes of rows, then
+2 minutes for the two planted faults, both caught (the ring fault by band_overlap, -108 to -118 %
+at the three corners; the logic fault by the logic bench), with pytest beside sign-off (492
+passed in 5.1 minutes). The run of commit c289ec6 took 2717 s, with crossing runs sharing the
+machine for its first half, and the run before these changes (commit d7d40af) 6208 s. The model,
+ring and clkout benches, and one bypass run, are still over their budgets, so CI runs past its
+30 minute aim.
 
 ## Set-up and use
 
