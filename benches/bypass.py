@@ -36,6 +36,7 @@ EDGE = 60e-12           # source edges
 SEL_LOOP = 0            # analog/gfmux.spice takes the loop side with sel low
 STEP = "10p"
 MAX_STEP = "40p"        # 50 steps a ring cycle, as for frequency; edges are interpolated
+RELTOL = 2e-3
 SWEEP_STOPS = 8         # one whole block of the reference monitor's rate check
 SWEEP_BYP_STEPS = 24
 SWEEP_FB_OFFSETS = (-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9)  # around PW_GUESS, wider than the corners' lock points
@@ -274,6 +275,11 @@ Xlfb nfb fb vdrv 0 sg13g2_inv_1
 * logic's outputs low until the first digital event, so the operating point would otherwise be
 * found with the bias and ring off.
 .ic {preset}
+
+* In this deck the relative tolerance sets the step at the ring's edges, and trtol does not. At 2e-3
+* against the default 1e-3 the run takes a quarter fewer iterations, and no figure moved by a tenth
+* of its margin at tt or slow.
+.options reltol={RELTOL:g}
 
 .save {saved}
 .control

@@ -66,6 +66,13 @@ def cold_start(params_path, folder):
     return cold_start_us(str(params_path), str(folder))
 
 
+def cold_start_lines(result):
+    """The sweep's worst case and every case that failed a check or never locked, as log lines."""
+    lines = [f"cold start worst case: {result.get('case')}"]
+    lines += [f"cold start: {reason}" for reason in result.get("reasons", [])]
+    return lines
+
+
 def jitter(env, params, folder):
     from benches.noise import jitter as noise_jitter
     return noise_jitter(env, params, folder)
@@ -124,7 +131,7 @@ def main():
     try:
         result = cold_start(params_path, env.folder)
         figures["lock_time_us"] = float(result["lock_time_us"])
-        print(f"cold start worst case: {result.get('case', result)}")
+        print("\n".join(cold_start_lines(result)))
     except (ImportError, AttributeError) as error:
         missing.append(f"lock_time_us: the cold-start harness is not there ({error})")
     except Exception as error:

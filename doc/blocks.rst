@@ -725,36 +725,83 @@ These runs were made before the bench started BYP at 0.3 ns, and were not repeat
 clkout bench band search and time step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clkout bench finds its band for 500 MHz in every sample, at cal code (st1 to st4 at ZERO),
-on its own deck with the band lines stepped between windows, so that every device keeps its
-mismatch draw. One window in band 16, long enough for 0.6 to 1.6 times the
-typical speed, gives the ring's speed. The bank's shape at typical, scaled to that window,
-predicts the band nearest 500 MHz, and a second run measures that band and its two neighbours.
-The bench takes the measured band nearest 500 MHz and prints it with its frequency and its step
-toward 500 MHz. It fails when the three bands do not bracket 500 MHz, when the band lies more
-than half its step from 500 MHz, or when the output run in that band runs more than 0.8 % away
-from the search. That limit leaves room for the ring's supply, which still settles during the
-output run's duty window at slow_cold, and stays below half the least band step (1.85 %).
+The clkout bench runs as one ngspice session in pipe mode. The deck is read once, and a single
+transient carries the band search and the output part. The bench stops the transient, reads its
+record and steps the stimulus by ``alter`` before it resumes, so every device keeps its mismatch
+draw from the search to the output.
 
-With the band search, 8 duty cycles and the 30 ps step, and the mux with a latch in each side's
-enable path, the 12 samples at tt all took band 18 and gave a duty of 48.45 to 49.92 % and a
-shortest BYP phase of 0.8152 to 0.8311 ns (run build/h_ring/clkout2_tt, schematic). The output
-run ran within 0.03 % of the search in every sample, and at most 0.66 of half a band step from
-500 MHz. At slow only 4 samples were run: band 27, a duty of 52.51 to 53.69 % and a shortest
-phase of 0.8187 to 0.8296 ns, with the output run within 0.06 % of the search (run
-build/h_ring/clkout2_slow4). The fast corner and the rest of the slow samples were not run with
-this bench.
+The search holds the mux in reset with sel low and BYP at 0 V, so that only the ring and the
+divider switch. The ring starts in band 16 at cal code (st1 to st4 at ZERO). The transient stops at
+a series of times sized from band 16's typical period, for 1.6 down to 0.6 of typical speed, until
+the record holds two settled cycles after the ring's third crossing. That frequency and the bank's
+shape at typical predict the band nearest 500 MHz. The band lines then step to that band, and on to
+its neighbours toward 500 MHz, until two measured bands bracket it. Each window settles for half a
+cycle, or one and a half where the change switches in more than three bank units, and stops once two
+cycles are counted. The bench fails when four bands do not bracket 500 MHz, when the band lies more
+than half its step from 500 MHz, when a window holds fewer than 50 points a cycle, or when the
+output part runs more than 0.8 % away from the band's search window. That limit leaves room for the
+ring's supply, which still settles during the duty window at slow_cold, and stays below half the
+least band step (1.85 %).
 
-A sample now takes about 3 770 accepted time points, 1 670 of them in the search and 2 100 in the
-output run, against 3 300 for the earlier bench with its band from a table (runs
-build/h_ring/clkout2_tt and clkout_before_tt). It printed 2.2 to 2.8 CPU minutes a sample at tt
-on a machine loaded to about twice its cores, and 1.8 to 1.9 at slow under a lighter load, so the
-1.2 minutes planned for this bench are not reached. The search runs carry the CLK and BYP edges
-of the whole deck, which a search deck with the mux held in reset and BYP stopped would not.
-That was not tried.
+BYP starts and rstn is released with the second search window, so the mux takes the loop side
+while that window is measured. BYP's pulse runs at 0 V with its 600 MHz timing from the start, and
+the bench raises only its high level, because ngspice drops a pulse's breakpoints when its timing
+is altered during a run. Where the search ended in another band, the band lines return to the
+chosen band, which then settles for one and a half cycles, or two and a half after a carry. The
+duty window starts after the first whole loop cycle at CLK, so it leaves out the takeover and any
+BYP pulse that passes before the BYP enable drops. CLK first rose 5.0 to 6.4 ns after BYP started
+in the 36 samples. Then come 8 loop cycles, the sel edge, 9 ns for the switch and 6 BYP cycles.
+The transient runs at band 16's step for 1.6 times typical speed, 26.9 ps, finer than the 30 ps
+of the earlier output run.
 
-The output run counts the duty over 8 cycles instead of 12 and is stepped at 30 ps instead of
-20 ps. We compared both changes on the same mismatch sample (seed 1) and band, in scratch runs of
+.. list-table:: clkout bench, schematic, 12 mismatch samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Band
+     - Duty at CLK
+     - Shortest phase through the switch to BYP
+     - Time points a sample
+   * - tt
+     - build/h_clkout/final_tt_12
+     - 18
+     - 48.41 to 49.95 %
+     - 0.8179 to 0.8327 ns
+     - 2844 to 2880
+   * - slow
+     - build/h_clkout/final_slow_12
+     - 27, and 28 in one sample
+     - 52.06 to 53.80 %
+     - 0.8189 to 0.8304 ns
+     - 2916 to 3073
+   * - fast
+     - build/h_clkout/final_fast_12
+     - 9, and 10 in one sample
+     - 46.34 to 47.83 %
+     - 0.8242 to 0.8322 ns
+     - 2836 to 2961
+
+We ran the earlier bench on the same 36 samples (runs build/h_clkout/base_tt_12, base_slow_12 and
+base_fast_12, schematic). It gave the figures of the CI run of commit 513b259, and every sample
+took the same band in both benches. The duty moved by -0.041 to +0.035 % at tt, -0.027 to
++0.045 % at slow and -0.037 to +0.144 % at fast, and the shortest phase by -1.8 to +2.7 ps, -1.7 to
++1.0 ps and -2.0 to +0.6 ps. The largest duty moves are at fast, where the ring's period still
+drifts by about 0.5 % over its first 20 ns, and the duty window now starts 22 to 30 ns after the
+ring's enable instead of 10 ns. Band 28 in slow sample 5 lies at 0.99 of half its step from
+500 MHz, against 0.96 with the earlier bench. It is the nearest band, but the limit is taken on its
+own frequency, so a nearest band above 500 MHz can fail it by up to about 2 % of the limit.
+Without mismatch the bench also ran at slow_cold and fast_hot_low and found bands 25 and 21, with
+50.23 and 51.40 % duty and 0.8278 and 0.8319 ns (runs build/h_clkout/x_slow_cold and
+x_fast_hot_low, schematic).
+
+A sample takes 0.63 to 0.79 of the earlier bench's Newton iterations. Run side by side on the
+stock ngspice build, the samples with the most iterations took 0.242, 0.267 and 0.276 CPU minutes
+at tt, slow and fast against 0.382, 0.345 and 0.445 for the earlier bench (runs
+build/h_clkout/paired, schematic).
+
+The earlier output run counted the duty over 8 cycles instead of 12 and was stepped at 30 ps
+instead of 20 ps, and the present bench keeps the 8 cycles. We compared both changes on the same mismatch sample (seed 1) and band, in scratch runs of
 the output deck alone (schematic). Every figure moved by less than a tenth of its margin at the
 slow corner, where the last CI run (commit d7d40af) had the least: 0.11 % of duty against its
 53.90 %, and 1.3 ps of shortest phase against its 0.813 ns.
@@ -810,6 +857,61 @@ six BYP cycles after the switch. The select time moved with the duty window, and
 phases at CLK after the switch spread from 826.3 to 829.0 ps in the 12-cycle run and from 827.5
 to 828.5 ps in the 8-cycle run, so the shortest of them moves by that much with the cycles it
 samples.
+
+Bypass switch run tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bypass bench's switch run holds the logic's bridges, and in that deck the ring's edges are
+stepped finer than the 40 ps maximum. The relative tolerance sets that step, and trtol does not:
+the run at tt with BYP at 600 MHz gave 7038 accepted and 2532 rejected time points at trtol 1, 7 and
+21 alike, and 7032 and 2525 with tstep at 40 ps instead of 10 ps, while reltol 2e-3 gave 5447 and
+1567 (scratch runs of the deck of build/h_ring/byp_before_tt_600, in build/h_ring/step_scratch).
+With the bridges and the RTL taken out and the logic's outputs held at their lock levels, the same
+deck took 3635 time points. Which part of the bridges causes it was not traced.
+
+The switch run now uses reltol 2e-3 against ngspice's default 1e-3. We ran all six runs at both
+tolerances (runs build/h_ring/byp_before_* against byp_rel2_*, schematic). No figure moved by a
+tenth of its margin. 3e-3 was tried first and moved the shortest phase at tt with BYP at 600 MHz
+by -3.32 ps, more than a tenth of its 31.9 ps margin, so it was not taken (runs
+build/h_ring/byp_rel3_*).
+
+.. list-table:: Largest moves from reltol 1e-3 to 2e-3, schematic
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Least margin
+     - Move at tt
+     - Move at slow
+     - Move at fast
+   * - switch time, BYP 50 MHz (8 periods)
+     - 1.105 periods
+     - +0.0001 periods
+     - +0.0001 periods
+     - +0.0001 periods
+   * - switch time, BYP 600 MHz (8 periods)
+     - 3.866 periods
+     - +0.0002 periods
+     - +0.0002 periods
+     - +0.0001 periods
+   * - shortest phase, BYP 600 MHz (0.8 ns)
+     - 27.8 ps
+     - -0.07 ps
+     - -1.05 ps
+     - -0.39 ps
+   * - shortest phase, BYP 50 MHz (0.8 ns)
+     - 135.7 ps
+     - +0.92 ps
+     - +1.16 ps
+     - -0.14 ps
+   * - transistor switch less RTL replay (0.5 periods)
+     - 0.466 periods
+     - +0.0002 periods
+     - +0.0003 periods
+     - +0.0001 periods
+
+The switch runs take 22 to 25 % fewer Newton iterations (33 583 against 43 439 at fast with BYP
+at 50 MHz). Run side by side on the stock ngspice build, that run took 5.29 CPU minutes against
+6.25 (runs build/h_ring/final_byp_fast_50 and stock_byp_before_fast_50).
 
 Decoupling
 ----------
@@ -895,3 +997,78 @@ machine (run build/h_model/before_tt), with 20 points a cycle in its ring window
 
 The three runs share one netlist. The run before the change had the mux without its enable
 latches and the converter's earlier chain bias (vbt diode of 2 µm against 19.2 µm now).
+
+Model bench CPU time
+~~~~~~~~~~~~~~~~~~~~
+
+Sessions on this machine run a faster build of ngspice 45, and CI runs the stock one. The model
+bench at tt takes 2.97 CPU minutes with the session build (run build/h_model/base_tt) and 11.63
+with the stock one on an unloaded machine (run build/h_model/stock_tt), with every printed figure
+the same to the last digit. The same stock run took 14.61 CPU minutes while other benches shared
+the machine (run build/h_model/final_tt), and CI, with eight benches at once, gave 18.5 to 21.9.
+
+.. list-table:: Model bench by part, stock ngspice, unloaded, CPU seconds (runs build/h_model/stock_tt and stock_slow)
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - tt
+     - slow
+     - Time points at tt
+   * - Supply-ramp start-up
+     - 1
+     - 75.5
+     - 53.3
+     - 2233
+   * - Converter sweep
+     - 1
+     - 99.6
+     - 77.8
+     - 5973
+   * - PFD
+     - 1
+     - 7.4
+     - 7.0
+     - 1383
+   * - First ring windows (converter band at every code, top band at the coarse codes)
+     - 2
+     - 84.8
+     - 83.3
+     - 5421
+   * - Ring windows of every other band
+     - 7
+     - 291.4
+     - 276.1
+     - 17846
+   * - Extreme bands at every code
+     - 2
+     - 132.1
+     - 128.3
+     - 8496
+   * - Noise estimate
+     - 7
+     - not run
+     - 86.3
+     - not run
+   * - Whole bench
+     -
+     - 697.6
+     - 719.0
+     -
+
+The ring windows take 73 % of the bench at tt: 140 windows (136 at slow) of about 227 time points,
+where one settling and two counted cycles at 50 points a cycle need about 180. Each ring run also
+spends about 1.5 s reading the kit's model libraries and 4.5 s in gmin stepping. The bandwidth rows
+read the ring table to about one part in ten thousand, because the gain comes from frequencies
+0.1 line of code apart that differ by about 0.5 %: random changes of 1e-4 rms in the table move
+bw_min_mhz at tt between 1.47 and 1.59 MHz (ten draws on the parameters of run
+build/h_model/base_tt, model). No lever on the windows' grid or start was found that keeps the
+bandwidth figures within a tenth of their margin (see "Model bench over its CPU budget" in the
+design failures).
+
+The ring decks of the model bench, and the loop bench's block runs, which use the same decks, hold
+rstn high and never reset the mux, so gmin stepping chooses the state of its enable flip-flops. At
+tt the converter band's first run came up with the BYP side's enable high and every other run with
+it low. At slow every run had it high, and at fast every run low (runs build/h_model/base_tt,
+base_slow and base_fast). The mux's state moves the ring by up to about 5e-4, so the table at tt
+mixes two loads. This is open (``ring_windows_mux_state`` in ``signoff/pending``).

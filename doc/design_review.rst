@@ -269,7 +269,11 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        ``tests/test_tstc_meas.py``). Open: ``memory_lines`` is 0.22 to 0.31 line against 0.02,
        because the hold's carry-over depends on the direction a line moves (0.02 of a line
        pulled to ZERO, 0.11 of one restored to ONE, 0.2 to 0.3 of one caught mid-ramp), which
-       one carry-over can't describe (``converter_memory`` in ``signoff/pending``).
+       one carry-over can't describe. A reset-then-sample hold on a copy of the tree gave 0.019
+       to 0.071 line but removed the carry-over and adds a spur, and was not taken; the bench's
+       own scatter of 0.016 to 0.032 line rms must come down before 0.02 can be judged (design
+       failures, "converter_memory", three attempts; ``converter_memory`` in
+       ``signoff/pending``).
    * - F3
      - A mux reset that reached the mux 80 to 350 ps before a rising edge of the selected clock
        cut the phase that starts there, because the enable flip-flop's reset lands inside the

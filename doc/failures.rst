@@ -265,6 +265,23 @@ a cycle of its own fastest band, with one settle cycle and two counted cycles a 
 ring2_fast), against a budget of about 6 minutes a corner. Its figures agree with the first
 bench's within 0.1 MHz. Not fixed yet.
 
+The ring bench took 6.1 to 6.2 CPU minutes a corner in the CI run of commit 513b259. A bench that
+measured band 31 alone in its probe, fitted a model of the bank to nine anchor bands (band 31 at
+both codes, the five bands with one bit at 0 and band 0) and placed the other 56 cases on it with
+2 % and 2.5 % margin took 13 106 to 13 237 time points a corner against 15 058 to 15 207. Run side
+by side on the stock ngspice build it took 3.75 CPU minutes at tt against 4.05 (runs
+build/h_ring/pair_after_tt and pair_before_tt), 7.5 % less where the time points fell by 13 %,
+because Newton takes more iterations a point at the coarser average step. Its fitted bank was within 0.40 to 0.74 % of every measured
+period at the corners and within 1.01 % on the ring fault, which it still caught. At slow_cold,
+though, band 31 at all-ONE, the first window of an anchor run, read about 3 % fast while the ring's
+supply settled, and the bench gave a least overlap of 43.2 % and a step of 7.0 % between bands 30
+and 31 at all-ONE, against a least overlap of 58.4 % with the present bench (runs
+build/lead/ring_slow_cold and build/h_ring/ring_crossings, schematic). It has seven runs, each with
+a first window, against six, and saves about 0.4 CPU minutes a corner, so it was not taken. The
+windows alone need 419 ns of simulated time at tt, against 507 ns for the present bench, so little
+is left to take while each case keeps one settling and two counted cycles at 50 points. Not fixed
+yet.
+
 Ring bench crashed on a slow ring
 ---------------------------------
 
@@ -387,6 +404,28 @@ The model bench takes about 19 CPU minutes at tt (estimated from the decks' wall
 build/model/tt) and 24.5 CPU minutes at fast (run build/model/fast), against 8 planned. The
 converter sweep and the 91 ring windows are both needed for the bandwidth per band. Not fixed
 yet.
+
+The CI run of commit 513b259 gave 18.5 to 21.9 CPU minutes a corner against 15. With the stock
+ngspice build on an unloaded machine the bench takes 11.6 and 12.0 CPU minutes at tt and slow (runs
+build/h_model/stock_tt and stock_slow), of which the ring windows take 73 %. Every lever tried
+changes the ring windows' grid or starting point, and the bandwidth rows read the ring table to one
+part in ten thousand (see "Model bench CPU time" in the block notes). A tenth of their margin is
+0.056 MHz on bw_min_mhz and 0.066 MHz on bw_max_mhz at tt.
+
+- Every ring run after the first two started from the operating point of the converter band's
+  first run, given as ``.nodeset``. At slow every figure was the same within 1e-5 (run
+  build/h_model/e1_slow), but at tt bw_max_mhz went from 4.337 MHz (band 5) to 4.865 MHz
+  (band 13) and bw_min_mhz from 1.561 to 1.545 MHz (run build/h_model/e1_tt, model with
+  parameters from the schematic). The nodeset carried the mux's state from the first run into
+  every later run (see "Ring windows taken with the mux in an unknown state"). Reverted.
+- The later runs started from the top band's first run instead, whose mux state matched theirs.
+  The figures at tt were the same to the last digit, but gmin stepping still ran in every run, so
+  nothing was saved (run build/h_model/e2_tt). Reverted.
+- With the mux reset in every ring deck and the later runs started from the first run's operating
+  point, six of the nine later runs skipped gmin stepping (run build/h_model/e4_tt), about 30 s of
+  the stock bench's 700 s. Not kept, because the reset itself moves the bandwidth figures.
+
+No coarser time step was tried. Not fixed yet.
 
 Model loop could skip a ring edge
 ---------------------------------
@@ -529,6 +568,53 @@ and the search alone needs 60 to 100 ns, so the run was stopped after 10 CPU min
 now takes the band from a table per corner, made from band scans at mid code with its own loads,
 and fails if the measured frequency is more than 5 % from 500 MHz. The crossing corners are added
 to that table as their scans come in. This was a fault of the bench.
+
+clkout bench over its CPU budget
+--------------------------------
+
+The clkout bench took 1.1 to 2.2 CPU minutes a sample in the CI run of commit 513b259, against 1.2.
+It ran three ngspice runs on its own deck: a window in band 16, three windows in the predicted band
+and its neighbours, and the output run of 47.3 ns. It took 15 040 to 19 795 Newton iterations and
+3623 to 4076 time points a sample (runs build/h_clkout/base_tt_12, base_slow_12 and base_fast_12,
+schematic), and about 0.9 CPU s of each run went to reading the netlist and the kit's models.
+
+- The search decks held the mux in reset with BYP and sel at 0, and the duty window started 6 ns
+  after the ring's enable instead of 10 ns. At fast the 12 samples took 14 509 to 16 025
+  iterations (run build/h_clkout/k1_fast_12).
+- The three transients ran in one ngspice session in pipe mode, so the deck was read once: 14 517
+  to 15 491 iterations at fast (run build/h_clkout/s1_fast_12).
+- The search became one transient that the bench stops and resumes, with windows that end once two
+  settled cycles are counted: 12 655 to 13 238 iterations at fast (run build/h_clkout/r2_fast_12).
+- The output part continued the search transient, with BYP started by an alter of its pulse's
+  timing: 10 778 to 11 848 iterations at fast (run build/h_clkout/r3_fast_12). ngspice dropped the
+  altered pulse's breakpoints, and BYP's phases at the pin spread from 818.7 to 847.9 ps against
+  821.8 to 844.9 ps before. This was a fault of the bench. BYP now runs at 0 V with its own timing
+  from the start, and only its high level is altered.
+
+The bench as it stands (see "clkout bench band search and time step" in the block notes) takes
+11 424 to 13 014 iterations and 2836 to 3073 time points a sample, 0.63 to 0.79 of the earlier
+bench's iterations (runs build/h_clkout/final_tt_12, final_slow_12 and final_fast_12). Run side by
+side on the same samples, the earlier bench took 0.382, 0.345 and 0.445 CPU minutes for the samples
+with the most iterations at tt, slow and fast, and this one 0.242, 0.267 and 0.276 (runs
+build/h_clkout/paired). The rest of its time goes to the output part, 8 loop cycles, the switch and
+6 BYP cycles with every device switching, which was not shortened. The CI figure is in the README's
+CPU table.
+
+Ring windows taken with the mux in an unknown state
+---------------------------------------------------
+
+Not fixed yet. The ring decks of the model bench and of the loop bench's block runs hold rstn high
+and never reset the mux, so gmin stepping chooses the state of its enable flip-flops. At tt the
+converter band's first run came up with the BYP side's enable high and every other run with it low;
+at slow every run had it high, and at fast every run low (runs build/h_model/base_tt, base_slow and
+base_fast). With the mux reset in every ring deck, every run starts from one state, and the
+bandwidth figures moved from 1.561 to 4.337 MHz to 1.639 to 4.744 MHz at tt, from 1.295 to
+5.349 MHz to 1.388 to 5.347 MHz at slow and from 0.445 to 4.506 MHz to 0.445 to 4.501 MHz at fast;
+lock_time_us moved by less than 0.0001 µs, and jitter_ps from 5.729 to 5.674 ps at slow (runs
+build/h_model/e3_tt, e3_slow and e3_fast, model with parameters from the schematic). Reset holds
+both enables low, which is not the mux's state in lock either, so it was not taken. The windows
+should be taken with the mux as it runs in lock, the loop side enabled, which the decks do not do
+yet.
 
 clkout bench settling check at slow_cold
 ----------------------------------------
@@ -722,7 +808,8 @@ share of the old code that survives depends on the step's direction and on which
 (tt, both rates). vbt moves by at most 0.12 mV from a train's first pulse to its last, so the
 chain bias is not the cause. The memory is above the 0.02 line that the Laupel architecture
 (Blocks) allows the converter. Meeting it needs a hold that keeps the same share of every line,
-or a loop model that carries the share by direction and by line.
+or a loop model that carries the share by direction and by line. The attempts are under
+"converter_memory".
 
 Converter chain too slow at slow_cold
 -------------------------------------
@@ -1095,6 +1182,107 @@ lock run that decays at 0.885 a cycle on transistors, against 0.70 to 0.84 befor
 whose chain bias changed; its cause is not traced. The best figures are now 20.3 % at tt, 39.2 % at
 slow (scratch run) and 16.0 % at fast.
 
+converter_memory
+----------------
+
+The converter's code kept up to 0.26 line (tt), 0.31 line (slow) and 0.26 line (fast) of the
+previous UP width beyond the single carry-over, against the 0.02 line that the Laupel architecture
+(Blocks) allows (runs build/h_tstc/final_tt, final_slow and final_fast, schematic).
+
+Attempt 1
+~~~~~~~~~
+
+The chain bias was stiffened (see "Chain bias kept a memory of the last pulse"). It removed the
+bias's share and showed that the rest is the hold's (see "Boundary line keeps more than the
+carry-over").
+
+Attempt 2
+~~~~~~~~~
+
+A code line (about 45 fF with its code switches, its wire and the hold capacitors) meets its slow
+inverter's output va (Cb about 150 fF) in every strobe. A line caught mid-ramp has only the starved
+footer on va, so it keeps about C_st / (C_st + Cb), near 0.23, of its old voltage. The clamp and
+the slow inverter's pull-up remove most of it from a ZERO or ONE line within the 0.28 ns strobe,
+which is why the share depends on the direction of the step. We estimated the options first:
+
+- A strobe open for the whole UP pulse leaves no share, but the ring would run with about half of
+  its code for 4 ns of every reference period at the lock width, far beyond the spur limit. Not
+  built.
+- A source follower between va and the pass gate shifts the line by its V_GS (0.4 to 0.5 V), so
+  the code would no longer reach the rails. Not built.
+- A larger Cb with the footer current raised in step keeps tau, but the share falls only as
+  C_st / Cb, and 13 times the capacitance would be needed. Not built.
+- Reset then sample: every line is pulled to ONE just before the strobe, so it always meets va from
+  vdd and the share no longer depends on the old code.
+
+We built the reset on a copy of the tree: an 8 µm PMOS on every line, driven for about 0.15 ns by
+a three-input NAND of upb, UP through two inverters and uds, with the strobe opening once the
+reset is over. To fit both before d0 falls, T_DLY went from 0.62 to 0.73 ns at tt (DLY inverters at
+l = 0.52 µm) and T_FED from 0.43 to 0.62 ns (four l = 0.2 µm inverters). A first build with two
+l = 0.4 µm inverters in T_FED swallowed the PFD's 150 ps pulse at slow, so three shortest pulses
+from mid code left 3.29 lines instead of taking the code to ONE. The converter bench was run by
+hand with the ring as its load (runs build/h_memory/a2b_tt, a2b_slow and a2b_fast in that copy,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - memory_lines at 50, 75 MHz (as built)
+     - 0.035, 0.066 (0.263, 0.259)
+     - 0.024, 0.019 (0.311, 0.290)
+     - 0.071, 0.040 (0.258, 0.220)
+   * - Carry-over (as built)
+     - 0.004 (0.138)
+     - 0.005 (0.132)
+     - -0.008 (0.141)
+   * - chain_ns (as built)
+     - 8.48 (8.36)
+     - 8.13 (7.95)
+     - 8.18 (8.10)
+   * - Gain near mid code
+     - 1.005 lines/ns
+     - 1.092 lines/ns
+     - 1.002 lines/ns
+   * - Power at 4.2 ns, 50 and 75 MHz
+     - 0.457, 0.533 mW
+     - 0.473, 0.543 mW
+     - 0.491, 0.578 mW
+   * - Held ZERO line
+     - 66 mV
+     - 56 mV
+     - 116 mV
+
+Eq. (1) and Eq. (2) of the pulse-width controlled PLL paper held at all three corners. The reset
+costs 0.04 to 0.06 mW and 5 % of the gain near mid code at tt, removes the designed carry-over,
+and delays the ring by 10 to 20 ps in every reference period at the lock width (tt, 75 MHz), which
+as a periodic phase step at 470 MHz gives an estimated reference spur of -46 to -40 dBc. Missed at
+every corner. With no step at all, the third pulse of a settled train differs from the second by
+0.032 line rms at tt, 0.016 at slow and 0.020 at fast, so the worst of sixteen cases reads 0.04 to
+0.07 line even if the hold kept nothing. We take this scatter to come from the ring, which in the
+bench is not locked to the pulses; no run has isolated it.
+
+Attempt 3
+~~~~~~~~~
+
+A faster reset edge (UP's inverters at 4/2 µm, 8 µm pull-ups on the reset line) widened the strobe
+at fast and brought the held ZERO line there from 116 to 69 mV (runs build/h_memory/a3_tt, a3_slow
+and a3_fast in the same copy, schematic). memory_lines got worse: 0.096 and 0.044 at tt, 0.068 and
+0.077 at slow, 0.045 and 0.038 at fast (50 and 75 MHz). The first pulse after a step to fewer
+ZERO lines read 0.055 line high on average at tt and 0.075 at slow, and a 12 µm reset device raised
+it further. A line that has just gone from ZERO to ONE holds about 20 mV less than one that has
+been ONE for a while (tt), which points at the ring's code switch rather than the hold. Missed.
+
+Neither attempt was taken into the design: neither meets 0.02 line, and the reset removes the
+carry-over that the loop and its model are built on, raises the held ZERO lines and adds a spur
+that the loop bench has not measured. The best figure is 0.024 line at slow, 0.066 at tt and 0.071
+at fast (attempt 2). memory_lines can't show 0.02 line while the bench's own scatter is near
+0.03 line rms, so its memory runs need a ring held at one phase against the pulses, or many more
+pulses a train, before the next attempt. The row stays open after three recorded attempts.
+
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------
 
@@ -1243,6 +1431,13 @@ scratch run with BYP taken off the logic's input bridge gave 7036 and 2549 (run
 build/h_bypass/step/nobyp_tt600), so the logic's BYP events do not set it either. What does set it
 was not looked into further. Not fixed yet.
 
+In the CI run of commit 513b259 the run over its 8 CPU minutes was fast with BYP at 50 MHz
+(8.7), the longest switch run (8402 time points and 43 439 Newton iterations, against 6022 to 7712
+points in the other five, runs build/h_ring/byp_before_*). The relative tolerance turned out to set
+its step, and the switch run now uses reltol 2e-3 (see "Bypass switch run tolerance" in the block
+notes). Run side by side on the stock ngspice build, that run took 5.29 CPU minutes against 6.25
+(runs build/h_ring/final_byp_fast_50 and stock_byp_before_fast_50), 15 % less.
+
 Divider count lost at the ring's start
 --------------------------------------
 
@@ -1261,7 +1456,9 @@ Logic stopped without failing the run
 When the co-simulated logic stops on ``$fatal`` (the wrapper's preset 3 given too few values),
 ngspice prints the line to its log and runs on with the logic's outputs held, and its measures
 still come out (``tests/test_cosim_smoke.py``). The bypass bench now fails a run whose log has a
-FATAL or ERROR line of the logic. This was a fault of the bench.
+FATAL or ERROR line of the logic. This was a fault of the bench. The loop bench's runs, which
+co-simulate the same logic, had no such check; every ngspice run of the project now fails on a
+FATAL line in its log (``meas/spice.py``, tested in ``tests/test_cosim_smoke.py``).
 
 Circuit fault of the jitter row
 -------------------------------

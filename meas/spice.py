@@ -23,6 +23,7 @@ ERROR_PATTERNS = [
     re.compile(r"no such file or directory", re.IGNORECASE),
     re.compile(r"interrupted due to error", re.IGNORECASE),
     re.compile(r"failed!"),
+    re.compile(r"^\s*FATAL:"),          # co-simulated logic stopped; ngspice runs on with its outputs held
 ]
 
 FAILED_MEASURE = [
@@ -72,7 +73,7 @@ def _wait(process, timeout_s):
         pause = min(2 * pause, 0.5)
 
 
-def _finished(folder, name, log, code, cpu_s):
+def finished_log(folder, name, log, code, cpu_s):
     """The log of a run that has ended, once its CPU line is printed and its errors are checked."""
     text = log.read_text(errors="replace")
     points = sum(int(count) for count in ACCEPTED.findall(text))
@@ -112,7 +113,7 @@ def run(deck_text, folder, name, timeout_s=1800):
             process.wait()
             raise MeasError(f"{name}: ngspice timed out after {timeout_s} s, log {log}")
 
-    return _finished(folder, name, log, code, cpu_s)
+    return finished_log(folder, name, log, code, cpu_s)
 
 
 # MEASURES
@@ -373,4 +374,4 @@ def run_in_pieces(deck_text, folder, name, tran, next_stop, records, first_stop,
 
     for marker in folder.glob(f"{name}.mark*"):
         marker.unlink()
-    return _finished(folder, name, log, code, cpu_s)
+    return finished_log(folder, name, log, code, cpu_s)

@@ -435,6 +435,7 @@ def test_deck_presets_lock_and_drives_clocks_through_kit_buffers():
     assert "Rgrid vsup vdd 1" in text
     assert "set num_threads=1" in text
     assert "tran 10p 3.00000e-07 0 40p" in text
+    assert re.findall(r"^\.options .*$", text, re.MULTILINE) == [".options reltol=0.002"]
     # The divider at a known count, FB low, and no supply ramp
     assert levels["xcore.xdiv.q1"] == levels["xcore.xdiv.q2"] == levels["d4"] == "1.14"
     assert levels["xcore.xdiv.q3"] == levels["fb"] == "0"

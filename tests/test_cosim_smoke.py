@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from meas import MeasError
 from meas.spice import measures, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,21 +100,11 @@ def test_monitor_preset_takes_the_given_state(tmp_path):
 
 
 def test_monitor_preset_without_its_state_fails(tmp_path):
-    # ngspice runs on after the logic's $fatal, so the bench reads the log for it. The bench puts
-    # benches/ first on the path, where benches/model.py would hide the model package.
-    saved = list(sys.path)
-    sys.path.insert(0, str(ROOT / "benches"))
-    try:
-        from bypass import logic_errors
-    finally:
-        sys.path[:] = saved
-
-    smoke(tmp_path, "monitor", band=21, release_ns=0.0, plusargs=monitor_state()[1:])
-    log = (tmp_path / "smoke_monitor.log").read_text()
-    errors = logic_errors(log)
-    assert len(errors) == 1 and errors[0].startswith("FATAL: ") and errors[0].endswith("preset 3 needs +ref_count")
+    # ngspice runs on after the logic's $fatal, so the run is failed from its log
+    with pytest.raises(MeasError, match="FATAL: .*preset 3 needs \\+ref_count"):
+        smoke(tmp_path, "monitor", band=21, release_ns=0.0, plusargs=monitor_state()[1:])
+    # the whole state runs clean
     smoke(tmp_path / "whole", "monitor", band=21, release_ns=0.0, plusargs=monitor_state())
-    assert logic_errors((tmp_path / "whole" / "smoke_monitor.log").read_text()) == []
 
 
 def test_port_lists_match_the_wrapper():

@@ -58,7 +58,8 @@ def test_run_raises_on_failed_measure_with_old_value(tmp_path):
 
 
 @pytest.mark.parametrize("line, shown", [("alter r9 1k", "Error: no such device"),
-                                         ("print v(nowhere)", "nowhere is not available")])
+                                         ("print v(nowhere)", "nowhere is not available"),
+                                         ("echo FATAL: logic stopped", "FATAL: logic stopped")])
 def test_run_raises_on_error_line(tmp_path, line, shown):
     with pytest.raises(MeasError, match=shown):
         run(rc_deck("tran 1n 1u\n" + line), tmp_path, "rc")

@@ -74,3 +74,16 @@ def test_bandwidth_extremes_name_the_steepest_and_flattest_band(steep, flat):
     rows = band_bandwidths(params)
     assert min(rows, key=lambda row: row["bw_min_mhz"])["band"] == flat
     assert max(rows, key=lambda row: row["bw_max_mhz"])["band"] == steep
+
+
+def test_cold_start_log_names_the_case_that_never_locked():
+    result = {"lock_time_us": float("inf"), "case": "ring phase 3.5, REF phase 2/8", "pass": False,
+              "reasons": ["ring phase 3.5, REF phase 2/8: LOCKED never rose within 15 us"]}
+    lines = bench.cold_start_lines(result)
+    assert lines[0] == "cold start worst case: ring phase 3.5, REF phase 2/8"
+    assert "cold start: ring phase 3.5, REF phase 2/8: LOCKED never rose within 15 us" in lines
+
+
+def test_cold_start_log_of_a_clean_sweep_is_one_line():
+    result = {"lock_time_us": 4.07, "case": "ring phase 3.5, REF phase 2/8", "pass": True, "reasons": []}
+    assert bench.cold_start_lines(result) == ["cold start worst case: ring phase 3.5, REF phase 2/8"]
