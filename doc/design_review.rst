@@ -301,10 +301,11 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        fails if it switches more than half a period from an RTL replay. Ring windows are sized
        from their own expected period at 50 points a cycle. The gfmux deck is five decks run
        side by side. Benches are listed longest first.
-     - The README's CPU table, from the clean-clone CI run of commit 513b259: 2049 s against
-       6208 s before, 32 minutes of rows and 2 of faults. Open while CI runs past its 30 minute
-       aim (``bench_cpu``): the model bench takes 18.5 to 21.9 CPU minutes a corner against 15,
-       the ring bench 6.1 against 5 and clkout 1.1 to 2.2 a sample against 1.2.
+     - The README's CPU table, from the clean-clone CI run of commit 3ee2d2a: 1497 s against
+       6208 s before, 22.5 minutes of rows and 2.2 of faults, within the 30 minute aim. The clkout
+       bench runs as one ngspice session a sample, and the bypass switch run at reltol 2e-3 after
+       a recorded comparison. Open: the model bench takes 15.1 and 15.7 CPU minutes at tt and slow
+       against 15 (``model_bench_cpu``).
    * - F5
      - The lock run's correction check fitted its end width from the same ten widths, so any
        decaying sequence passed.

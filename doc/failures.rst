@@ -279,8 +279,9 @@ and 31 at all-ONE, against a least overlap of 58.4 % with the present bench (run
 build/lead/ring_slow_cold and build/h_ring/ring_crossings, schematic). It has seven runs, each with
 a first window, against six, and saves about 0.4 CPU minutes a corner, so it was not taken. The
 windows alone need 419 ns of simulated time at tt, against 507 ns for the present bench, so little
-is left to take while each case keeps one settling and two counted cycles at 50 points. Not fixed
-yet.
+is left to take while each case keeps one settling and two counted cycles at 50 points. In the CI
+run of commit 3ee2d2a, on a machine with less load, the present bench took 4.6 to 4.8 CPU minutes a
+corner, within its 5.
 
 Ring bench crashed on a slow ring
 ---------------------------------
@@ -425,7 +426,8 @@ part in ten thousand (see "Model bench CPU time" in the block notes). A tenth of
   point, six of the nine later runs skipped gmin stepping (run build/h_model/e4_tt), about 30 s of
   the stock bench's 700 s. Not kept, because the reset itself moves the bandwidth figures.
 
-No coarser time step was tried. Not fixed yet.
+No coarser time step was tried. In the CI run of commit 3ee2d2a the bench took 15.1, 15.7 and 13.3
+CPU minutes at tt, slow and fast. Not fixed yet.
 
 Model loop could skip a ring edge
 ---------------------------------
@@ -597,8 +599,8 @@ bench's iterations (runs build/h_clkout/final_tt_12, final_slow_12 and final_fas
 side on the same samples, the earlier bench took 0.382, 0.345 and 0.445 CPU minutes for the samples
 with the most iterations at tt, slow and fast, and this one 0.242, 0.267 and 0.276 (runs
 build/h_clkout/paired). The rest of its time goes to the output part, 8 loop cycles, the switch and
-6 BYP cycles with every device switching, which was not shortened. The CI figure is in the README's
-CPU table.
+6 BYP cycles with every device switching, which was not shortened. In the CI run of commit
+3ee2d2a it took 0.84 to 1.11 CPU minutes a sample, within its 1.2.
 
 Ring windows taken with the mux in an unknown state
 ---------------------------------------------------
@@ -1436,7 +1438,8 @@ In the CI run of commit 513b259 the run over its 8 CPU minutes was fast with BYP
 points in the other five, runs build/h_ring/byp_before_*). The relative tolerance turned out to set
 its step, and the switch run now uses reltol 2e-3 (see "Bypass switch run tolerance" in the block
 notes). Run side by side on the stock ngspice build, that run took 5.29 CPU minutes against 6.25
-(runs build/h_ring/final_byp_fast_50 and stock_byp_before_fast_50), 15 % less.
+(runs build/h_ring/final_byp_fast_50 and stock_byp_before_fast_50), 15 % less. In the CI run of
+commit 3ee2d2a the six runs took 4.7 to 5.3 CPU minutes, within their 8.
 
 Divider count lost at the ring's start
 --------------------------------------

@@ -23,9 +23,11 @@ the fabric clock to the BYP pin when the reference stops.
 ## Results
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
-clone of commit c289ec6 on 2026-12-21 (schematic benches with junction areas and estimated wire
-loads, no extracted layout yet). The run of commit 513b259, whose circuits and benches are the
-same, gave every figure to the last digit. `signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the
+clone of commit 3ee2d2a on 2026-12-21 with the stock ngspice build (schematic benches with
+junction areas and estimated wire loads, no extracted layout yet). The loop, model and ring
+figures are the same to the last digit as in the runs of commits c289ec6 and 513b259; the clkout
+and bypass benches changed since and moved their figures by at most 0.16 % of duty and 1.2 ps.
+`signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the
 same figures for one bench at one corner. Limits are the specification's; a dash marks a figure
 that no row binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
 
@@ -50,10 +52,10 @@ that no row binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
 | Highest frequency of band 31 (MHz) | at least 600 | 848 | 615 | 1111 | ring | schematic |
 | Least overlap of adjacent bands (%) | at least 25 | 59.9 | 60.6 | 59.6 | ring | schematic |
 | Greatest band step in the bands a corner uses (%) | - | 3.95 | 4.41 | 3.23 | ring | schematic |
-| Loss of reference to BYP at CLK, BYP 50 / 600 MHz (periods) | at most 8 | 6.89 / 4.12 | 6.89 / 4.13 | 6.88 / 4.12 | bypass | schematic and RTL |
-| Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.980 / 0.832 | 0.953 / 0.828 | 0.936 / 0.832 | bypass | schematic and RTL |
-| Duty cycle at CLK, 12 mismatch samples (%) | 45 to 55 | 48.45 to 49.92 | 52.02 to 53.81 | 46.19 to 47.79 | clkout | schematic |
-| Shortest CLK phase, BYP at 600 MHz, 12 mismatch samples (ns) | at least 0.8 | 0.815 to 0.831 | 0.819 to 0.830 | 0.824 to 0.832 | clkout | schematic |
+| Loss of reference to BYP at CLK, BYP 50 / 600 MHz (periods) | at most 8 | 6.89 / 4.12 | 6.90 / 4.13 | 6.88 / 4.12 | bypass | schematic and RTL |
+| Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.981 / 0.832 | 0.955 / 0.827 | 0.936 / 0.832 | bypass | schematic and RTL |
+| Duty cycle at CLK, 12 mismatch samples (%) | 45 to 55 | 48.41 to 49.95 | 52.06 to 53.80 | 46.34 to 47.83 | clkout | schematic |
+| Shortest CLK phase, BYP at 600 MHz, 12 mismatch samples (ns) | at least 0.8 | 0.818 to 0.833 | 0.819 to 0.830 | 0.824 to 0.832 | clkout | schematic |
 | Failed checks of the logic bench and reset test | 0 | 0 | | | logic | RTL and model |
 
 The model figures come from the edge-by-edge loop in `model/`, whose converter c(PW), carry-over,
@@ -107,14 +109,20 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
   at fast, against 20 %. Three attempts are recorded.
 - The converter keeps 0.22 to 0.31 line of the previous width beyond one carry-over, against
   0.02. The chain bias no longer carries it (vbt now recovers in 2.7 to 4.2 ns); the rest is the
-  hold's share, which depends on the direction a line moves.
+  hold's share, which depends on the direction a line moves. A reset-then-sample hold, tried on a
+  copy, gave 0.019 to 0.071 line but removes the carry-over and adds a spur, so it was not taken.
+  Three attempts are recorded.
+- The ring decks of the model bench and of the loop bench's block runs leave the mux's state to
+  the operating point, and at tt one band is measured in another state than the rest.
 - A mux reset in a window 2 to 16 ps wide, 245 to 610 ps before a rising edge of the selected
   clock, still cuts that phase (run of `make mux_sweep`); outside it the shortest phase is
   0.827 ns.
 - At the crossings the converter stops working at slow_cold (the chain needs about 13.8 ns) and
   its bench stops at fast_slow_rc; every other block meets its rows there (`doc/crossings.rst`).
-- The converter-model fault is not in CI: its candidate takes cold start to 5.05 µs at tt, and the
-  model bench, which it reruns at three corners, is still over its CPU budget.
+- The converter-model fault is not in CI: its candidate misses cold start by only 46 ns at tt,
+  the model screen at slow gives 4.77 µs (within the limit), and its three model bench reruns after every row would add about 14
+  minutes to CI.
+- The model bench takes 15.1 and 15.7 CPU minutes at tt and slow against its 15.
 - The logic's OpenROAD flow, the converter's layout, the bring-up code and the datasheet are not
   built yet.
 
@@ -126,22 +134,22 @@ parts run two or three of their own ngspice runs side by side.
 
 | Bench | Runs in CI | CPU a run | Budget | Notes |
 |---|---|---|---|---|
-| loop | 3 | 20.0 to 24.7 min | 25 | band for the corner and the band's block runs (6 to 9 min), then the settling run (0.56 to 0.64 µs, about 29 000 points) beside the lock run (10 cycles, about 12 000 points) |
-| model | 3 | 18.5 to 21.9 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds about 3 min at slow |
-| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 6.4 to 8.7 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop |
-| ring | 3, and 3 more for its fault | 6.1 to 6.2 min | 5 | two probe runs, then 62 windows in four runs by period |
-| clkout | 36 (12 samples at 3 corners) | 1.1 to 2.2 min | 1.2 | band search on its own deck, then 8 cycles of ring, mux and buffer |
+| loop | 3 | 15.2 to 18.1 min | 25 | band for the corner and the band's block runs, then the settling run (0.56 to 0.64 µs) beside the lock run (10 cycles) |
+| model | 3 | 13.3 to 15.7 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds 2.2 min at slow |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 4.7 to 5.3 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
+| ring | 3, and 3 more for its fault | 4.6 to 4.8 min | 5 | two probe runs, then 62 windows in four runs by period |
+| clkout | 36 (12 samples at 3 corners) | 0.84 to 1.11 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
 | logic | 1, and once more for its fault | 1 min | 2 | 31 cocotb cases and the reset test |
-| pytest | 1, beside sign-off | 5.1 min wall | 10 | five gfmux decks, two at a time |
+| pytest | 1, beside sign-off | 3.4 min wall | 10 | five gfmux decks, two at a time |
 
-The CPU figures come from the `.ci/run` on a clean clone of commit 513b259, which
-passed in 2049 s, about 34 minutes, on 8 cores with nothing else running: 32 minutes of rows, then
-2 minutes for the two planted faults, both caught (the ring fault by band_overlap, -108 to -118 %
-at the three corners; the logic fault by the logic bench), with pytest beside sign-off (492
-passed in 5.1 minutes). The run of commit c289ec6 took 2717 s, with crossing runs sharing the
-machine for its first half, and the run before these changes (commit d7d40af) 6208 s. The model,
-ring and clkout benches, and one bypass run, are still over their budgets, so CI runs past its
-30 minute aim.
+The CPU figures come from the `.ci/run` on a clean clone of commit 3ee2d2a, which passed in
+1497 s, about 25 minutes, on 8 cores: 22.5 minutes of rows, then 2.2 minutes for the two planted
+faults, both caught (the ring fault by band_overlap, the logic fault by the logic bench), with
+pytest beside sign-off (514 passed in 3.4 minutes). The model bench is over its budget at tt
+(15.1 min) and slow (15.7 min). CPU time here depends on the load: the run of commit 513b259,
+with the same loop, model and ring benches, gave 20.0 to 24.7, 18.5 to 21.9 and 6.1 to 6.2 CPU
+minutes for them in 2049 s. Sessions on this machine may run a faster ngspice build; CPU budgets
+are judged on the stock build that CI runs (`FARM_NGSPICE=0`).
 
 ## Set-up and use
 
