@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 import os
 import resource
-import select
-import shutil
-import signal
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +15,7 @@ from meas import MeasError  # noqa: E402
 from meas.duty import duty_pct, shortest_phase  # noqa: E402
 from meas.edges import crossings, period_and_frequency  # noqa: E402
 from meas.ring import band_periods, bank_units, window_rate  # noqa: E402
-from meas.spice import ERROR_PATTERNS, RUNS, THREADS, finished_log, read_wrdata  # noqa: E402
+from meas.spice import RUNS, Session, read_wrdata  # noqa: E402
 
 F_TARGET = 500e6
 F_BYP = 600e6
@@ -167,124 +162,6 @@ def mux_sources(env, start):
 
 def select_source(env, at):
     return f"alter @vsel[pwl] = {_vector([0, 0, at, 0, at + EDGE, env.vdd])}"
-
-
-# NGSPICE SESSION
-
-class Session:
-    """One ngspice in pipe mode: the deck is read once, and every transient of the bench runs on it."""
-
-    def __init__(self, folder, name, deck_text, timeout_s=1800):
-        if not THREADS.search(deck_text):
-            raise MeasError(f"{name}: the deck must carry 'set num_threads=1'")
-        executable = shutil.which("ngspice")
-        if executable is None:
-            raise MeasError("ngspice is not on PATH")
-        self.folder, self.name = Path(folder), name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / f"{name}.sp").write_text(deck_text)
-        self.log_path = self.folder / f"{name}.log"
-        self.log = open(self.log_path, "wb")
-        self.deadline = time.monotonic() + timeout_s
-        self.pending = b""
-        self.steps = 0
-        self.closed = False
-        self.process = subprocess.Popen([executable, "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, error, trace):
-        if kind is None:
-            self.close()
-        else:
-            self._kill()
-
-    def _kill(self):
-        if self.process.poll() is None:
-            os.killpg(self.process.pid, signal.SIGKILL)
-        self.process.wait()
-        self.log.close()
-        self.closed = True
-
-    def _read(self, until):
-        """Output up to the line until, or to the end of the output when until is None."""
-        out = self.process.stdout.fileno()
-        text = b""
-        while True:
-            if until is not None:
-                lines = self.pending.split(b"\n")
-                for index, line in enumerate(lines[:-1]):
-                    if line.strip() == until:
-                        done = b"\n".join(lines[:index + 1]) + b"\n"
-                        self.pending = self.pending[len(done):]
-                        return (text + done).decode(errors="replace")
-            left = self.deadline - time.monotonic()
-            if left <= 0:
-                self._kill()
-                raise MeasError(f"{self.name}: ngspice timed out, log {self.log_path}")
-            ready, _, _ = select.select([out], [], [], min(left, 1.0))
-            if not ready:
-                continue
-            chunk = os.read(out, 1 << 16)
-            if not chunk:
-                text += self.pending
-                self.pending = b""
-                if until is not None:
-                    self.log.flush()
-                    raise MeasError(f"{self.name}: ngspice ended before its step was done, log {self.log_path}")
-                return text.decode(errors="replace")
-            self.log.write(chunk)
-            if until is None:
-                text += chunk
-            else:
-                self.pending += chunk
-
-    def send(self, commands):
-        """Run the commands and return ngspice's output for them, failing on any error line."""
-        self.steps += 1
-        mark = f"clkout_step_{self.steps}_done"
-        try:
-            self.process.stdin.write(("\n".join(commands + [f"echo {mark}"]) + "\n").encode())
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise MeasError(f"{self.name}: ngspice is no longer running, log {self.log_path}") from None
-        text = self._read(mark.encode())
-        self.log.flush()
-        bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
-        if bad:
-            raise MeasError(f"{self.name}: ngspice reported errors, log {self.log_path}:\n  " + "\n  ".join(bad[:8]))
-        return text
-
-    def advance(self, commands, stop, name, vectors=("v(rout)",)):
-        """Run the transient in commands on to stop, and read its record so far."""
-        record = self.folder / f"{name}.txt"
-        record.unlink(missing_ok=True)
-        self.send(["delete all", f"stop when time > {stop:.6g}"] + commands
-                  + [f"wrdata {name}.txt {' '.join(vectors)}"])
-        t, waves = read_wrdata(record, list(vectors))
-        if t[-1] < stop * 0.999:
-            raise MeasError(f"{name}: the record stops at {t[-1]:.4g} s, before {stop:.4g} s")
-        print(f"ngspice {self.name} to {stop * 1e9:.2f} ns: {len(t)} time points", flush=True)
-        return t, waves
-
-    def close(self):
-        """End ngspice, count its CPU time and accepted time points, and return its whole log."""
-        if self.closed:
-            return self.log_path.read_text(errors="replace")
-        try:
-            self.process.stdin.write(b"rusage all\nquit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        self._read(None)
-        self.log.close()
-        self.closed = True
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        return finished_log(self.folder, self.name, self.log_path, self.process.returncode,
-                         usage.ru_utime + usage.ru_stime)
 
 
 # BAND SEARCH

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import select
 import shutil
 import signal
 import subprocess
@@ -81,11 +82,15 @@ def finished_log(folder, name, log, code, cpu_s):
     print(f"ngspice run {folder.name}/{name}: {cpu_s:.1f} CPU s, {points} accepted time points", flush=True)
     if code != 0:
         raise MeasError(f"{name}: ngspice exited with {code}, log {log}")
+    check_errors(text, name, log)
+    return text
+
+
+def check_errors(text, name, log):
     bad = [line.strip() for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
     if bad:
         shown = "\n  ".join(bad[:8])
         raise MeasError(f"{name}: ngspice reported errors, log {log}:\n  {shown}")
-    return text
 
 
 def run(deck_text, folder, name, timeout_s=1800):
@@ -375,3 +380,119 @@ def run_in_pieces(deck_text, folder, name, tran, next_stop, records, first_stop,
     for marker in folder.glob(f"{name}.mark*"):
         marker.unlink()
     return finished_log(folder, name, log, code, cpu_s)
+
+
+# SESSION
+
+class Session:
+    """One ngspice in pipe mode: the deck is read once, and every transient of the bench runs on it."""
+
+    def __init__(self, folder, name, deck_text, timeout_s=1800):
+        if not THREADS.search(deck_text):
+            raise MeasError(f"{name}: the deck must carry 'set num_threads=1'")
+        executable = shutil.which("ngspice")
+        if executable is None:
+            raise MeasError("ngspice is not on PATH")
+        self.folder, self.name = Path(folder), name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(deck_text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "wb")
+        self.deadline = time.monotonic() + timeout_s
+        self.pending = b""
+        self.steps = 0
+        self.closed = False
+        self.process = subprocess.Popen([executable, "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        else:
+            self._kill()
+
+    def _kill(self):
+        if self.process.poll() is None:
+            os.killpg(self.process.pid, signal.SIGKILL)
+        self.process.wait()
+        self.log.close()
+        self.closed = True
+
+    def _read(self, until):
+        """Output up to the line until, or to the end of the output when until is None."""
+        out = self.process.stdout.fileno()
+        text = b""
+        while True:
+            if until is not None:
+                lines = self.pending.split(b"\n")
+                for index, line in enumerate(lines[:-1]):
+                    if line.strip() == until:
+                        done = b"\n".join(lines[:index + 1]) + b"\n"
+                        self.pending = self.pending[len(done):]
+                        return (text + done).decode(errors="replace")
+            left = self.deadline - time.monotonic()
+            if left <= 0:
+                self._kill()
+                raise MeasError(f"{self.name}: ngspice timed out, log {self.log_path}")
+            ready, _, _ = select.select([out], [], [], min(left, 1.0))
+            if not ready:
+                continue
+            chunk = os.read(out, 1 << 16)
+            if not chunk:
+                text += self.pending
+                self.pending = b""
+                if until is not None:
+                    self.log.flush()
+                    raise MeasError(f"{self.name}: ngspice ended before its step was done, log {self.log_path}")
+                return text.decode(errors="replace")
+            self.log.write(chunk)
+            if until is None:
+                text += chunk
+            else:
+                self.pending += chunk
+
+    def send(self, commands):
+        """Run the commands and return ngspice's output for them, failing on any error line."""
+        self.steps += 1
+        mark = f"{self.name}_step_{self.steps}_done"
+        try:
+            self.process.stdin.write(("\n".join(commands + [f"echo {mark}"]) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise MeasError(f"{self.name}: ngspice is no longer running, log {self.log_path}") from None
+        text = self._read(mark.encode())
+        self.log.flush()
+        check_errors(text, self.name, self.log_path)
+        return text
+
+    def advance(self, commands, stop, name, vectors=("v(rout)",)):
+        """Run the transient in commands on to stop, and read its record so far."""
+        record = self.folder / f"{name}.txt"
+        record.unlink(missing_ok=True)
+        self.send(["delete all", f"stop when time > {stop:.6g}"] + commands
+                  + [f"wrdata {name}.txt {' '.join(vectors)}"])
+        t, waves = read_wrdata(record, list(vectors))
+        if t[-1] < stop * 0.999:
+            raise MeasError(f"{name}: the record stops at {t[-1]:.4g} s, before {stop:.4g} s")
+        print(f"ngspice {self.name} to {stop * 1e9:.2f} ns: {len(t)} time points", flush=True)
+        return t, waves
+
+    def close(self):
+        """End ngspice, count its CPU time and accepted time points, and return its whole log."""
+        if self.closed:
+            return self.log_path.read_text(errors="replace")
+        try:
+            self.process.stdin.write(b"rusage all\nquit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self._read(None)
+        self.log.close()
+        self.closed = True
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        return finished_log(self.folder, self.name, self.log_path, self.process.returncode,
+                            usage.ru_utime + usage.ru_stime)

@@ -320,7 +320,7 @@ set wr_vecnames
 
 
 def test_session_stops_resumes_and_counts(tmp_path, capsys):
-    with bench.Session(tmp_path, "rc", RC, timeout_s=60) as session:
+    with spice.Session(tmp_path, "rc", RC, timeout_s=60) as session:
         t, waves = session.advance(["tran 1n 2u 0 1n"], 111e-9, "rc", ("v(out)",))
         # one time constant after the step, 1 - 1/e
         assert waves["v(out)"][-1] == pytest.approx(1 - np.exp(-1), abs=0.02)
@@ -338,26 +338,26 @@ def test_session_stops_resumes_and_counts(tmp_path, capsys):
 
 def test_session_fails_on_an_error_line(tmp_path):
     with pytest.raises(MeasError, match="no such device"):
-        with bench.Session(tmp_path, "rc", RC, timeout_s=60) as session:
+        with spice.Session(tmp_path, "rc", RC, timeout_s=60) as session:
             session.send(["alter r9 1k"])
 
 
 def test_session_fails_when_ngspice_ends_early(tmp_path):
     with pytest.raises(MeasError, match="ended"):
-        with bench.Session(tmp_path, "rc", RC, timeout_s=60) as session:
+        with spice.Session(tmp_path, "rc", RC, timeout_s=60) as session:
             session.send(["quit"])
 
 
 def test_session_times_out(tmp_path):
     with pytest.raises(MeasError, match="timed out"):
-        with bench.Session(tmp_path, "rc", RC, timeout_s=1) as session:
+        with spice.Session(tmp_path, "rc", RC, timeout_s=1) as session:
             session.send(["tran 1p 10m 0 1p"])
     assert session.process.poll() is not None
 
 
 def test_session_refuses_deck_without_single_thread(tmp_path):
     with pytest.raises(MeasError, match="num_threads"):
-        bench.Session(tmp_path, "rc", RC.replace("set num_threads=1", ""))
+        spice.Session(tmp_path, "rc", RC.replace("set num_threads=1", ""))
 
 
 def test_outside_signoff_the_bench_fails(tmp_path):
