@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/laupel.toml
@@ -8,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup loop ring tables plots test unit signoff crossings pending clean
+.PHONY: setup layout loop ring tables plots test unit signoff crossings pending clean
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,19 +19,24 @@ $(VPY): requirements.txt
 
 setup: $(VPY)
 
+# The drawn converter, from its script; the GDS is never committed
+layout: setup
+	$(VPY) layout/tstc.py
+
 # Whole transistor loop at one corner
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-ring: setup
+ring: setup layout
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
 tables: setup
 	$(VPY) sizing/tables.py
 
 # Plots for the docs, from runs kept in build/sim_tt and build/sim_ring_*
-plots: setup
+plots: setup layout
 	$(VPY) -m pip install --quiet matplotlib==3.11.2
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/tstc.gds doc/plots/tstc_layout.png
 	signoff sim $(CONFIG) loop --corner tt --out build/sim_tt
 	for corner in tt slow fast; do signoff sim $(CONFIG) ring --corner $$corner --out build/sim_ring_$$corner; done
 	signoff sim $(CONFIG) model --corner slow --out build/sim_model_slow
@@ -42,12 +48,13 @@ plots: setup
 unit: setup
 	$(VPY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff lock
+	signoff run signoff/tstc.toml
 	signoff run $(CONFIG)
 
 # Crossings of the specification's ranges, outside CI; figures go in doc/crossings.rst
-crossings: setup
+crossings: setup layout
 	signoff run crossings/crossings.toml
 
 # Mux reset moved over a whole period of the selected clock, outside CI; figures go in doc/blocks.rst
@@ -59,15 +66,19 @@ pending:
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending
 
-# What CI runs. pytest runs beside sign-off, because its gfmux deck alone takes minutes.
-test: setup
+# What CI runs. pytest and the converter's own sign-off run beside the loop's, because the gfmux
+# deck alone takes minutes.
+test: setup layout
 	signoff lock
 	mkdir -p build
 	$(VPY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/tstc.toml > build/signoff_tstc.log 2>&1 & converter=$$!; \
 	signoff run $(CONFIG); verdict=$$?; \
+	wait $$converter; drawn=$$?; \
 	wait $$tests; passed=$$?; \
+	cat build/signoff_tstc.log; \
 	cat build/pytest.log; \
-	test $$verdict -eq 0 && test $$passed -eq 0
+	test $$verdict -eq 0 && test $$drawn -eq 0 && test $$passed -eq 0
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -2,9 +2,11 @@
 """Converter bench: c(PW), timing, recovery, shortest pulse, cal and hold figures of tstc."""
 
 import argparse
+import copy
 import csv
 import json
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import blocks  # noqa: E402
 from benches.common import STDCELLS, Environment, check_temperature, report  # noqa: E402
 from meas import MeasError  # noqa: E402
 from meas.edges import crossings  # noqa: E402
@@ -26,7 +29,8 @@ CORNERS = {
     "fast": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
 }
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-RING_BAND = 16
+RING_BAND = 16  # by hand; under signoff, the band the loop's band search picks at the corner
+F_TARGET = 500e6  # the loop's: its band is the one whose cal code lies nearest
 
 EDGE = 50e-12
 SETTLE = 3  # extra shortest pulses that bring the cal code to all ONE before the sweep
@@ -56,9 +60,18 @@ def header(args):
             f".temp {temp}\n.param vdd={vdd}\n")
 
 
+def missing_cells(netlist_path, cells):
+    """Schematics of the cells that the netlist under test lacks: the converter's own configuration
+    holds tstc alone, so its loads come from their schematics."""
+    text = netlist_path.read_text().lower()
+    return [ROOT / "analog" / f"{cell}.spice" for cell in cells
+            if not re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE)]
+
+
 def netlist(args):
     if args.env is not None:
-        return f".include {args.env.netlist}\n"
+        loads = missing_cells(args.env.netlist, ("bias", "ring"))
+        return f".include {args.env.netlist}\n" + "".join(f".include {path}\n" for path in loads)
     files = [args.tstc, ROOT / "analog" / "bias.spice"]
     if args.load == "ring":
         files.append(ROOT / "analog" / "ring.spice")
@@ -89,7 +102,7 @@ def level_points(changes, vdd, first):
 def loads(args, vdd):
     if args.load == "ring":
         # the ring at a fixed band, running, with the estimated wire of each code line
-        bands = "".join(f"Vband{bit} band{bit} vss {vdd if (RING_BAND >> bit) & 1 else 0}\n" for bit in range(5))
+        bands = "".join(f"Vband{bit} band{bit} vss {vdd if (args.band >> bit) & 1 else 0}\n" for bit in range(5))
         wires = "".join(f"Cw_st{k} st{k} vss 8f\n" for k in range(1, 9))
         # en rises after the operating point, because a ring held at its balance point starts late
         enable = f"Ven en_src vss pwl(0 0 0.5n 0 0.6n {vdd})\nXen en en_src vdd vss sg13g2_buf_1\n"
@@ -472,6 +485,17 @@ wrdata {name}.dat i(Vd)
     return threshold_voltage(gate, data["i(Vd)"], 100e-9 * 1.208 / 0.13)
 
 
+def loop_band(args):
+    """The band that the loop bench's band search picks at this corner."""
+    combined = args.folder / "band_netlist.spice"
+    paths = [args.env.netlist] + missing_cells(args.env.netlist, ("ring", "bias", "div8", "gfmux"))
+    combined.write_text("".join(path.read_text() + "\n" for path in paths))
+    env = copy.copy(args.env)
+    env.netlist = combined
+    band, _, _ = blocks.band_for(env, F_TARGET)
+    return band
+
+
 # MAIN
 
 def main():
@@ -485,6 +509,7 @@ def main():
     parser.add_argument("--skip-sweep", action="store_true")
     parser.add_argument("--sweep", action="store_true", help="run the c(PW) sweep under signoff too")
     parser.add_argument("--jobs", type=int, choices=[1, 2], default=2, help="ngspice runs at once")
+    parser.add_argument("--timing-only", action="store_true", help="the timing run alone, for the chain time")
     args = parser.parse_args()
 
     # Under signoff the converter is loaded by the ring and its wires, and the sweep (the model
@@ -505,11 +530,14 @@ def main():
         init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         (args.folder / ".spiceinit").write_text(init.read_text())
     vdd = args.vdd
+    args.band = loop_band(args) if args.env is not None else RING_BAND
+    print(f"band = {args.band}")
 
     # longest runs first, two ngspice at a time
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         swept = None if args.skip_sweep else pool.submit(sweep, args, vdd)
-        memories = {label: pool.submit(memory_run, args, label) for label in MEMORY_RATES}
+        rates = [] if args.timing_only else MEMORY_RATES
+        memories = {label: pool.submit(memory_run, args, label) for label in rates}
         threshold = pool.submit(threshold_run, args)
         timed = pool.submit(timing, args, vdd)
         t, w, marks, pulses = timed.result()
@@ -524,6 +552,11 @@ def main():
     figures = {key: value for key, value in f.items() if key not in lists}
     figures["eq1_met"] = int(eq1)
     figures["eq2_timing_met"] = int(eq2)
+
+    if args.timing_only:
+        report(figures)
+        report_cpu()
+        return 0
 
     # memory beyond the carry-over, worst case over both rates
     for label, result in memory.items():

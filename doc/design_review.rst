@@ -7,7 +7,8 @@ landed design and its loop bench waveforms at tt, added D1 to D6. The loop bench
 whole-loop transient to two runs (a settling run with a model of the ring and divider, fitted at
 that corner, and ten reference cycles of the whole transistor loop started in lock, as the
 specification allows for a loop of over 30 minutes a corner) was reviewed the same way and added
-E1 to E3. A review of the logic, the model and the corner benches added F1 to F8. Each row
+E1 to E3. A review of the logic, the model and the corner benches added F1 to F8, and a review
+of the drawn converter on its extraction added G1 to G6. Each row
 below names the failing
 case, its severity, the fix taken into the design, and the test or run that covers it. "Open"
 says what is still missing, a part not built or a run not made, and the case then stands in
@@ -348,3 +349,53 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - Taken up once the specification is built: a divided BYP for its monitor, and counters
        that lock does not need stopped or gated, keeping every detection time.
      - Open. The power row holds (4.11 mW at tt in the loop bench, run build/h_loop/final_tt).
+   * - G1
+     - Line 7 ran 32 µm to the hi flag beside s and calb, and line 1 17 µm to the lo flag between
+       sd and sb. A held ONE on line 7 sat 84 mV below line 6 at tt, and a held ZERO on line 1 at
+       122 mV against 77 mV on its neighbours (extracted, run build/h_tstc/iter/ext3_tt).
+     - major
+     - The lo and hi flags sit beside the holds of lines 1 and 7.
+     - Extraction: the code lines carry 7.8 to 9.2 fF of wire, lines 1 and 7 the most
+       (``signoff extract``, build/h_tstc/tstc_extracted_v6.spice).
+   * - G2
+     - The channel tracks were packed from the left, so any change of a device reordered every
+       neighbour after it, and DRC and LVS pass whatever the coupling is. Every code line lay
+       between sd and sb (3.6 to 8.9 fF to the strobe), link 1's ramp node had 18 % more wire
+       than the others, and va 1 and 5 coupled 7.2 and 7.6 fF into vbt.
+     - major
+     - Each strip's tracks follow a fixed order: code lines beside cal and calb between vss
+       shields with the strobe further off, every ramp va between vss shields, and one track for
+       every tap and every ramp node n.
+     - ``tests/test_layout_tstc.py`` (every code line on one track with no strobe or ramp beside
+       it, every va between shields, one track for the taps and the n nodes). Extraction: 1.1 to
+       1.3 fF from each line to the strobe, at most 0.44 fF from va to vbt, n 3.95 to 4.06 fF.
+   * - G3
+     - sd coupled 26.8 fF into calb and s 14.5 fF into cal, so a strobe edge could pull calb
+       about 0.4 V toward the cal pull-ups of lines 5 to 8.
+     - minor
+     - The fixed track order puts a vss shield between cal, calb and the strobe.
+     - Extraction: sd to calb 0.25 fF, s to cal 0.1 fF.
+   * - G4
+     - The supply rails were single 1 µm Metal1 lines of 184 µm, fed at the ends through two
+       vias a level: an estimated 33 mV of vdd droop at mid-rail at tt and 58 mV at fast from
+       the converter's 3.1 and 5.3 mA peaks (a resistor estimate from the kit's sheet and via
+       resistances, not a simulation).
+     - minor
+     - Every rail is doubled on Metal2 and Metal3 with vias each micrometre, and the vdd straps
+       take four vias a crossing.
+     - Open: the extraction is of capacitance only, so no run shows the droop.
+   * - G5
+     - Splitting the wide devices into fingers of at most 4 µm changed the chain bias's mirror
+       ratios, and tau rose from 1.51 to 2.08 ns at tt, past 2 T_stage.
+     - major
+     - The layout draws the schematic's own finger count, and the schematic carries the fingers
+       the layout needs (XNG five 3.9 µm fingers, XPD and XPM 3 µm fingers).
+     - Converter bench, extracted, at tt, slow and fast (runs build/h_tstc/v9t_tt, v9t_slow,
+       v9t_fast): tau 1.47 to 1.55 ns, 1.68 to 1.87 T_stage, so Eq. (1) holds.
+   * - G6
+     - The drawn ramp node n of each link carried 4 to 5 fF of wire on about 16 fF, and a stage
+       took 1.32 ns against 0.97 ns on the schematic, so the chain time passed 10 ns.
+     - major
+     - XCN went from 1/1 µm to 0.6/1 µm.
+     - Converter bench, extracted (runs build/h_tstc/v9t_tt, v9t_slow, v9t_fast): T_stage 0.83 to
+       0.87 ns, chain time 7.31 to 8.15 ns. Row chain_time in signoff/tstc.toml.

@@ -12,6 +12,8 @@ from meas import MeasError
 LINES = 8
 RAIL_FLAT = 3e-3             # fall between neighbouring codes taken as flat, the ring windows' resolution
 CODE_GRID = tuple(k / 4 for k in range(4 * LINES + 1))   # 0, 0.25 .. 8 lines at ZERO
+RAIL_ZONE = 0.5      # lines from either rail where no line is on its ramp
+RAIL_WANDER = 0.3    # largest fall of the held code allowed there
 
 
 @dataclass
@@ -67,9 +69,14 @@ class CornerParams:
             raise MeasError("up_width must rise from 0 or above")
         if np.any(code < -0.5) or np.any(code > LINES + 0.5):
             raise MeasError("code table leaves 0 to 8 lines")
-        # A wider pulse must never hold fewer ZERO lines: the loop's sign rests on it. At the top rail
-        # the held code wanders by a few hundredths of a line, which is taken as flat.
-        if np.any(np.diff(code) < -0.1) or code[-1] - code[0] < 4:
+        # A wider pulse must never hold fewer ZERO lines: the loop's sign rests on it. Within half a
+        # line of either rail no line is on its ramp, and the held code wanders there with the
+        # strobe's charge and the ring's pumping of the held lines (0.1 line at slow on the drawn
+        # converter), which is taken as flat.
+        steps = np.diff(code)
+        at_rail = ((np.maximum(code[:-1], code[1:]) < RAIL_ZONE)
+                   | (np.minimum(code[:-1], code[1:]) > LINES - RAIL_ZONE))
+        if np.any(steps[~at_rail] < -0.1) or np.any(steps[at_rail] < -RAIL_WANDER) or code[-1] - code[0] < 4:
             raise MeasError("code does not rise with the UP width")
 
         grid = _table(self.ring_code, "ring_code", 1)

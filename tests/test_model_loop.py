@@ -117,6 +117,27 @@ def test_swapped_converter_sign_is_refused():
         CornerParams(**{**params.__dict__, "code": list(reversed(params.code))})
 
 
+def dipped(params, index, depth):
+    code = list(params.code)
+    code[index] = code[index - 1] - depth
+    return CornerParams(**{**params.__dict__, "code": code})
+
+
+def test_code_may_wander_at_the_rails_but_not_between():
+    params = linear_params()
+    middle = int(np.argmin(abs(np.asarray(params.code) - 4.0)))
+    # settled codes at the bottom rail of the drawn converter at slow: -0.11, then -0.21
+    code = list(params.code)
+    code[0], code[1] = -0.11, -0.21
+    CornerParams(**{**params.__dict__, "code": code})
+    with pytest.raises(MeasError):
+        dipped(params, middle, 0.15)
+    with pytest.raises(MeasError):
+        code = list(params.code)
+        code[0], code[1] = -0.11, -0.45
+        CornerParams(**{**params.__dict__, "code": code})
+
+
 def test_json_round_trip(tmp_path):
     params = plan_params()
     path = tmp_path / "p.json"
