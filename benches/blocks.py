@@ -797,9 +797,11 @@ def measure(env, folder=None, bands=None, f_ref=F_REF, source=None, complete=Non
 
     # the ring in the converter run, with its real held lines, against the replayed lines
     replay_error = None
+    replay = []
     if converter_band in all_bands:
         row = table[all_bands.index(converter_band)]
-        replay_error = max(abs(np.interp(codes[k], grid, row) / holds[k]["ring"] - 1) for k in checked) * 100
+        replay = [[float(codes[k]), float(holds[k]["ring"] / np.interp(codes[k], grid, row))] for k in checked]
+        replay_error = max(abs(1 / ratio - 1) for _, ratio in replay) * 100
 
     steps_used = sorted({r["step"] for r in ring_rows})
     notes = {
@@ -808,7 +810,7 @@ def measure(env, folder=None, bands=None, f_ref=F_REF, source=None, complete=Non
         "short_pulse_codes": [h["code"] for h in conv["short"]],
         "fine_bands": sorted(fine_bands), "coarse_codes": sorted(coarse_codes),
         "passes": passes, "rebuilt_wanted": wanted,
-        "shape_error_pct": shape_error, "replay_error_pct": replay_error,
+        "shape_error_pct": shape_error, "replay_error_pct": replay_error, "replay_ratio": replay,
         "ring_windows": len(ring_rows), "ring_step_ps": [step * 1e12 for step in steps_used],
         "least_points_per_cycle": min(r["points_per_cycle"] for r in ring_rows),
         "code_seen": conv["code_seen"].tolist(), "converter_band": converter_band,

@@ -170,7 +170,10 @@ def ring_model(env, params, band, netlist_text):
     """The ring and divider of one band as a phase integrator, for the settling run only.
 
     f(code) is the model's table for this band, measured in this corner's ring windows at every hold
-    of the converter sweep, with the code read from the lines as the model reads it. The lines keep
+    of the converter sweep, with the code read from the lines as the model reads it. The windows hold
+    the lines from sources, and the ring runs 0.5 to 0.7 % slower with the converter's own held lines
+    (drawn converter, tt), so the table is scaled by that ratio, as the converter run measured it at
+    its two long holds and interpolated along the code. The lines keep
     their load: the band's code switches on three nodes that swing with the model's own phase, 120
     degrees apart, as the ring's nodes do, with smooth edges (a tanh of a sine) that set no breakpoints.
     """
@@ -178,7 +181,11 @@ def ring_model(env, params, band, netlist_text):
     if band not in params.bands:
         raise MeasError(f"band {band} is not in the model's ring table")
     codes = np.asarray(params.ring_code, dtype=float)
-    freqs = np.asarray(params.ring_frequency[params.bands.index(band)], dtype=float)
+    replay = sorted(params.notes.get("replay_ratio") or []) if isinstance(params.notes, dict) else []
+    if len(replay) < 2:
+        raise MeasError("the model's parameters hold no ring rate with the converter's held lines")
+    ratio = np.interp(codes, [code for code, _ in replay], [value for _, value in replay])
+    freqs = np.asarray(params.ring_frequency[params.bands.index(band)], dtype=float) * ratio
     table = ", ".join(f"{c:.5f}, {f * 1e-9:.6f}" for c, f in zip(codes, freqs))
     total = " + ".join(f"v(st{k})" for k in range(1, 9))
     width = code_switch_width(netlist_text, band)

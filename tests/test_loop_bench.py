@@ -41,7 +41,9 @@ def step(t, rise_at=None, fall_at=None, high_first=True):
 
 @pytest.fixture
 def params():
-    return CornerParams.from_json(ROOT / "tests" / "cases" / "model_tt.json")
+    params = CornerParams.from_json(ROOT / "tests" / "cases" / "model_tt.json")
+    params.notes = {**params.notes, "replay_ratio": [[-0.2, 1.0], [7.7, 1.0]]}
+    return params
 
 
 @pytest.fixture
@@ -138,6 +140,31 @@ def test_ring_model_table_is_the_band_row(ring_env, params):
     # FB every eight ring cycles, the logic's ring input every four
     assert "sin(pi * v(phase) / 4)" in re.search(r"^Bfb .*$", deck, re.MULTILINE).group(0)
     assert "sin(pi * v(phase) / 2)" in re.search(r"^Bd4 .*$", deck, re.MULTILINE).group(0)
+
+
+def test_ring_model_scales_the_table_to_the_converter_held_ring(ring_env, params):
+    # 0.72 % slower at the bottom, 0.49 % at the top, as the drawn converter's run at tt showed
+    params.notes["replay_ratio"] = [[7.7, 1 / 1.0049], [-0.2, 1 / 1.0072]]
+    deck = settle(ring_env, params, band=13)
+    table = re.search(r"pwl\(v\(code\), (.*?)\) \*", deck).group(1)
+    values = np.array([float(x) for x in table.split(",")])
+    codes = np.asarray(params.ring_code)
+    ratio = values[1::2] * 1e9 / np.asarray(params.ring_frequency[13])
+    assert ratio[0] == pytest.approx(1 / 1.0072, rel=2e-5)
+    assert ratio[-1] == pytest.approx(1 / 1.0049 if codes[-1] >= 7.7 else np.interp(codes[-1], [-0.2, 7.7],
+                                      [1 / 1.0072, 1 / 1.0049]), rel=2e-5)
+    middle = int(np.argmin(abs(codes - 4.0)))
+    assert ratio[middle] == pytest.approx(np.interp(codes[middle], [-0.2, 7.7], [1 / 1.0072, 1 / 1.0049]), rel=2e-5)
+    assert np.all(ratio < 1)
+
+
+def test_ring_model_refuses_parameters_without_the_held_line_rate(ring_env, params):
+    params.notes = {key: value for key, value in params.notes.items() if key != "replay_ratio"}
+    with pytest.raises(MeasError, match="held lines"):
+        settle(ring_env, params, band=13)
+    params.notes["replay_ratio"] = [[3.0, 0.99]]
+    with pytest.raises(MeasError, match="held lines"):
+        settle(ring_env, params, band=13)
 
 
 def test_ring_model_refuses_a_band_it_has_no_row_for(ring_env, params):
