@@ -344,6 +344,9 @@ def analyse_timing(t, w, marks, pulses, vdd, args, threshold):
     # share of the old code a strobe keeps (charge sharing of the boundary line)
     out["hold_memory"] = (after - settled) / (out["c_long"] - settled)
 
+    # converter power at 75 MHz with 4 ns pulses, near the lock width
+    out["power_75_mw"] = power_mw(t, w, vdd, marks["ref75"] - 0.1e-9, marks["ref75"] - 0.1e-9 + 3 / 75e6)
+
     # chain time, the worse of the two long pulses
     chains = [chain_times(t, up, [w[f"v({tap})"] for tap in TAPS], vdd, marks[mark] - 0.1e-9)
               for mark in ("long", "long_again")]

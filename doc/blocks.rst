@@ -224,6 +224,9 @@ chain needs no band trim.
 
 The converter bench (``benches/tstc.py``) drives the chain with the ring as its load, with 8 fF
 of wire on each code line. The chain time is T_DLY + 8 T_stage, from UP rising to the ninth tap.
+The figures of this section and the next are of the converter as it stood before it was drawn,
+with estimated wire loads on d0, s and sb. "Drawn converter" below gives the figures of the
+drawn one.
 
 .. list-table:: Converter bench, schematic, ring as load
    :header-rows: 1
@@ -399,6 +402,117 @@ A run of the converter bench takes 13.6 CPU minutes at tt (the 50 and 75 MHz run
 the timing run 3.2), 12.1 at slow, 15.9 at fast, 14.6 at fast_hot_low, 13.1 at slow_fast_rc and
 43 at slow_cold, against 2.9 at tt for the timing run alone before the memory runs were added.
 The runs start from the operating point and go two at a time.
+
+Drawn converter
+~~~~~~~~~~~~~~~
+
+The converter is drawn by ``layout/tstc.py``, a gdstk script that places every device and wire
+by coordinates on the kit's layers and rules and writes ``build/gds/tstc.gds`` (``make layout``).
+It reads the schematic for each device's size, finger count and nets, so the drawing follows
+the schematic, and the script stops if a device is missing from its placement or has its bulk
+off its rail. The block is three strips, each an nmos row and a pmos row about one wiring
+channel, with a vss rail under the nmos row and a vdd rail with the well ties over the pmos row.
+The links lie in the top strip, the slow inverters and the chain bias in the middle one, and the
+holds, the strobe and the flags at the bottom, so slice k of every strip lies at the same x and
+every line sees the same wiring. Inside a strip the nmos terminals reach the channel on Metal2
+and the pmos terminals on Metal4, and each net runs on one Metal3 track. A net that spans two
+strips rises on Metal5. The eight code lines, UP, cal, lo, hi and vbn are labelled on Metal5 at
+the bottom edge, toward the ring, and vdd and vss on the Metal1 rails. The converter takes no
+band bits: the chain's band trim went with the fixed-share code loads (design review D2).
+
+Each strip's tracks follow a fixed order, so that every slice is wired alike and no held line
+lies beside a switching net. In the holds strip the code lines lie beside cal and calb, between
+vss shields, with the strobe (s, sb, sd) beyond the second shield and the ramps va at the top.
+In the middle strip each ramp va lies between vss shields, in three tracks because ramp k runs
+on to its clamp beside tap k + 2. Every tap and every link's ramp node n keeps one track. The
+rails are doubled on Metal2 and Metal3 and joined by straps beyond both ends of the block.
+``tests/test_layout_tstc.py`` holds the order. The block passes the kit's KLayout DRC deck and
+matches its schematic in Magic and netgen (``signoff run signoff/tstc.toml``), and its
+capacitance-only extraction is what every bench that holds the converter simulates.
+
+.. image:: plots/tstc_layout.png
+   :alt: Layout of the converter
+
+The figures below come from the converter bench's timing run, with the ring in band 16 as its
+load, on the schematic (no wire) and on the extraction (runs build/h_tstc/v9s_CORNER and
+v9t_CORNER). Power is the converter's supply current over three 4 ns pulses at 75 MHz, times vdd.
+The gain near mid code is the slope of c(PW) between 2.5 and 5.5 lines in the model bench's
+converter sweep (runs build/h_ext/r_model_tt, model_slow2 and r_model_fast, extracted). The
+schematic alone is faster than the drawn block, because the ramp node n and the strobe were
+sized with their drawn wire, and it misses Eq. (1) at slow and fast. The extraction is what
+signs off, and the row chain_time (at most 9.5 ns) is judged on it in ``signoff/tstc.toml``.
+
+.. list-table:: Drawn converter against its schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - T_DLY (ns)
+     - 0.76
+     - 0.93
+     - 1.12
+     - 1.39
+     - 0.55
+     - 0.67
+   * - T_FED (ns)
+     - 0.42
+     - 0.62
+     - 0.59
+     - 0.88
+     - 0.31
+     - 0.44
+   * - T_stage, mean (ns)
+     - 0.704
+     - 0.874
+     - 0.654
+     - 0.843
+     - 0.687
+     - 0.828
+   * - tau (ns)
+     - 1.39
+     - 1.47
+     - 1.43
+     - 1.55
+     - 1.48
+     - 1.55
+   * - Chain time, T_DLY + 8 T_stage (ns)
+     - 6.40
+     - 7.94
+     - 6.35
+     - 8.15
+     - 6.05
+     - 7.31
+   * - Gain near mid code (lines/ns)
+     - not run
+     - 1.09
+     - not run
+     - 1.14
+     - not run
+     - 1.17
+   * - Power at 75 MHz, 4 ns pulses (mW)
+     - 0.51
+     - 0.52
+     - 0.53
+     - 0.53
+     - 0.55
+     - 0.57
+   * - Area (µm²)
+     - 
+     - 7798 (185 x 42 µm)
+     - 
+     - 
+     - 
+     - 
+
+Both equations of the paper hold on the extraction at every corner: T_stage < tau < 2 T_stage
+(Eq. 1) and T_FED < T_DLY with the chain inside the 75 MHz period (Eq. 2). The strobe closes 0.23
+to 0.51 ns before d0 falls, and the chain is back at rest 0.94 ns before the next pulse at
+75 MHz after a 9.6 ns pulse at slow.
 
 Divider
 -------

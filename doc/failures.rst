@@ -1683,3 +1683,17 @@ pumping, and the level moves by about 10 mV with the strobe's length. The model 
 (run build/h_ext/model_slow). Within half a line of either rail, where no line is on its ramp,
 the check now allows a fall of 0.3 line; between the rails it still refuses 0.1 line
 (``tests/test_model_loop.py``).
+
+Settling run's ring ran fast against the drawn converter's held lines
+---------------------------------------------------------------------
+
+With the drawn converter the loop bench's lock run at tt ended 292 ps from the settling run's
+lock width, beyond the 250 ps bound, so ``locked`` was 0 (run build/h_ext/loop_tt, schematic with
+the extracted converter). The whole transistor loop and the model agreed: the lock run's fitted
+end width was 3.668 ns against the model's 3.62 ns, and the model's decay was 6.9 % off. The
+settling run locked at 3.376 ns. Its ring model reads the model's table, taken in ring windows
+that hold the lines from sources, while the ring in the converter run, with the converter's own
+held lines, ran 0.72 % slower at code -0.18 and 0.49 % slower at code 7.7 (same run). At the lock
+run's code of 3.73 the transistor ring ran at 500.0 MHz where the table gives 501.4 MHz. The
+settling run's ring model now scales the table by that measured ratio, interpolated along the
+code (``tests/test_loop_bench.py``). The model keeps the unscaled table.

@@ -165,16 +165,19 @@ make loop
 make test
 ```
 
-`make test` builds a virtual environment with the Python packages of `requirements.txt`, runs
-the pytest tests beside `signoff run signoff/laupel.toml`, and prints `signoff/pending`.
+`make test` builds a virtual environment with the Python packages of `requirements.txt`, draws the
+converter (`make layout`), runs the pytest tests and `signoff run signoff/tstc.toml` (the drawn
+converter alone: DRC, LVS, extraction and its chain time) beside `signoff run signoff/laupel.toml`,
+and prints `signoff/pending`.
 `signoff` is a tool the project needs and does not contain. Only a last line of `SIGNOFF PASS`
 from it is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending` with its reason.
 
-Other targets: `make ring` (ring bench at `CORNER`, default `tt`), `make tables` (gm/ID and
+Other targets: `make layout` (the converter's GDS in `build/gds/`, never committed), `make ring`
+(ring bench at `CORNER`, default `tt`), `make tables` (gm/ID and
 delay tables), `make unit` (pytest alone), `make crossings` (each block's bench at the crossings
 of the specification's ranges, outside CI, see `doc/crossings.rst`), `make plots` (the plots in
-`doc/plots/`, from fresh loop, ring and model runs), `make mux_sweep` (the mux reset moved over a
+`doc/plots/`, from fresh loop, ring and model runs and the converter's GDS), `make mux_sweep` (the mux reset moved over a
 whole period of each side at tt, slow and fast, outside CI, see `doc/blocks.rst`).
 
 ## Layout of the repository
@@ -182,6 +185,7 @@ whole period of each side at tt, slow and fast, outside CI, see `doc/blocks.rst`
 | Folder | Contents |
 |---|---|
 | `analog/` | One hand-written SPICE subcircuit per block, and `laupel_core`, which connects them |
+| `layout/` | The converter's layout, drawn by a gdstk script from its schematic (`doc/blocks.rst`, "Drawn converter") |
 | `rtl/` | The logic in SystemVerilog, one module a file, top `laupel_logic` (`doc/logic.rst`) |
 | `model/` | The edge-by-edge loop model, its parameters and the noise shaping; it runs no simulator |
 | `benches/` | ngspice decks and the Python command benches that signoff runs, with the model's block measurements (`blocks.py`, `noise.py`) and the five mux decks (`gfmux/`); `benches/logic/` holds the cocotb logic bench and the reset test, `benches/cosim/` the bench-only d_cosim wrapper |
@@ -190,6 +194,6 @@ whole period of each side at tt, slow and fast, outside CI, see `doc/blocks.rst`
 | `tests/` | pytest tests, their cases and the planted faults |
 | `crossings/` | The sign-off configuration of the crossings, run outside CI |
 | `dev/` | The development loop on behavioural blocks, used to bring up the first loop |
-| `signoff/` | The locked limits, the sign-off configuration and the list of open items |
+| `signoff/` | The locked limits, the sign-off configurations (`laupel.toml` for the IP, `tstc.toml` for the drawn converter) and the list of open items |
 | `doc/` | Blocks, logic, design review table, design failures and crossings |
-| `tools/` | Plot generators and the logic's power estimate |
+| `tools/` | Plot generators (the layout PNG among them) and the logic's power estimate |
