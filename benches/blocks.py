@@ -26,6 +26,7 @@ LONG_WIDTH = 9.6e-9
 SHORT_WIDTH = 0.15e-9
 RECOVERY = 4.5e-9            # UP fall to the next pulse, above the chain's recovery at every corner
 CHECK_HOLD = 16e-9           # three ring cycles at band 0, slow corner
+MIDDLE_CHECK = 12            # sweep width (4.16 ns) whose hold is long too: near mid code, where the loop locks
 CONVERTER_BAND = 0           # the slowest ring, so the converter run takes the fewest time steps, when every
                              # band is measured; a run for one band loads the lines as that band does
                              # and its ring rates size that band's windows
@@ -173,8 +174,8 @@ def converter_schedule():
     """UP pulses: two blocked by cal, three shortest, the sweep, then carry-over steps from both rails.
 
     The sweep spaces pulses by their width and RECOVERY, far below a reference period, to save run
-    time. The first and last holds are long, so the ring's rate with its real held lines can be read
-    at both ends of the code.
+    time. The first, a middle and the last holds are long, so the ring's rate with its real held
+    lines can be read at both ends of the code and near mid code.
     """
     train, marks = [], {}
     start = FIRST_PULSE
@@ -187,7 +188,7 @@ def converter_schedule():
         start += SHORT_WIDTH + RECOVERY
     for index, width in enumerate(WIDTHS):
         train.append((start, width))
-        start += width + (CHECK_HOLD if index in (0, len(WIDTHS) - 1) else RECOVERY)
+        start += width + (CHECK_HOLD if index in (0, MIDDLE_CHECK, len(WIDTHS) - 1) else RECOVERY)
     middle = 4.1e-9
     for width in [LONG_WIDTH, middle, middle, middle, SHORT_WIDTH, middle, middle, middle]:
         train.append((start, width))

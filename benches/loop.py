@@ -171,9 +171,9 @@ def ring_model(env, params, band, netlist_text):
 
     f(code) is the model's table for this band, measured in this corner's ring windows at every hold
     of the converter sweep, with the code read from the lines as the model reads it. The windows hold
-    the lines from sources, and the ring runs 0.5 to 0.7 % slower with the converter's own held lines
-    (drawn converter, tt), so the table is scaled by that ratio, as the converter run measured it at
-    its two long holds and interpolated along the code. The lines keep
+    the lines from sources, and the ring runs up to 1 % slower with the converter's own held lines
+    (drawn converter), so the table is scaled by that ratio, as the converter run measured it at its
+    three long holds (both ends and near mid code) and interpolated along the code. The lines keep
     their load: the band's code switches on three nodes that swing with the model's own phase, 120
     degrees apart, as the ring's nodes do, with smooth edges (a tanh of a sine) that set no breakpoints.
     """

@@ -5,6 +5,9 @@ The sign-off corners pair slow devices with low supply and high temperature, and
 with high supply and low temperature. The specification's ranges also allow the crossings, where
 a block can stop working although it passes at every sign-off corner. Each block's shortest bench
 is therefore run once at four crossings, outside CI, on the schematic with nominal models.
+The converter's figures below are of its schematic before it was drawn. ``crossings/crossings.toml``
+now simulates the drawn converter's extraction, and the converter has not been run at the
+crossings since it was drawn.
 
 .. list-table:: Crossings in ``crossings/crossings.toml``
    :header-rows: 1

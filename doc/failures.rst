@@ -1696,4 +1696,8 @@ that hold the lines from sources, while the ring in the converter run, with the 
 held lines, ran 0.72 % slower at code -0.18 and 0.49 % slower at code 7.7 (same run). At the lock
 run's code of 3.73 the transistor ring ran at 500.0 MHz where the table gives 501.4 MHz. The
 settling run's ring model now scales the table by that measured ratio, interpolated along the
-code (``tests/test_loop_bench.py``). The model keeps the unscaled table.
+code (``tests/test_loop_bench.py``). The model keeps the unscaled table. Scaled from the two ends
+alone, the offset was -82 ps at tt but -360 ps at slow and -602 ps at fast, where the ends gave
+0.6 and 1.0 % (CI run of commit de6e5b9): the ring with held lines is not slower by the same share
+along the code. The converter run now also holds long after its 4.16 ns pulse, near mid code where
+the loop locks, and the scaling is interpolated through that third point.

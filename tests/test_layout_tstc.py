@@ -61,24 +61,23 @@ def test_converter_drawn_with_every_device_and_port(tmp_path):
     assert gates
 
 
-def test_device_missing_from_the_placement_fails(tmp_path, monkeypatch):
-    schematic = (ROOT / "analog" / "tstc.spice").read_text().replace(
-        ".ends tstc", "XEXTRA hi lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n.ends tstc")
+def build_edited(tmp_path, monkeypatch, old, new):
+    schematic = (ROOT / "analog" / "tstc.spice").read_text()
+    assert old in schematic
     path = tmp_path / "tstc.spice"
-    path.write_text(schematic)
+    path.write_text(schematic.replace(old, new))
     monkeypatch.setattr(tstc, "SCHEMATIC", path)
+    return tstc.build()
+
+
+def test_device_missing_from_the_placement_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="xextra"):
-        tstc.build()
+        build_edited(tmp_path, monkeypatch, ".ends tstc", "XEXTRA hi lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n.ends tstc")
 
 
 def test_bulk_off_its_rail_fails(tmp_path, monkeypatch):
-    schematic = (ROOT / "analog" / "tstc.spice").read_text().replace(
-        "XNLO1 lo lob vss vss", "XNLO1 lo lob vss lo")
-    path = tmp_path / "tstc.spice"
-    path.write_text(schematic)
-    monkeypatch.setattr(tstc, "SCHEMATIC", path)
     with pytest.raises(SystemExit, match="bulk"):
-        tstc.build()
+        build_edited(tmp_path, monkeypatch, "XNLO1 lo lob vss vss", "XNLO1 lo lob vss lo")
 
 
 def neighbours(channel, net):

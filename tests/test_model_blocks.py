@@ -168,6 +168,15 @@ def test_converter_schedule_leaves_room_to_recover():
     assert widths == blocks.WIDTHS
 
 
+def test_converter_schedule_holds_long_at_both_ends_and_near_mid_code():
+    train, _, _ = blocks.converter_schedule()
+    sweep = train[5:5 + len(blocks.WIDTHS) + 1]
+    gaps = [following - (start + width) for (start, width), (following, _) in zip(sweep, sweep[1:])]
+    long = [index for index, gap in enumerate(gaps) if gap >= blocks.CHECK_HOLD - 1e-15]
+    assert long == [0, blocks.MIDDLE_CHECK, len(blocks.WIDTHS) - 1]
+    assert 3.5e-9 < blocks.WIDTHS[blocks.MIDDLE_CHECK] < 4.5e-9
+
+
 def test_nearest_band_in_both_orders():
     assert blocks.nearest_band({3: 480e6, 4: 497e6, 5: 515e6}, 500e6) == 4
     assert blocks.nearest_band({3: 515e6, 4: 497e6, 5: 480e6}, 500e6) == 4
