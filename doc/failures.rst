@@ -1700,4 +1700,23 @@ code (``tests/test_loop_bench.py``). The model keeps the unscaled table. Scaled 
 alone, the offset was -82 ps at tt but -360 ps at slow and -602 ps at fast, where the ends gave
 0.6 and 1.0 % (CI run of commit de6e5b9): the ring with held lines is not slower by the same share
 along the code. The converter run now also holds long after its 4.16 ns pulse, near mid code where
-the loop locks, and the scaling is interpolated through that third point.
+the loop locks, and the scaling is interpolated through that third point. That gave -79 ps at tt
+but -477 ps at slow, where the settling run locked at 4.520 ns against the lock run's 4.043 ns and
+the model's 4.188 ns, and -435 ps at fast (3.824 against 3.390 and 3.431 ns; CI run of commit
+712de7f). The ring with the converter's held lines is not
+slower than the table by one share that three points can follow, and the whole transistor loop at
+slow also sits 145 ps from the model. Not fixed: the lock row is missed at slow and fast with the
+drawn converter, and the settling run's ring model needs a fit to the ring as the converter's lines
+load it, not to the ring with lines held from sources.
+
+Model's greatest bandwidth moved with the converter sweep's holds
+------------------------------------------------------------------
+
+With the drawn converter the model bench gave a greatest loop bandwidth of 5.33 MHz at fast,
+past the 5 MHz of row bandwidth_high (CI run of commit de6e5b9). Once the converter sweep also
+held long after its 4.16 ns pulse, for the settling run's ring scaling, the same bench gave 4.31,
+4.59 and 4.68 MHz at tt, slow and fast, and a least bandwidth of 1.75, 1.26 and 1.32 MHz (CI run
+of commit 712de7f), so both bandwidth rows are met at every corner. One longer hold moved the
+figure at fast by 12 %: the bandwidth rows rest on the slope of c(PW) between sweep holds, and
+that slope follows how long each hold lasts. The rows are met, and the sensitivity is not
+resolved.

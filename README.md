@@ -23,40 +23,42 @@ the fabric clock to the BYP pin when the reference stops.
 ## Results
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
-clone of commit 3ee2d2a on 2026-12-21 with the stock ngspice build (schematic benches with
-junction areas and estimated wire loads, no extracted layout yet). The loop, model and ring
-figures are the same to the last digit as in the runs of commits c289ec6 and 513b259; the clkout
-and bypass benches changed since and moved their figures by at most 0.16 % of duty and 1.2 ps.
-`signoff sim signoff/laupel.toml BENCH --corner CORNER` gives the
-same figures for one bench at one corner. Limits are the specification's; a dash marks a figure
-that no row binds. Slow is ss, 1.14 V, 125 °C; fast is ff, 1.26 V, -40 °C.
+clone of commit 712de7f on 2026-12-22 with the stock ngspice build: schematic benches with
+junction areas and estimated wire loads between blocks, with the converter simulated from the
+capacitance extraction of its drawn layout ("extracted converter" below). That run failed: the
+loop bench's lock row is missed at slow and fast (see below). The converter's own sign-off,
+`signoff run signoff/tstc.toml`, passed in the same run. `signoff sim signoff/laupel.toml BENCH
+--corner CORNER` gives the same figures for one bench at one corner. Limits are the
+specification's; a dash marks a figure that no row binds. Slow is ss, 1.14 V, 125 °C; fast is
+ff, 1.26 V, -40 °C.
 
 | Figure | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop reaches and holds lock (`locked`: the settling run locked with LOCKED, and the lock run's count and correction) | 1 | 1 | 1 | 1 | loop | schematic with the ring model, and schematic |
-| Slips after cal release, settling run | - | 0 | 1 | 0 | loop | schematic with the ring model |
-| Spread of REF to FB over the last 16 cycles, settling run (ps) | ±20 about the mean | 21.7 | 3.5 | 28.6 | loop | schematic with the ring model |
-| Settling run's end, capped at (ns) | - | 562 (1713) | 642 (1540) | 610 (1466) | loop | schematic with the ring model |
-| Loop bandwidth fitted to the settling after the last slip (MHz) | - | 3.46 | 3.28 | 2.49 | loop | schematic with the ring model |
-| Lock run: FB edges in each of 10 REF cycles, CLK edges over them | 1, 80 ± 1 | 1, 81 | 1, 81 | 1, 81 | loop | schematic |
-| Lock run: decay a cycle of a 0.5 ns phase step (as bandwidth, MHz) | - | 0.750 (2.49) | 0.885 (1.15) | 0.752 (2.46) | loop | schematic |
-| Lock run's end width against the settling run's lock width (ps) | ±250 | 86 | -149 | 197 | loop | schematic against the ring model |
-| Reference spur at CLK, last 8 cycles of the lock run (dBc) | -32 | -50.4 | -54.4 | -50.4 | loop | schematic |
-| Model against transistors on the lock run's phase step (%) | 20 | 20.3 | 115.6 | 16.0 | loop | model and schematic |
-| Power of the whole IP at tt, lock run (mW) | 14 | 4.11 | - | - | loop | schematic and logic estimate |
-| Least loop bandwidth over every band and code (MHz) | at least 1 | 1.56 | 1.29 | 0.44 | model | model |
-| Greatest loop bandwidth over every band and code (MHz) | at most 5 | 4.34 | 5.35 | 4.51 | model | model |
-| Cold start to LOCKED at 50 MHz, worst of the sweep (µs) | at most 5 | 4.07 | 4.10 | 3.71 | model | model and RTL |
-| Random jitter, 10 kHz to 20 MHz, estimated from device noise (ps) | 12 at slow | - | 5.73 | - | model | model with schematic sensitivities |
+| Loop reaches and holds lock (`locked`: the settling run locked with LOCKED, and the lock run's count and correction) | 1 | 1 | 0 | 0 | loop | extracted converter with the ring model, and schematic with the extracted converter |
+| Slips after cal release, settling run | - | 0 | 0 | 0 | loop | extracted converter with the ring model |
+| Spread of REF to FB over the last 16 cycles, settling run (ps) | ±20 about the mean | 3.7 | 7.3 | 10.6 | loop | extracted converter with the ring model |
+| Settling run's end, capped at (ns) | - | 642 (1629) | 642 (1522) | 642 (1431) | loop | extracted converter with the ring model |
+| Loop bandwidth fitted to the settling after the last slip (MHz) | - | 3.44 | 2.83 | 2.64 | loop | extracted converter with the ring model |
+| Lock run: FB edges in each of 10 REF cycles, CLK edges over them | 1, 80 ± 1 | 1, 80 | 1, 81 | 1, 80 | loop | schematic with the extracted converter |
+| Lock run: decay a cycle of a 0.5 ns phase step (as bandwidth, MHz) | - | 0.746 (2.53) | 0.852 (1.47) | 0.729 (2.70) | loop | schematic with the extracted converter |
+| Lock run's end width against the settling run's lock width (ps) | ±250 | -79 | -477 | -435 | loop | schematic with the extracted converter against the ring model |
+| Reference spur at CLK, last 8 cycles of the lock run (dBc) | -32 | -50.2 | -56.8 | -50.1 | loop | schematic with the extracted converter |
+| Model against transistors on the lock run's phase step (%) | 20 | 3.9 | 66.2 | 3.5 | loop | model and schematic with the extracted converter |
+| Power of the whole IP at tt, lock run (mW) | 14 | 4.15 | - | - | loop | schematic with the extracted converter, and logic estimate |
+| Least loop bandwidth over every band and code (MHz) | at least 1 | 1.75 | 1.26 | 1.32 | model | model of the extracted converter |
+| Greatest loop bandwidth over every band and code (MHz) | at most 5 | 4.31 | 4.59 | 4.68 | model | model of the extracted converter |
+| Cold start to LOCKED at 50 MHz, worst of the sweep (µs) | at most 5 | 4.07 | 4.11 | 3.71 | model | model of the extracted converter and RTL |
+| Random jitter, 10 kHz to 20 MHz, estimated from device noise (ps) | 12 at slow | - | 5.25 | - | model | model of the extracted converter with schematic sensitivities |
 | Lowest frequency of band 0 (MHz) | at most 400 | 308 | 230 | 390 | ring | schematic |
 | Highest frequency of band 31 (MHz) | at least 600 | 848 | 615 | 1111 | ring | schematic |
 | Least overlap of adjacent bands (%) | at least 25 | 59.9 | 60.6 | 59.6 | ring | schematic |
-| Greatest band step in the bands a corner uses (%) | - | 3.95 | 4.41 | 3.23 | ring | schematic |
+| Greatest band step in the bands a corner uses (%) | - | 4.62 | 4.41 | 4.87 | ring | schematic |
 | Loss of reference to BYP at CLK, BYP 50 / 600 MHz (periods) | at most 8 | 6.89 / 4.12 | 6.90 / 4.13 | 6.88 / 4.12 | bypass | schematic and RTL |
 | Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.981 / 0.832 | 0.955 / 0.827 | 0.936 / 0.832 | bypass | schematic and RTL |
 | Duty cycle at CLK, 12 mismatch samples (%) | 45 to 55 | 48.41 to 49.95 | 52.06 to 53.80 | 46.34 to 47.83 | clkout | schematic |
 | Shortest CLK phase, BYP at 600 MHz, 12 mismatch samples (ns) | at least 0.8 | 0.818 to 0.833 | 0.819 to 0.830 | 0.824 to 0.832 | clkout | schematic |
 | Failed checks of the logic bench and reset test | 0 | 0 | | | logic | RTL and model |
+| Converter chain time, T_DLY + 8 T_stage, in the loop's band (ns) | at most 9.5 | 7.94 | 8.15 | 7.31 | tstc | extracted converter |
 
 The model figures come from the edge-by-edge loop in `model/`, whose converter c(PW), carry-over,
 ring f(band, code), PFD and divider delays the model bench measures afresh on the schematic at its
@@ -100,15 +102,17 @@ transistors against the model).
 
 What is open stands in `signoff/pending`, each row with its reason. In short:
 
-- The loop bandwidth over every band and code meets 1 to 5 MHz in the model at tt (1.56 to
-  4.34 MHz) but not at slow (up to 5.35 MHz) or fast (down to 0.44 MHz), because the ring hears
-  each code line over only 0.80 to 0.92 of a stage period, so the gain ripples along UP. Three
-  attempts are recorded in `doc/failures.rst`; the next is a converter with a window of two stage
-  periods.
-- The model's decay on the lock run's phase step is 20.3 % off at tt, 115.6 % at slow and 16.0 %
-  at fast, against 20 %. Three attempts are recorded.
-- The converter keeps 0.22 to 0.31 line of the previous width beyond one carry-over, against
-  0.02. The chain bias no longer carries it (vbt now recovers in 2.7 to 4.2 ns); the rest is the
+- With the drawn converter the loop bench's lock row is met at tt but missed at slow and fast:
+  the whole transistor loop locks with the right counts and a decaying correction at every
+  corner, but its end width lies 477 ps (slow) and 435 ps (fast) from the settling run's, beyond
+  the 250 ps bound. The settling run's ring model, fitted to ring windows whose lines are held
+  from sources, does not follow the ring as the converter's own held lines load it
+  (`doc/failures.rst`, "Settling run's ring ran fast against the drawn converter's held lines").
+  Both loop bandwidth rows are now met at every corner in the model of the drawn converter.
+- The model's decay on the lock run's phase step is 3.9 % off at tt and 3.5 % at fast but 66.2 %
+  at slow, against 20 %. Three attempts are recorded.
+- The converter, before it was drawn, kept 0.22 to 0.31 line of the previous width beyond one
+  carry-over, against 0.02; its memory runs have not been repeated on the drawn converter. The chain bias no longer carries it (vbt now recovers in 2.7 to 4.2 ns); the rest is the
   hold's share, which depends on the direction a line moves. A reset-then-sample hold, tried on a
   copy, gave 0.019 to 0.071 line but removes the carry-over and adds a spur, so it was not taken.
   Three attempts are recorded.
@@ -117,14 +121,17 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
 - A mux reset in a window 2 to 16 ps wide, 245 to 610 ps before a rising edge of the selected
   clock, still cuts that phase (run of `make mux_sweep`); outside it the shortest phase is
   0.827 ns.
-- At the crossings the converter stops working at slow_cold (the chain needs about 13.8 ns) and
-  its bench stops at fast_slow_rc; every other block meets its rows there (`doc/crossings.rst`).
+- At the crossings the converter, before it was drawn, stopped working at slow_cold (the chain
+  needed about 13.8 ns) and its bench stopped at fast_slow_rc; every other block meets its rows
+  there (`doc/crossings.rst`). The drawn converter has not been run at the crossings.
 - The converter-model fault is not in CI: its candidate misses cold start by only 46 ns at tt,
   the model screen at slow gives 4.77 µs (within the limit), and its three model bench reruns after every row would add about 14
   minutes to CI.
-- The model bench takes 15.1 and 15.7 CPU minutes at tt and slow against its 15.
-- The logic's OpenROAD flow, the converter's layout, the bring-up code and the datasheet are not
-  built yet.
+- CI's rows took 48 minutes (2887 s) and the whole run more than 50, past its 45 minute bound and the 30 minute aim, and the loop, model,
+  bypass and ring benches are over their CPU budgets. Benches that hold no converter (ring,
+  clkout) took about twice their earlier CPU time in the same run, so most of the rise is the
+  machine's; the loop bench's lock run with the extracted converter is the longest run.
+- The logic's OpenROAD flow, the bring-up code and the datasheet are not built yet.
 
 ## CPU time
 
@@ -134,22 +141,23 @@ parts run two or three of their own ngspice runs side by side.
 
 | Bench | Runs in CI | CPU a run | Budget | Notes |
 |---|---|---|---|---|
-| loop | 3 | 15.2 to 18.1 min | 25 | band for the corner and the band's block runs, then the settling run (0.56 to 0.64 µs) beside the lock run (10 cycles) |
-| model | 3 | 13.3 to 15.7 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds 2.2 min at slow |
-| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 4.7 to 5.3 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
-| ring | 3, and 3 more for its fault | 4.6 to 4.8 min | 5 | two probe runs, then 62 windows in four runs by period |
-| clkout | 36 (12 samples at 3 corners) | 0.84 to 1.11 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
+| loop | 3 | 31.6 to 38.9 min | 25 | band for the corner and the band's block runs, then the settling run (0.56 to 0.64 µs) beside the lock run (10 cycles) |
+| model | 3 | 26.2 to 28.7 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds 2.2 min at slow |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 8.8 to 11.0 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
+| ring | 3, and 3 more for its fault | 8.9 to 9.2 min | 5 | two probe runs, then 62 windows in four runs by period |
+| clkout | 36 (12 samples at 3 corners) | 1.9 to 2.3 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
+| tstc (signoff/tstc.toml) | 3 | 6.3 to 6.4 min | 6 | the loop's band search at the corner, then the converter's timing run with the ring as load; runs beside the loop's sign-off |
 | logic | 1, and once more for its fault | 1 min | 2 | 31 cocotb cases and the reset test |
 | pytest | 1, beside sign-off | 3.4 min wall | 10 | five gfmux decks, two at a time |
 
-The CPU figures come from the `.ci/run` on a clean clone of commit 3ee2d2a, which passed in
-1497 s, about 25 minutes, on 8 cores: 22.5 minutes of rows, then 2.2 minutes for the two planted
-faults, both caught (the ring fault by band_overlap, the logic fault by the logic bench), with
-pytest beside sign-off (514 passed in 3.4 minutes). The model bench is over its budget at tt
-(15.1 min) and slow (15.7 min). CPU time here depends on the load: the run of commit 513b259,
-with the same loop, model and ring benches, gave 20.0 to 24.7, 18.5 to 21.9 and 6.1 to 6.2 CPU
-minutes for them in 2049 s. Sessions on this machine may run a faster ngspice build; CPU budgets
-are judged on the stock build that CI runs (`FARM_NGSPICE=0`).
+The CPU figures come from the `.ci/run` on a clean clone of commit 712de7f, which failed on the
+lock row at slow and fast and on a pending row that had become stale (bandwidth_high, since
+removed). Its rows took 2887 s on 8 cores, with the converter's own sign-off (SIGNOFF PASS in
+about 13 minutes, its fault caught by DRC) and pytest beside them. Every bench took about twice
+the CPU time of the clean-clone run of commit e80e018 (1337 s in all), the ring and clkout
+benches too, which hold no converter, so the budgets can't be judged from this run. Sessions on
+this machine may run a faster ngspice build; CPU budgets are judged on the stock build that CI
+runs (`FARM_NGSPICE=0`).
 
 ## Set-up and use
 
