@@ -127,7 +127,7 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
 - The converter-model fault is not in CI: its candidate misses cold start by only 46 ns at tt,
   the model screen at slow gives 4.77 µs (within the limit), and its three model bench reruns after every row would add about 14
   minutes to CI.
-- CI's rows took 48 minutes (2887 s) and the whole run more than 50, past its 45 minute bound and the 30 minute aim, and the loop, model,
+- CI's rows took 48 minutes (2887 s) and the whole run about 53, past its 45 minute bound and the 30 minute aim, and the loop, model,
   bypass and ring benches are over their CPU budgets. Benches that hold no converter (ring,
   clkout) took about twice their earlier CPU time in the same run, so most of the rise is the
   machine's; the loop bench's lock run with the extracted converter is the longest run.
@@ -152,8 +152,9 @@ parts run two or three of their own ngspice runs side by side.
 
 The CPU figures come from the `.ci/run` on a clean clone of commit 712de7f, which failed on the
 lock row at slow and fast and on a pending row that had become stale (bandwidth_high, since
-removed). Its rows took 2887 s on 8 cores, with the converter's own sign-off (SIGNOFF PASS in
-about 13 minutes, its fault caught by DRC) and pytest beside them. Every bench took about twice
+removed). Its rows took 2887 s on 8 cores and its two planted faults 274 s (both caught), with the
+converter's own sign-off (SIGNOFF PASS in about 13 minutes, its fault caught by DRC) and pytest
+(530 passed in 8.9 minutes) beside them. Every bench took about twice
 the CPU time of the clean-clone run of commit e80e018 (1337 s in all), the ring and clkout
 benches too, which hold no converter, so the budgets can't be judged from this run. Sessions on
 this machine may run a faster ngspice build; CPU budgets are judged on the stock build that CI
