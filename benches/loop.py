@@ -181,7 +181,7 @@ def ring_model(env, params, band, netlist_text):
     if band not in params.bands:
         raise MeasError(f"band {band} is not in the model's ring table")
     codes = np.asarray(params.ring_code, dtype=float)
-    replay = sorted(params.notes.get("replay_ratio") or []) if isinstance(params.notes, dict) else []
+    replay = sorted(params.notes.get("replay_ratio") or [])
     if len(replay) < 2:
         raise MeasError("the model's parameters hold no ring rate with the converter's held lines")
     ratio = np.interp(codes, [code for code, _ in replay], [value for _, value in replay])

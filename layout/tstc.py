@@ -303,7 +303,8 @@ def columns(devices):
         for index, group in enumerate(strip["slices"] + strip["tail"]):
             starts.append((lead + index * pitch, group))
         placed.append(starts)
-    width = lead + 9 * pitch - GROUP_GAP
+    columns_used = max(len(strip["slices"]) + len(strip["tail"]) for strip in STRIPS)
+    width = lead + columns_used * pitch - GROUP_GAP
     return placed, width
 
 
