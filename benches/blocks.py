@@ -26,7 +26,8 @@ LONG_WIDTH = 9.6e-9
 SHORT_WIDTH = 0.15e-9
 RECOVERY = 4.5e-9            # UP fall to the next pulse, above the chain's recovery at every corner
 CHECK_HOLD = 16e-9           # three ring cycles at band 0, slow corner
-MIDDLE_CHECK = 12            # sweep width (4.16 ns) whose hold is long too: near mid code, where the loop locks
+MIDDLE_CHECK = 12            # sweep width (4.16 ns) whose hold is long too: the ring's rate near mid code,
+                             # where the loop locks; the model's figures were taken with this hold
 CONVERTER_BAND = 0           # the slowest ring, so the converter run takes the fewest time steps, when every
                              # band is measured; a run for one band loads the lines as that band does
                              # and its ring rates size that band's windows
@@ -796,7 +797,10 @@ def measure(env, folder=None, bands=None, f_ref=F_REF, source=None, complete=Non
 
     shape_error = shape_check(coarse, fine, grid, lo_threshold, hi_threshold) if rest and len(fine) > 1 else None
 
-    # the ring in the converter run, with its real held lines, against the replayed lines
+    # the ring in the converter run, with its real held lines, against the replayed lines. At the
+    # converter run's 100 ps step the ring reads 0.6 to 1 % slow against the windows; at the windows'
+    # step the two agree within 0.07 % (runs build/h_replay/base and step, slow), so this is a note
+    # on the run's step and nothing uses it as a ratio
     replay_error = None
     replay = []
     if converter_band in all_bands:

@@ -36,6 +36,14 @@ SETTLE_KEEP = ("xbias", "xpfd", "xtstc", "xdecap")
 SETTLE_DROP = ("xring", "xdiv", "xmux", "xbuf", "cw_mux")
 PHASE_START = 4.5        # ring cycles; FB low at the start, first rise 3.5 ring cycles after en
 SHARPNESS = 60           # tanh gain on the divided phase: edges near 2 % of a ring cycle
+GRID = 1.0               # ohm: the supply enters the core through the grid (plan, Pins), in both runs
+
+# Supply run: the ring's current and its rate against its supply, for the settling run's ring model
+SUPPLY_DROP = 0.02       # V: the second window's supply below vdd, ten times the grid's drop in lock
+SUPPLY_SETTLE = 1.5      # ring cycles after the step before counting, with the phase wait
+SUPPLY_COUNT = 4         # ring cycles counted a window
+SUPPLY_POINTS = 50       # time points a ring cycle
+SUPPLY_SPEED = (0.94, 1.06)  # the ring against its band-search rate at the cal code, bounds for the windows
 
 # Lock run: the whole transistor loop started in lock, with a phase step
 LOCK_CYCLES = 10         # REF cycles on transistors
@@ -105,7 +113,7 @@ def supplies_and_clocks(ref_source):
     return f"""
 * SUPPLIES
 Vsup vsup 0 {{vdd}}
-Rgrid vsup vdd 1
+Rgrid vsup vdd {GRID:g}
 Vdrv vdrv 0 {{vdd}}
 
 * REFERENCE through a kit buffer
@@ -166,35 +174,40 @@ def code_switch_width(netlist_text, band):
     return width("ring_fixed") + sum(w for bit, w in enumerate(bits) if not (band >> bit) & 1)
 
 
-def ring_model(env, params, band, netlist_text):
+def ring_model(env, params, band, netlist_text, supply):
     """The ring and divider of one band as a phase integrator, for the settling run only.
 
     f(code) is the model's table for this band, measured in this corner's ring windows at every hold
-    of the converter sweep, with the code read from the lines as the model reads it. The windows hold
-    the lines from sources, and the ring runs up to 1 % slower with the converter's own held lines
-    (drawn converter), so the table is scaled by that ratio, as the converter run measured it at its
-    three long holds (both ends and near mid code) and interpolated along the code. The lines keep
-    their load: the band's code switches on three nodes that swing with the model's own phase, 120
-    degrees apart, as the ring's nodes do, with smooth edges (a tanh of a sine) that set no breakpoints.
+    of the converter sweep, with the code read from the lines as the model reads it. The windows run
+    the ring on an ideal vdd; here the core's supply comes through the grid, so the model draws the
+    current that the ring, divider, mux and output buffer draw at its rate, and its rate follows the
+    supply it sees, both from the supply run at this corner. The lines keep their load: the band's
+    code switches on three nodes that swing with the model's own phase, 120 degrees apart, as the
+    ring's nodes do, with smooth edges (a tanh of a sine) that set no breakpoints.
     """
     vdd = env.vdd
     if band not in params.bands:
         raise MeasError(f"band {band} is not in the model's ring table")
+    if supply is None or not supply.get("ring_supply_per_v", 0) > 0 or not supply.get("ring_charge_pc", 0) > 0:
+        raise MeasError("the ring model needs the supply run's rate against supply and charge a cycle")
     codes = np.asarray(params.ring_code, dtype=float)
-    replay = sorted(params.notes.get("replay_ratio") or [])
-    if len(replay) < 2:
-        raise MeasError("the model's parameters hold no ring rate with the converter's held lines")
-    ratio = np.interp(codes, [code for code, _ in replay], [value for _, value in replay])
-    freqs = np.asarray(params.ring_frequency[params.bands.index(band)], dtype=float) * ratio
+    freqs = np.asarray(params.ring_frequency[params.bands.index(band)], dtype=float)
     table = ", ".join(f"{c:.5f}, {f * 1e-9:.6f}" for c, f in zip(codes, freqs))
     total = " + ".join(f"v(st{k})" for k in range(1, 9))
     width = code_switch_width(netlist_text, band)
+    per_volt = supply["ring_supply_per_v"]
+    charge = supply["ring_charge_pc"] * 1e-12
     lines = [
-        f"* RING MODEL, band {band}: the frequency against the code from this corner's ring windows, in GHz",
+        f"* RING MODEL, band {band}: the frequency against the code from this corner's ring windows, in GHz,",
+        f"* at {per_volt:.4f} of itself a volt of supply (supply run)",
         f"Bcode code vss V = max(0, min(8, 8 - ({total}) / {vdd:.4f}))",
-        f"Bphase vss phase I = 1e-3 * pwl(v(code), {table}) * 0.5 * (1 + tanh(40 * (v(en) / {vdd:.4f} - 0.5)))",
+        f"Bfreq fq vss V = pwl(v(code), {table}) * (1 + {per_volt:.5f} * (v(vdd) - {vdd:.4f}))"
+        f" * 0.5 * (1 + tanh(40 * (v(en) / {vdd:.4f} - 0.5)))",
+        "Bphase vss phase I = 1e-3 * v(fq)",
         "* phase integrator of the model: 1 V a ring cycle",
         "Cphase phase vss 1e-12",
+        f"* SUPPLY: {supply['ring_charge_pc']:.4f} pC a ring cycle, as the ring, divider, mux and output buffer draw",
+        f"Bsupply vdd vss I = {charge * 1e9:.6g} * v(fq)",
         f"Bd4 d4i vss V = {vdd / 2:.4f} * (1 + tanh({SHARPNESS} * sin(pi * v(phase) / 2)))",
         f"Bfb fbi vss V = {vdd / 2:.4f} * (1 + tanh({SHARPNESS} * sin(pi * v(phase) / {DIVIDE // 2})))",
         "* the divider's outputs through kit buffers, with real edges into the PFD and the logic",
@@ -207,6 +220,96 @@ def ring_model(env, params, band, netlist_text):
         for line in range(1, 9):
             lines.append(f"XL{line}_{node + 1} rn{node + 1} st{line} rn{node + 1} vss sg13_lv_nmos w={width:.4f}u l=0.13u")
     return "\n".join(lines) + "\n"
+
+
+def supply_deck(env, band, netlist_text, f_cal):
+    """Supply run: the ring at the cal code (lines 1 to 4 ZERO, 5 to 8 ONE) in two windows, at vdd
+    and SUPPLY_DROP below it. Ring, divider, mux (on the loop side, as the lock preset has it) and
+    output buffer with the fabric's load draw from one source, whose current is read; the bias and
+    the ONE lines follow the same supply, as they do on the core's grid."""
+    from benches import blocks
+
+    vdd = env.vdd
+    low, high = f_cal * SUPPLY_SPEED[0], f_cal * SUPPLY_SPEED[1]
+    length = (SUPPLY_SETTLE + SUPPLY_COUNT + 1) / low
+    first = blocks.RING_EN + 1 / low
+    windows = [(first, first + length), (first + length, first + 2 * length)]
+    step = 1 / (SUPPLY_POINTS * high)
+    change = windows[1][0]
+
+    def supply(level_high, level_low):
+        return blocks.steps([level_low], [change], level_high)
+
+    nets = {port: port for port in blocks.LINE_NAMES + blocks.BAND_NAMES + ["en", "vbp"]}
+    nets.update({"out": "out", "vss": "0", "vdd": "vdd_ring"})
+    mux = {name.replace("xcore.xmux.", "xmux."): level for name, level in bypass_bench.preset_levels(env, band).items()
+           if name.startswith("xcore.xmux.")}
+    preset = " ".join(f"v({name})={level:.5g}" for name, level in mux.items())
+    lines = [env.preamble(f"loop bench, supply run, band {band}", STDCELLS).rstrip(), "",
+             "* SUPPLIES: the bias and the ring's side stepped together",
+             f"Vdd vdd 0 {supply(vdd, vdd - SUPPLY_DROP)}",
+             f"Vring vdd_ring 0 {supply(vdd, vdd - SUPPLY_DROP)}",
+             "Vdrv vdrv 0 {vdd}",
+             "Xen_bias en_bias vdrv vdrv 0 sg13g2_buf_1",
+             "Xbias en_bias vbn vbp vdd 0 bias",
+             f"Ven en_src 0 PWL(0 0 {blocks.RING_EN:.4g} 0 {blocks.RING_EN + 80e-12:.4g} {vdd:.4g})",
+             "Xen en en_src vdrv 0 sg13g2_buf_1", "",
+             "* RING, LOADED AS IN THE CORE: divider, mux on the loop side, output buffer and the fabric",
+             blocks.instance("Xring", "ring", netlist_text, nets),
+             "Xdiv out d2 d4 d8 vdd_ring 0 div8",
+             "Xmux out byp 0 0 0 vdd_ring mux_out vdd_ring 0 gfmux",
+             "Vbyp byp 0 0",
+             "Cw_mux mux_out 0 8f",
+             "Xbuf mux_out clk vdd_ring 0 outbuf",
+             "XCclk clk 0 cap_cmim w=14.1u l=14.1u",
+             "Xld2 nd2 d2 vdrv 0 sg13g2_inv_1",
+             "Xld4 nd4 d4 vdrv 0 sg13g2_inv_1",
+             "Xld8 nd8 d8 vdrv 0 sg13g2_inv_1",
+             "Cw_d8 d8 0 10f", "",
+             "* LINES AT THE CAL CODE, ONE at the supply, and the band"]
+    for k, name in enumerate(blocks.LINE_NAMES):
+        lines.append(f"V{name} {name} 0 " + ("0" if k < 4 else supply(vdd, vdd - SUPPLY_DROP)))
+    lines += [f"V{name} {name} 0 {level:.4g}" for name, level in blocks.band_levels(band, vdd).items()]
+    lines += ["", f".ic {preset}", ""]
+    vectors = ["v(out)", "i(vring)"]
+    return "\n".join(lines) + "\n" + blocks.control_end(step, windows[-1][1], "supply", vectors), vectors, windows
+
+
+def supply_figures(t, out, current, windows, vdd, drop):
+    """Ring rate in each window over SUPPLY_COUNT cycles after the settling ones, the rate's share a
+    volt of supply, and the charge a cycle that the ring's side draws at vdd (current into the source
+    is negative in ngspice)."""
+    rates, charges = [], []
+    for start, stop in windows:
+        inside = (t >= start) & (t <= stop)
+        rises = edges.crossings(t[inside], out[inside], vdd / 2, "rise")
+        if len(rises) < SUPPLY_COUNT + 2:
+            raise MeasError(f"supply run: {len(rises)} ring rises in the window from {start * 1e9:.2f} ns, "
+                            f"too few to settle and count {SUPPLY_COUNT}")
+        counted = rises[-(SUPPLY_COUNT + 1):]
+        rate = SUPPLY_COUNT / (counted[-1] - counted[0])
+        between = (t >= counted[0]) & (t <= counted[-1])
+        drawn = -np.trapezoid(current[between], t[between]) / (t[between][-1] - t[between][0])
+        rates.append(rate)
+        charges.append(drawn / rate)
+    per_volt = (rates[0] - rates[1]) / (rates[0] * drop)
+    if not 0 < per_volt < 5:
+        raise MeasError(f"supply run: the ring's rate moves by {per_volt:.3f} of itself a volt of supply, "
+                        "outside 0 to 5")
+    if not charges[0] > 0:
+        raise MeasError(f"supply run: the ring's side draws {charges[0] * 1e12:.4f} pC a cycle")
+    return {"ring_supply_per_v": per_volt, "ring_charge_pc": charges[0] * 1e12,
+            "supply_f_high_mhz": rates[0] / 1e6, "supply_f_low_mhz": rates[1] / 1e6,
+            "supply_current_ma": charges[0] * rates[0] * 1e3}
+
+
+def ring_supply(env, band, netlist_text, f_cal):
+    text, vectors, windows = supply_deck(env, band, netlist_text, f_cal)
+    folder = env.folder / "supply"
+    log = spice.run(text, folder, "supply", timeout_s=1800)
+    check_temperature(log, env.temp)
+    t, waves = spice.read_wrdata(folder / "supply.txt", vectors)
+    return supply_figures(t, waves["v(out)"], waves["i(vring)"], windows, env.vdd, SUPPLY_DROP)
 
 
 SETTLE_PORTS = "ref byp fb d4 up dn lo hi cal en vdd vss"
@@ -240,9 +343,9 @@ def settle_preset(env, band):
     return levels
 
 
-def settle_deck(env, band, vvp, params, netlist_text):
+def settle_deck(env, band, vvp, params, netlist_text, supply):
     """Settling run: the logic releases cal as the product does, with the ring model in the loop."""
-    core = settle_core(CORE.read_text(), ring_model(env, params, band, netlist_text))
+    core = settle_core(CORE.read_text(), ring_model(env, params, band, netlist_text, supply))
     names = ["band4", "band3", "band2", "band1", "band0", "cal", "en"]
     preset = " ".join(f"v({name})={value:.5g}" for name, value in settle_preset(env, band).items())
     lines = [env.preamble(f"settling run with the ring model, band {band}", STDCELLS), core,
@@ -613,7 +716,7 @@ def settle_decided(env, t, waves):
     return figures["settle_locked"] == 1
 
 
-def settle(env, band, vvp, params, netlist):
+def settle(env, band, vvp, params, netlist, supply):
     folder = env.folder / "settle"
     cap = settle_cap(params, band)
 
@@ -622,7 +725,7 @@ def settle(env, band, vvp, params, netlist):
         return None if settle_decided(env, t, waves) else reached + CHECK_EVERY * T_REF
 
     first = ALIGN_AT + (WINDOW + LOCK_WINDOW) * T_REF
-    log = spice.run_in_pieces(settle_deck(env, band, vvp, params, netlist), folder, "settle", (10e-12, cap, 20e-12),
+    log = spice.run_in_pieces(settle_deck(env, band, vvp, params, netlist, supply), folder, "settle", (10e-12, cap, 20e-12),
                               next_stop, [("settle.txt", SETTLE_VECTORS), ("code.txt", LINES)], first, 3600)
     check_temperature(log, env.temp)
     t, waves = spice.read_wrdata(folder / "settle.txt", SETTLE_VECTORS)
@@ -693,13 +796,17 @@ def main():
 
     band, f_mid, _ = blocks.band_for(env, F_TARGET)
     vvp = compile_logic(env.folder / "logic")
-    params, holds = model_blocks(env, band)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(settle, env, band, vvp, params, netlist)
+        supplied = pool.submit(ring_supply, env, band, netlist, f_mid)
+        params, holds = model_blocks(env, band)
+        supply = supplied.result()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(settle, env, band, vvp, params, netlist, supply)
         locked = pool.submit(lock, env, band, vvp, params, holds)
         figures, missing = settled.result()
         lock_figures, lock_missing, widths = locked.result()
     figures.update(lock_figures)
+    figures.update(supply)
     missing += lock_missing + lock_check(figures, widths, LOCK_BOUND)
     figures["locked"] = int(figures["settle_locked"] == 1 and figures["lock_run_count_right"] == 1
                             and figures["lock_run_corrected"] == 1)

@@ -436,8 +436,10 @@ capacitance-only extraction is what every bench that holds the converter simulat
 The figures below come from the converter bench's timing run, with the ring in band 16 as its
 load, on the schematic (no wire) and on the extraction (runs build/h_tstc/v9s_CORNER and
 v9t_CORNER). Power is the converter's supply current over three 4 ns pulses at 75 MHz, times vdd.
-The gain near mid code is the slope of c(PW) between 2.5 and 5.5 lines in the model bench's
-converter sweep (runs build/h_ext/r_model_tt, model_slow2 and r_model_fast, extracted). The
+The gain near mid code is the slope of a line fitted to c(PW) between 2.5 and 5.5 lines in the
+model bench's converter sweep, in band 0 (runs build/h_replay/gain_schematic_CORNER and
+gain_extracted_CORNER, ``gain.py`` there, on the cells of the CI run of commit 712de7f; the
+extracted figures are those of runs build/h_ext/r_model_tt, model_slow2 and r_model_fast). The
 schematic alone is faster than the drawn block, because the ramp node n and the strobe were
 sized with their drawn wire, and it misses Eq. (1) at slow and fast. The extraction is what
 signs off, and the row chain_time (at most 9.5 ns) is judged on it in ``signoff/tstc.toml``.
@@ -488,11 +490,11 @@ signs off, and the row chain_time (at most 9.5 ns) is judged on it in ``signoff/
      - 6.05
      - 7.31
    * - Gain near mid code (lines/ns)
-     - not run
+     - 1.41
      - 1.09
-     - not run
+     - 1.51
      - 1.14
-     - not run
+     - 1.51
      - 1.17
    * - Power at 75 MHz, 4 ns pulses (mW)
      - 0.51

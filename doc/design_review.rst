@@ -7,7 +7,7 @@ landed design and its loop bench waveforms at tt, added D1 to D6. The loop bench
 whole-loop transient to two runs (a settling run with a model of the ring and divider, fitted at
 that corner, and ten reference cycles of the whole transistor loop started in lock, as the
 specification allows for a loop of over 30 minutes a corner) was reviewed the same way and added
-E1 to E3. A review of the logic, the model and the corner benches added F1 to F8, and a review
+E1 to E3; E4 is a fault of that bench found when the drawn converter came into the loop. A review of the logic, the model and the corner benches added F1 to F8, and a review
 of the drawn converter on its extraction added G1 to G6. Each row
 below names the failing
 case, its severity, the fix taken into the design, and the test or run that covers it. "Open"
@@ -245,6 +245,20 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        measures every band, keeps band 0.
      - ``tests/test_model_blocks.py`` (converter deck of one band); the loop bench's params.json
        names the band in ``notes.converter_band``. Open for the model bench's bandwidth rows.
+   * - E4
+     - The settling run's ring model reads its rate from ring windows on an ideal vdd and draws
+       no current, while the lock run's ring sits behind the plan's 1 ohm grid with the core's
+       1.6 to 2.2 mA through it. The two runs' lock widths then differ by the ring's 0.16 %
+       drop in rate, which passed the 250 ps bound at slow and fast with the drawn converter
+       (offsets of -477 and -435 ps in the CI run of commit 712de7f, with a scaling taken from
+       the converter run's coarse time step).
+     - major
+     - A supply run at each corner reads the charge a cycle that the ring, divider, mux and
+       output buffer draw and the ring's rate against its supply; the ring model draws that
+       current through the grid and follows the supply it sees. The scaling is gone.
+     - ``benches/loop.py`` (``supply_deck``, ``supply_figures``, ``ring_model``) and
+       ``tests/test_loop_bench.py``. Settling runs rerun on the CI run's parameters gave offsets
+       of +119, -93 and -135 ps (runs build/h_replay/settle_CORNER).
    * - F1
      - The ring hears each code line only while the line is between the code switch's threshold
        and vdd, a window W of about 0.8 T_stage, so the loop gain along UP ripples 2.7 to 1

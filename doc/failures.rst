@@ -1684,8 +1684,8 @@ pumping, and the level moves by about 10 mV with the strobe's length. The model 
 the check now allows a fall of 0.3 line; between the rails it still refuses 0.1 line
 (``tests/test_model_loop.py``).
 
-Settling run's ring ran fast against the drawn converter's held lines
----------------------------------------------------------------------
+Settling run's ring model did not see the supply grid
+-----------------------------------------------------
 
 With the drawn converter the loop bench's lock run at tt ended 292 ps from the settling run's
 lock width, beyond the 250 ps bound, so ``locked`` was 0 (run build/h_ext/loop_tt, schematic with
@@ -1705,9 +1705,39 @@ but -477 ps at slow, where the settling run locked at 4.520 ns against the lock 
 the model's 4.188 ns, and -435 ps at fast (3.824 against 3.390 and 3.431 ns; CI run of commit
 712de7f). The ring with the converter's held lines is not
 slower than the table by one share that three points can follow, and the whole transistor loop at
-slow also sits 145 ps from the model. Not fixed: the lock row is missed at slow and fast with the
-drawn converter, and the settling run's ring model needs a fit to the ring as the converter's lines
-load it, not to the ring with lines held from sources.
+slow also sits 145 ps from the model. These two CI runs missed the lock row at slow and fast.
+
+The scaling rested on an artefact of the converter run's time step, and the part it was meant to
+cover was the supply grid. The converter run's deck was rerun at slow, in band 27, with its ring
+loaded as in the windows (divider and mux) and at the windows' 36 ps step in place of its 100 ps
+(runs build/h_replay/base, load, step and load_step, ``run.py`` there): at 100 ps the ring read
+0.78 to 0.82 % below the table with either load, and at 36 ps the ring with the converter's own
+held lines agreed with the table within 0.07 % (ratios 0.9993, 1.0000 and 1.0007 at codes -0.18,
+3.54 and 7.69). The held lines do not slow the ring. In the lock run, though, the ring ran 0.16 %
+below the table at slow and 0.17 % at fast (its CLK edges over the last eight REF cycles against
+the table at the mean code, runs of the CI of commit 712de7f). The lock run's supply enters
+through the plan's 1 ohm grid, where the core draws 1.63 mA at slow and 2.22 mA at fast, while
+the ring windows run on an ideal vdd and the ring model drew nothing and did not see its supply.
+The same lock decks with the grid at 1 mOhm gave the ring within 0.02 % of the table at slow and
+0.07 % at fast (runs build/h_replay/lock_slow and lock_fast).
+
+The settling run's ring model now draws the current that the ring, divider, mux and output buffer
+draw at its rate, and its rate follows the supply it sees; the table is no longer scaled. Both
+figures come from a supply run at the corner, in the loop's band at the cal code: the ring loaded
+as in the core, on its own source, in two windows at vdd and 20 mV below it (about 45 CPU seconds,
+beside the block runs). At slow the ring's side draws 2.12 pC a cycle (1.05 mA) and its rate
+moves by 1.26 of itself a volt; 2.68 pC and 1.06 at tt, 3.42 pC and 0.92 at fast (runs
+build/h_replay/sup_CORNER, ``tests/test_loop_bench.py``). The settling runs of the CI run of commit
+712de7f, rerun with the new ring model on that run's parameters, locked at 3.527, 4.136 and
+3.525 ns at tt, slow and fast, against the lock runs' fitted ends of 3.646, 4.043 and 3.390 ns:
+offsets of +119, -93 and -135 ps, inside the 250 ps bound (runs build/h_replay/settle_CORNER,
+extracted converter with the ring model). The whole bench was not rerun by hand; the CI run
+below is its first run.
+
+The grid also moves the transistor loop's decay. With the grid at 1 mOhm the lock run at slow
+decayed at 0.749 a cycle against 0.852 with the 1 ohm grid, and at fast at 0.713 against 0.729
+(same runs). The model has no supply grid and decays at 0.755 at slow, which bears on
+model_agreement.
 
 Model's greatest bandwidth moved with the converter sweep's holds
 ------------------------------------------------------------------

@@ -41,9 +41,11 @@ def step(t, rise_at=None, fall_at=None, high_first=True):
 
 @pytest.fixture
 def params():
-    params = CornerParams.from_json(ROOT / "tests" / "cases" / "model_tt.json")
-    params.notes = {**params.notes, "replay_ratio": [[-0.2, 1.0], [7.7, 1.0]]}
-    return params
+    return CornerParams.from_json(ROOT / "tests" / "cases" / "model_tt.json")
+
+
+# the supply run's figures at tt with the drawn converter (run build/h_replay/sup_tt)
+SUPPLY = {"ring_supply_per_v": 1.0555, "ring_charge_pc": 2.6845}
 
 
 @pytest.fixture
@@ -52,8 +54,8 @@ def ring_env(env):
     return env
 
 
-def settle(env, params, band=13):
-    return bench.settle_deck(env, band, Path("/tmp/logic_cosim.vvp"), params, env.netlist.read_text())
+def settle(env, params, band=13, supply=SUPPLY):
+    return bench.settle_deck(env, band, Path("/tmp/logic_cosim.vvp"), params, env.netlist.read_text(), supply)
 
 
 def test_settle_deck_bridges_and_delays(ring_env, params):
@@ -135,36 +137,98 @@ def test_ring_model_table_is_the_band_row(ring_env, params):
     assert values[0::2] == pytest.approx(params.ring_code, abs=1e-5)
     assert values[1::2] * 1e9 == pytest.approx(params.ring_frequency[13], rel=2e-6)
     # one volt a ring cycle: 1e-3 A of GHz into 1 pF
-    assert re.search(r"^Bphase vss phase I = 1e-3 \* pwl", deck, re.MULTILINE)
+    assert re.search(r"^Bphase vss phase I = 1e-3 \* v\(fq\)$", deck, re.MULTILINE)
     assert re.search(r"^Cphase phase vss 1e-12$", deck, re.MULTILINE)
     # FB every eight ring cycles, the logic's ring input every four
     assert "sin(pi * v(phase) / 4)" in re.search(r"^Bfb .*$", deck, re.MULTILINE).group(0)
     assert "sin(pi * v(phase) / 2)" in re.search(r"^Bd4 .*$", deck, re.MULTILINE).group(0)
 
 
-def test_ring_model_scales_the_table_to_the_converter_held_ring(ring_env, params):
-    # 0.72 % slower at the bottom, 0.49 % at the top, as the drawn converter's run at tt showed
-    params.notes["replay_ratio"] = [[7.7, 1 / 1.0049], [-0.2, 1 / 1.0072]]
-    deck = settle(ring_env, params, band=13)
-    table = re.search(r"pwl\(v\(code\), (.*?)\) \*", deck).group(1)
-    values = np.array([float(x) for x in table.split(",")])
-    codes = np.asarray(params.ring_code)
-    ratio = values[1::2] * 1e9 / np.asarray(params.ring_frequency[13])
-    assert ratio[0] == pytest.approx(1 / 1.0072, rel=2e-5)
-    assert ratio[-1] == pytest.approx(1 / 1.0049 if codes[-1] >= 7.7 else np.interp(codes[-1], [-0.2, 7.7],
-                                      [1 / 1.0072, 1 / 1.0049]), rel=2e-5)
-    middle = int(np.argmin(abs(codes - 4.0)))
-    assert ratio[middle] == pytest.approx(np.interp(codes[middle], [-0.2, 7.7], [1 / 1.0072, 1 / 1.0049]), rel=2e-5)
-    assert np.all(ratio < 1)
+def test_ring_model_follows_its_supply_and_draws_the_ring_current(ring_env, params):
+    deck = settle(ring_env, params, band=13, supply={"ring_supply_per_v": 1.25, "ring_charge_pc": 2.5})
+    freq = re.search(r"^Bfreq fq vss V = .*$", deck, re.MULTILINE).group(0)
+    # the table's rate at vdd, 1.25 of itself lower a volt below it
+    assert "* (1 + 1.25000 * (v(vdd) - 1.2000))" in freq
+    # 2.5 pC a cycle: 2.5e-3 A a GHz of v(fq), drawn from vdd to vss
+    supply = re.search(r"^Bsupply vdd vss I = (\S+) \* v\(fq\)$", deck, re.MULTILINE)
+    assert float(supply.group(1)) == pytest.approx(2.5e-3, rel=1e-4)
+    # the core's supply comes through the grid
+    assert re.search(r"^Rgrid vsup vdd 1$", deck, re.MULTILINE)
 
 
-def test_ring_model_refuses_parameters_without_the_held_line_rate(ring_env, params):
-    params.notes = {key: value for key, value in params.notes.items() if key != "replay_ratio"}
-    with pytest.raises(MeasError, match="held lines"):
-        settle(ring_env, params, band=13)
-    params.notes["replay_ratio"] = [[3.0, 0.99]]
-    with pytest.raises(MeasError, match="held lines"):
-        settle(ring_env, params, band=13)
+def test_ring_model_refuses_a_missing_or_unsigned_supply_figure(ring_env, params):
+    for supply in (None, {}, {"ring_supply_per_v": 1.0}, {"ring_supply_per_v": -1.0, "ring_charge_pc": 2.5},
+                   {"ring_supply_per_v": 1.0, "ring_charge_pc": 0.0}):
+        with pytest.raises(MeasError, match="supply run"):
+            settle(ring_env, params, band=13, supply=supply)
+
+
+# SUPPLY RUN
+
+def supply_waves(f_high, f_low, i_high, i_low, windows, step=5e-12):
+    """Ring output as a sine at f_high, then f_low after the step, and the source's current
+    (negative, as ngspice gives a source that delivers it)."""
+    t = np.arange(0, windows[-1][1], step)
+    phase = np.where(t < windows[1][0], t * f_high, windows[1][0] * f_high + (t - windows[1][0]) * f_low)
+    out = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
+    current = np.where(t < windows[1][0], -i_high, -i_low)
+    return t, out, current
+
+
+def test_supply_figures_known_answer():
+    windows = [(2e-9, 16e-9), (16e-9, 30e-9)]
+    t, out, current = supply_waves(500e6, 490e6, 1.3e-3, 1.2e-3, windows)
+    figures = bench.supply_figures(t, out, current, windows, 1.2, 0.02)
+    # (500 - 490) / 500 over 20 mV: 1.0 a volt; 1.3 mA at 500 MHz: 2.6 pC a cycle
+    assert figures["ring_supply_per_v"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["ring_charge_pc"] == pytest.approx(2.6, rel=1e-3)
+    assert figures["supply_f_high_mhz"] == pytest.approx(500, rel=1e-4)
+    assert figures["supply_f_low_mhz"] == pytest.approx(490, rel=1e-4)
+    assert figures["supply_current_ma"] == pytest.approx(1.3, rel=1e-3)
+
+
+def test_supply_figures_refuse_a_ring_faster_at_the_lower_supply():
+    windows = [(2e-9, 16e-9), (16e-9, 30e-9)]
+    t, out, current = supply_waves(490e6, 500e6, 1.3e-3, 1.2e-3, windows)
+    with pytest.raises(MeasError, match="a volt of supply"):
+        bench.supply_figures(t, out, current, windows, 1.2, 0.02)
+
+
+def test_supply_figures_refuse_a_current_of_the_wrong_sign():
+    windows = [(2e-9, 16e-9), (16e-9, 30e-9)]
+    t, out, current = supply_waves(500e6, 490e6, 1.3e-3, 1.2e-3, windows)
+    with pytest.raises(MeasError, match="draws"):
+        bench.supply_figures(t, out, -current, windows, 1.2, 0.02)
+
+
+def test_supply_figures_refuse_a_stopped_ring():
+    windows = [(2e-9, 16e-9), (16e-9, 30e-9)]
+    t, out, current = supply_waves(500e6, 490e6, 1.3e-3, 1.2e-3, windows)
+    out[t > 20e-9] = 0.0
+    with pytest.raises(MeasError, match="too few"):
+        bench.supply_figures(t, out, current, windows, 1.2, 0.02)
+
+
+def test_supply_deck_steps_both_supplies_and_the_one_lines(ring_env):
+    text = ring_env.netlist.read_text()
+    extra = "\n".join(f".subckt {cell} {ports}\n.ends {cell}" for cell, ports in (
+        ("div8", "in d2 d4 d8 vdd vss"), ("gfmux", "pll byp sel clr_pll clr_byp rstn out vdd vss"),
+        ("outbuf", "in out vdd vss"), ("bias", "en vbn vbp vdd vss")))
+    ring_env.netlist.write_text(text + "\n" + extra + "\n")
+    deck, vectors, windows = bench.supply_deck(ring_env, 13, ring_env.netlist.read_text(), 500e6)
+    assert vectors == ["v(out)", "i(vring)"]
+    assert windows[0][1] == pytest.approx(windows[1][0]) and windows[1][1] > windows[1][0]
+    low = 1.2 - bench.SUPPLY_DROP
+    for name in ("Vdd vdd", "Vring vdd_ring", "Vst5 st5", "Vst8 st8"):
+        source = re.search(rf"^{name} 0 PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
+        assert float(source[1]) == pytest.approx(1.2) and float(source[-1]) == pytest.approx(low)
+    assert re.search(r"^Vst1 st1 0 0$", deck, re.MULTILINE) and re.search(r"^Vst4 st4 0 0$", deck, re.MULTILINE)
+    # ring, divider, mux and output buffer on the read source; the mux preset on the loop side
+    for line in ("Xdiv out d2 d4 d8 vdd_ring 0 div8", "Xmux out byp 0 0 0 vdd_ring mux_out vdd_ring 0 gfmux",
+                 "Xbuf mux_out clk vdd_ring 0 outbuf"):
+        assert line in deck
+    assert re.search(r"^Xring .* vdd_ring 0 ring$", deck, re.MULTILINE)
+    assert "v(xmux.xpll_s1.net5)=1.2" in deck and "v(xmux.xbyp_s1.net5)=0" in deck
 
 
 def test_ring_model_refuses_a_band_it_has_no_row_for(ring_env, params):

@@ -81,7 +81,10 @@ The loop bench runs the loop as two runs, as the specification allows where one 
 transient would take over 30 minutes a corner. The settling run keeps the PFD, the converter, the
 bias and the logic (RTL co-simulated by d_cosim) on transistors, and replaces the ring and divider
 by a phase integrator that follows the model's f(code) for the loop's band at that corner, with
-the lines still loaded by the band's code switches. It starts from the operating point at the end
+the lines still loaded by the band's code switches. Both runs take the supply through the plan's
+1 Ω grid, so the integrator draws the current that the ring, divider, mux and output buffer draw
+at its rate and its rate follows the supply it sees, both read in a supply run at the corner
+(the ring in two windows, at vdd and 20 mV below). It starts from the operating point at the end
 of band search, releases cal near 89 ns, halts every REF cycle once it could have settled, and
 ends at the later of LOCKED held for the lock window and its own verdict (16 cycles within
 ±20 ps, five time constants after the last slip). It is capped at the slowest pull-in the release
