@@ -257,8 +257,8 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        output buffer draw and the ring's rate against its supply; the ring model draws that
        current through the grid and follows the supply it sees. The scaling is gone.
      - ``benches/loop.py`` (``supply_deck``, ``supply_figures``, ``ring_model``) and
-       ``tests/test_loop_bench.py``. Settling runs rerun on the CI run's parameters gave offsets
-       of +119, -93 and -135 ps (runs build/h_replay/settle_CORNER).
+       ``tests/test_loop_bench.py``. In the CI run of commit 265455a the offsets were +118.9,
+       -92.6 and -135.3 ps at tt, slow and fast, and locked = 1 at every corner.
    * - F1
      - The ring hears each code line only while the line is between the code switch's threshold
        and vdd, a window W of about 0.8 T_stage, so the loop gain along UP ripples 2.7 to 1

@@ -1731,8 +1731,12 @@ build/h_replay/sup_CORNER, ``tests/test_loop_bench.py``). The settling runs of t
 712de7f, rerun with the new ring model on that run's parameters, locked at 3.527, 4.136 and
 3.525 ns at tt, slow and fast, against the lock runs' fitted ends of 3.646, 4.043 and 3.390 ns:
 offsets of +119, -93 and -135 ps, inside the 250 ps bound (runs build/h_replay/settle_CORNER,
-extracted converter with the ring model). The whole bench was not rerun by hand; the CI run
-below is its first run.
+extracted converter with the ring model). The loop bench at slow (``signoff sim``, run
+build/signoff/laupel.sim.loop) and the CI run of commit 265455a then gave offsets of +118.9, -92.6
+and -135.3 ps at tt, slow and fast, with locked = 1 at every corner, so the lock row is met again
+on the drawn converter. The settling run now ends while its last cycles still close in on the
+lock width at tt (24.8 ps of spread over the last 16 cycles, within ±20 ps of their mean), where
+it ended flatter before (3.7 ps).
 
 The grid also moves the transistor loop's decay. With the grid at 1 mOhm the lock run at slow
 decayed at 0.749 a cycle against 0.852 with the 1 ohm grid, and at fast at 0.713 against 0.729

@@ -23,27 +23,27 @@ the fabric clock to the BYP pin when the reference stops.
 ## Results
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
-clone of commit 712de7f on 2026-12-22 with the stock ngspice build: schematic benches with
+clone of commit 265455a on 2026-12-22 with the stock ngspice build: schematic benches with
 junction areas and estimated wire loads between blocks, with the converter simulated from the
-capacitance extraction of its drawn layout ("extracted converter" below). That run failed: the
-loop bench's lock row is missed at slow and fast (see below). The converter's own sign-off,
-`signoff run signoff/tstc.toml`, passed in the same run. `signoff sim signoff/laupel.toml BENCH
+capacitance extraction of its drawn layout ("extracted converter" below). It ended SIGNOFF OPEN,
+with every row met except those in `signoff/pending`, and the converter's own sign-off,
+`signoff run signoff/tstc.toml`, ended SIGNOFF PASS in the same run. `signoff sim signoff/laupel.toml BENCH
 --corner CORNER` gives the same figures for one bench at one corner. Limits are the
 specification's; a dash marks a figure that no row binds. Slow is ss, 1.14 V, 125 °C; fast is
 ff, 1.26 V, -40 °C.
 
 | Figure | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Loop reaches and holds lock (`locked`: the settling run locked with LOCKED, and the lock run's count and correction) | 1 | 1 | 0 | 0 | loop | extracted converter with the ring model, and schematic with the extracted converter |
+| Loop reaches and holds lock (`locked`: the settling run locked with LOCKED, and the lock run's count and correction) | 1 | 1 | 1 | 1 | loop | extracted converter with the ring model, and schematic with the extracted converter |
 | Slips after cal release, settling run | - | 0 | 0 | 0 | loop | extracted converter with the ring model |
-| Spread of REF to FB over the last 16 cycles, settling run (ps) | ±20 about the mean | 3.7 | 7.3 | 10.6 | loop | extracted converter with the ring model |
-| Settling run's end, capped at (ns) | - | 642 (1629) | 642 (1522) | 642 (1431) | loop | extracted converter with the ring model |
-| Loop bandwidth fitted to the settling after the last slip (MHz) | - | 3.44 | 2.83 | 2.64 | loop | extracted converter with the ring model |
+| Spread of REF to FB over the last 16 cycles, settling run (ps) | ±20 about the mean | 24.8 | 4.5 | 19.0 | loop | extracted converter with the ring model |
+| Settling run's end, capped at (ns) | - | 578 (1629) | 642 (1522) | 578 (1431) | loop | extracted converter with the ring model |
+| Loop bandwidth fitted to the settling after the last slip (MHz) | - | 3.12 | 3.11 | 3.26 | loop | extracted converter with the ring model |
 | Lock run: FB edges in each of 10 REF cycles, CLK edges over them | 1, 80 ± 1 | 1, 80 | 1, 81 | 1, 80 | loop | schematic with the extracted converter |
 | Lock run: decay a cycle of a 0.5 ns phase step (as bandwidth, MHz) | - | 0.746 (2.53) | 0.852 (1.47) | 0.729 (2.70) | loop | schematic with the extracted converter |
-| Lock run's end width against the settling run's lock width (ps) | ±250 | -79 | -477 | -435 | loop | schematic with the extracted converter against the ring model |
+| Lock run's end width against the settling run's lock width (ps) | ±250 | 119 | -93 | -135 | loop | schematic with the extracted converter against the ring model |
 | Reference spur at CLK, last 8 cycles of the lock run (dBc) | -32 | -50.2 | -56.8 | -50.1 | loop | schematic with the extracted converter |
-| Model against transistors on the lock run's phase step (%) | 20 | 3.9 | 66.2 | 3.5 | loop | model and schematic with the extracted converter |
+| Model against transistors on the lock run's phase step (%) | 20 | 2.5 | 66.2 | 1.9 | loop | model and schematic with the extracted converter |
 | Power of the whole IP at tt, lock run (mW) | 14 | 4.15 | - | - | loop | schematic with the extracted converter, and logic estimate |
 | Least loop bandwidth over every band and code (MHz) | at least 1 | 1.75 | 1.26 | 1.32 | model | model of the extracted converter |
 | Greatest loop bandwidth over every band and code (MHz) | at most 5 | 4.31 | 4.59 | 4.68 | model | model of the extracted converter |
@@ -105,15 +105,11 @@ transistors against the model).
 
 What is open stands in `signoff/pending`, each row with its reason. In short:
 
-- With the drawn converter the loop bench's lock row is met at tt but missed at slow and fast:
-  the whole transistor loop locks with the right counts and a decaying correction at every
-  corner, but its end width lies 477 ps (slow) and 435 ps (fast) from the settling run's, beyond
-  the 250 ps bound. The settling run's ring model, fitted to ring windows whose lines are held
-  from sources, does not follow the ring as the converter's own held lines load it
-  (`doc/failures.rst`, "Settling run's ring ran fast against the drawn converter's held lines").
-  Both loop bandwidth rows are now met at every corner in the model of the drawn converter.
-- The model's decay on the lock run's phase step is 3.9 % off at tt and 3.5 % at fast but 66.2 %
-  at slow, against 20 %. Three attempts are recorded.
+- The model's decay on the lock run's phase step is 2.5 % off at tt and 1.9 % at fast but 66.2 %
+  at slow, against 20 %. Three attempts are recorded. With the core's 1 Ω supply grid at 1 mΩ the
+  lock run at slow decays at 0.749 a cycle, near the model's 0.755, against 0.852 with the grid
+  (`doc/failures.rst`, "Settling run's ring model did not see the supply grid"): the model has no
+  supply grid.
 - The converter, before it was drawn, kept 0.22 to 0.31 line of the previous width beyond one
   carry-over, against 0.02; its memory runs have not been repeated on the drawn converter. The chain bias no longer carries it (vbt now recovers in 2.7 to 4.2 ns); the rest is the
   hold's share, which depends on the direction a line moves. A reset-then-sample hold, tried on a
@@ -130,10 +126,11 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
 - The converter-model fault is not in CI: its candidate misses cold start by only 46 ns at tt,
   the model screen at slow gives 4.77 µs (within the limit), and its three model bench reruns after every row would add about 14
   minutes to CI.
-- CI's rows took 48 minutes (2887 s) and the whole run about 53, past its 45 minute bound and the 30 minute aim, and the loop, model,
-  bypass and ring benches are over their CPU budgets. Benches that hold no converter (ring,
-  clkout) took about twice their earlier CPU time in the same run, so most of the rise is the
-  machine's; the loop bench's lock run with the extracted converter is the longest run.
+- CI's rows took 54 minutes (3229 s) and the whole run 61 (3638 s), past its 45 minute bound and
+  the 30 minute aim, and the loop, model, bypass, ring and clkout benches are over their CPU
+  budgets. Benches that hold no converter (ring, clkout) took about twice their CPU time of the
+  run of commit e80e018, so part of the rise is the machine's load; the loop bench's lock run with
+  the extracted converter is the longest run (15 to 17 CPU minutes).
 - The logic's OpenROAD flow, the bring-up code and the datasheet are not built yet.
 
 ## CPU time
@@ -144,22 +141,22 @@ parts run two or three of their own ngspice runs side by side.
 
 | Bench | Runs in CI | CPU a run | Budget | Notes |
 |---|---|---|---|---|
-| loop | 3 | 31.6 to 38.9 min | 25 | band for the corner and the band's block runs, then the settling run (0.56 to 0.64 µs) beside the lock run (10 cycles) |
-| model | 3 | 26.2 to 28.7 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds 2.2 min at slow |
-| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 8.8 to 11.0 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
-| ring | 3, and 3 more for its fault | 8.9 to 9.2 min | 5 | two probe runs, then 62 windows in four runs by period |
-| clkout | 36 (12 samples at 3 corners) | 1.9 to 2.3 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
-| tstc (signoff/tstc.toml) | 3 | 6.3 to 6.4 min | 6 | the loop's band search at the corner, then the converter's timing run with the ring as load; runs beside the loop's sign-off |
+| loop | 3 | 35.4 to 42.6 min | 25 | band for the corner, the band's block runs beside the supply run, then the settling run (0.58 to 0.64 µs) beside the lock run (10 cycles) |
+| model | 3 | 28.9 to 31.0 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds 2.2 min at slow |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 9.6 to 12.1 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
+| ring | 3, and 3 more for its fault | 9.3 to 9.5 min | 5 | two probe runs, then 62 windows in four runs by period |
+| clkout | 36 (12 samples at 3 corners) | 1.9 to 2.4 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
+| tstc (signoff/tstc.toml) | 3 | 6.5 to 6.7 min | 6 | the loop's band search at the corner, then the converter's timing run with the ring as load; runs beside the loop's sign-off |
 | logic | 1, and once more for its fault | 1 min | 2 | 31 cocotb cases and the reset test |
-| pytest | 1, beside sign-off | 3.4 min wall | 10 | five gfmux decks, two at a time |
+| pytest | 1, beside sign-off | 10.2 min wall | 10 | five gfmux decks, two at a time |
 
-The CPU figures come from the `.ci/run` on a clean clone of commit 712de7f, which failed on the
-lock row at slow and fast and on a pending row that had become stale (bandwidth_high, since
-removed). Its rows took 2887 s on 8 cores and its two planted faults 274 s (both caught), with the
-converter's own sign-off (SIGNOFF PASS in about 13 minutes, its fault caught by DRC) and pytest
-(530 passed in 8.9 minutes) beside them. Every bench took about twice
-the CPU time of the clean-clone run of commit e80e018 (1337 s in all), the ring and clkout
-benches too, which hold no converter, so the budgets can't be judged from this run. Sessions on
+The CPU figures come from the `.ci/run` on a clean clone of commit 265455a, which passed. Its
+rows took 3229 s on 8 cores and its two planted faults 376 s (both caught), with the converter's
+own sign-off (SIGNOFF PASS in about 18 minutes, its fault caught by DRC) and pytest (535 passed in
+10.2 minutes) beside them; the whole run took 3638 s. The machine's load average read 16.6 on its 8
+cores, read once while the rows ran, and every bench took about twice the CPU time of the clean-clone
+run of commit e80e018 (1337 s in all), the ring and clkout benches too, which hold no converter,
+so the budgets can't be judged from this run alone. Sessions on
 this machine may run a faster ngspice build; CPU budgets are judged on the stock build that CI
 runs (`FARM_NGSPICE=0`).
 
