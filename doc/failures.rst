@@ -1191,6 +1191,11 @@ The converter's code kept up to 0.26 line (tt), 0.31 line (slow) and 0.26 line (
 previous UP width beyond the single carry-over, against the 0.02 line that the Laupel architecture
 (Blocks) allows (runs build/h_tstc/final_tt, final_slow and final_fast, schematic).
 
+On the drawn converter (capacitance extraction), the converter bench with the ring in band 16 as
+its load gave memory_lines of 0.173 at tt, 0.162 at slow and 0.177 at fast, with carry-overs of
+0.088, 0.079 and 0.084 and chain times of 7.94, 8.15 and 7.31 ns (runs build/h_mem/ext_CORNER).
+This rerun is not an attempt at the row; it is still missed.
+
 Attempt 1
 ~~~~~~~~~
 

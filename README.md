@@ -111,7 +111,8 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
   (`doc/failures.rst`, "Settling run's ring model did not see the supply grid"): the model has no
   supply grid.
 - The converter, before it was drawn, kept 0.22 to 0.31 line of the previous width beyond one
-  carry-over, against 0.02; its memory runs have not been repeated on the drawn converter. The chain bias no longer carries it (vbt now recovers in 2.7 to 4.2 ns); the rest is the
+  carry-over, against 0.02; the drawn converter keeps 0.16 to 0.18 line (converter bench on the
+  extraction, runs build/h_mem/ext_*). The chain bias no longer carries it (vbt now recovers in 2.7 to 4.2 ns); the rest is the
   hold's share, which depends on the direction a line moves. A reset-then-sample hold, tried on a
   copy, gave 0.019 to 0.071 line but removes the carry-over and adds a spur, so it was not taken.
   Three attempts are recorded.
