@@ -47,6 +47,9 @@ SUPPLY_SPEED = (0.94, 1.06)  # the ring against its band-search rate at the cal 
 
 # Lock run: the whole transistor loop started in lock, with a phase step
 LOCK_CYCLES = 10         # REF cycles on transistors
+SETTLE_STEP = 40e-12     # settling run's largest time step, 50 points a cycle at 500 MHz; against 20 ps at tt
+                         # and fast every figure moved by under a tenth of its margin (Blocks, settling run step)
+LOCK_STEP = 20e-12       # lock run's largest time step; at 40 ps its end width moved by 22 ps at tt
 PHASE_STEP = 0.5e-9      # REF leads its lock phase by this much more at the first edge
 SPUR_CYCLES = 8          # the last REF cycles of the lock run, for spur and power
 EARLIEST_REF = 0.5e-9    # first REF edge, after the wrapper's presets at 12 ps
@@ -446,7 +449,7 @@ Xlfb nfb fb vdrv 0 sg13g2_inv_1
 + {' '.join(LINES)}
 .control
 set num_threads=1
-tran 10p {stop:.5e} 0 20p
+tran 10p {stop:.5e} 0 {LOCK_STEP * 1e12:.0f}p
 wrdata lock.txt {' '.join(LOCK_VECTORS)}
 wrdata code.txt {' '.join(LINES)}
 .endc
@@ -725,7 +728,7 @@ def settle(env, band, vvp, params, netlist, supply):
         return None if settle_decided(env, t, waves) else reached + CHECK_EVERY * T_REF
 
     first = ALIGN_AT + (WINDOW + LOCK_WINDOW) * T_REF
-    log = spice.run_in_pieces(settle_deck(env, band, vvp, params, netlist, supply), folder, "settle", (10e-12, cap, 20e-12),
+    log = spice.run_in_pieces(settle_deck(env, band, vvp, params, netlist, supply), folder, "settle", (10e-12, cap, SETTLE_STEP),
                               next_stop, [("settle.txt", SETTLE_VECTORS), ("code.txt", LINES)], first, 3600)
     check_temperature(log, env.temp)
     t, waves = spice.read_wrdata(folder / "settle.txt", SETTLE_VECTORS)

@@ -1035,6 +1035,74 @@ Decoupling
 Four NMOS capacitors of 250 × 2 µm (50 fingers each), about 27 pF from the MOS cap table. It was
 not simulated alone. It is part of the loop bench's settling run and lock run, and of the bypass runs.
 
+Loop bench
+----------
+
+Settling run step
+~~~~~~~~~~~~~~~~~
+
+The settling run (PFD, drawn converter from its extraction, the ring model and the logic) runs at
+a 40 ps largest step, 50 points a cycle at 500 MHz, where it ran at 20 ps. We ran the loop bench
+with both its runs at 40 ps at tt and at fast (scratch runs s40_tt and s40_fast, extracted
+converter with the ring model, and schematic with the extracted converter) against the 20 ps runs
+of the CI run of commit 265455a. Fast is the corner with the least margin on the lock run's offset
+from the settling run's lock width, and tt the one with the least on the spread over the last 16
+cycles. Every figure of the settling run moved by less than a tenth of its margin.
+
+.. list-table:: Settling run at 40 ps against 20 ps (20 ps: CI run of commit 265455a; 40 ps: scratch runs s40_tt and s40_fast)
+   :header-rows: 1
+
+   * - Figure (bound)
+     - tt, 20 ps
+     - tt, 40 ps
+     - fast, 20 ps
+     - fast, 40 ps
+   * - slips, cycles at a rail
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - spread of REF to FB over the last 16 cycles (±20 ps, so 40 ps peak to peak)
+     - 24.81 ps
+     - 24.25 ps
+     - 18.97 ps
+     - 18.90 ps
+   * - lock width
+     - 3.52679 ns
+     - 3.52318 ns
+     - 3.52493 ns
+     - 3.52634 ns
+   * - lock run's offset from the lock width (±250 ps), lock run at 20 ps
+     - 118.9 ps
+     - 122.5 ps
+     - -135.3 ps
+     - -136.7 ps
+   * - settled at, and LOCKED at
+     - 135.828, 283.376 ns
+     - 135.824, 283.379 ns
+     - 151.867, 283.415 ns
+     - 151.875, 283.424 ns
+   * - bandwidth fitted after the last slip (no bound)
+     - 3.119 MHz
+     - 3.061 MHz
+     - 3.263 MHz
+     - 3.280 MHz
+   * - accepted time points
+     - 30178
+     - 18361
+     - 31253
+     - 19959
+
+Both runs ended at 578 ns. The lock offset moved by 3.6 ps at tt and 1.4 ps at fast, against
+tenths of 13.1 and 11.5 ps, and the spread by 0.6 and 0.1 ps against 1.5 and 2.1 ps. The time
+points fell by 39 and 36 %; the settling run took 454 and 524 CPU seconds unloaded at 40 ps, against
+686 and 777 in the loaded CI run at 20 ps, which are not comparable as CPU time.
+
+The lock run (the whole loop on transistors with the extracted converter) stays at 20 ps. At 40 ps
+its end width moved from 3.6457 to 3.6679 ns at tt, so the lock offset moved from 118.9 to 144.7 ps,
+more than a tenth of its margin, for only 14 % fewer time points (10515 against 12155), and the spur
+moved from -50.19 to -49.70 dBc (scratch run s40_tt).
+
 Model bench
 -----------
 
