@@ -32,8 +32,8 @@ COUNT_CYCLES = 2
 WINDOW_MARGIN = 1.05  # the bit 3 fault ran up to 3.1 % slower than predicted
 STEP_MARGIN = 1.08    # and up to 5.8 % faster
 STEPS_PER_CYCLE = 50
-MAIN_RUNS = 4
-THREADS = 2
+MAIN_RUNS = 8
+THREADS = 4
 
 # Typical periods from the bank's design, which size the probe windows alone. The probe windows
 # hold their cycles from 0.6 to 1.6 times typical speed, to leave room for the corners, the

@@ -170,8 +170,8 @@ Each window holds three cycles of its predicted period, with 5 % margin. The cou
 first edge of out, rising or falling, half a cycle after the lines move, and covers two whole
 cycles, each edge paired with the edge of the same sense a cycle later. A step that switches in
 more than three units of the bank gets one more cycle, because the cycle after such a step ran
-28 % short (run build/h_ring/new_tt). The cases are cut into four runs by period, each stepped at
-50 points a cycle of its fastest window taken 8 % shorter than predicted, and the runs go two
+28 % short (run build/h_ring/new_tt). The cases are cut into eight runs by period, each stepped at
+50 points a cycle of its fastest window taken 8 % shorter than predicted, and the runs go four
 side by side. Within a run the windows go code by code and band by band. The margins come from
 the ring fault, a bank bit 3 with twice its capacitor behind its own switch: its bands ran from
 3.1 % slower to 5.8 % faster than the prediction (run build/h_ring/fault_tt, on a patched copy). With those margins the bench measured
@@ -197,6 +197,17 @@ on a machine loaded to about twice its cores, against 8.8 for the earlier bench 
 lighter load. Three cycles of 50 points for each of the 65 cases make 9 750 points, so the 5 CPU
 minutes planned for this bench are not reached. The probe's windows (about 1 700 points) and the
 spread of periods within each run make up most of the difference.
+
+The runs were cut in four and went two side by side until the CI run of commit f5535c2. There
+the ring fault's rerun, three corners of two runs at a time, kept six cores busy at most for the
+279 s that the planted faults took at the end of CI. In eight runs four side by side, each run's
+step follows its own windows more closely, and the bench took 14 658 accepted time points at tt
+against 15 101 (runs ring8_tt and ring_tt, schematic, this machine). The probes are unchanged,
+so range_low and range_high read the same to the last digit. The least overlap moved from
+59.882 to 59.824 % at tt and from 59.552 to 59.313 % at fast (run ring8_fast against the CI run
+of commit f5535c2), against a margin of 34 points, and single band frequencies by up to 0.4 %
+at fast (band 10 at all-ZERO, 543.91 against 546.08 MHz). The ring fault still reads -116.7 %
+at tt (run ring8_fault_tt, on a patched copy).
 
 The bench ran at the crossings with its final margins (run build/h_ring/ring_crossings,
 schematic). At fast_hot_low it gave 273.8 to 783.7 MHz with a least overlap of 60.1 %, and at
@@ -1102,6 +1113,13 @@ The lock run (the whole loop on transistors with the extracted converter) stays 
 its end width moved from 3.6457 to 3.6679 ns at tt, so the lock offset moved from 118.9 to 144.7 ps,
 more than a tenth of its margin, for only 14 % fewer time points (10515 against 12155), and the spur
 moved from -50.19 to -49.70 dBc (scratch run s40_tt).
+
+The lock run was also tried at reltol 2e-3 against ngspice's default 1e-3, with its 20 ps step
+(runs rel2_tt and rel2_fast against the CI run of commit f5535c2, schematic with the extracted
+converter). It took 12.5 % fewer accepted time points at tt (10635 against 12155) and 15 % fewer
+at fast (11455 against 13474), but at tt the lock offset moved from 122.5 to 146.5 ps and the
+model agreement figure from 3.87 to 7.79 %, against tenths of their margins of 12.8 ps and 1.6 %.
+The lock run stays at 1e-3.
 
 Model bench
 -----------
