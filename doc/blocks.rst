@@ -1109,6 +1109,10 @@ tenths of 13.1 and 11.5 ps, and the spread by 0.6 and 0.1 ps against 1.5 and 2.1
 points fell by 39 and 36 %; the settling run took 454 and 524 CPU seconds unloaded at 40 ps, against
 686 and 777 in the loaded CI run at 20 ps, which are not comparable as CPU time.
 
+At slow the CI runs of commits f5535c2 and 5ecef05, at 40 ps, gave no slip, two cycles at the
+upper rail, a spread of 5.1 ps against 4.5 ps and a lock offset of -88.9 ps against -92.6 ps in
+the 20 ps run of commit 265455a.
+
 The lock run (the whole loop on transistors with the extracted converter) stays at 20 ps. At 40 ps
 its end width moved from 3.6457 to 3.6679 ns at tt, so the lock offset moved from 118.9 to 144.7 ps,
 more than a tenth of its margin, for only 14 % fewer time points (10515 against 12155), and the spur

@@ -319,8 +319,10 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - The README's CPU table, from the clean-clone CI run of commit 3ee2d2a: 1497 s against
        6208 s before, 22.5 minutes of rows and 2.2 of faults, within the 30 minute aim. The clkout
        bench runs as one ngspice session a sample, and the bypass switch run at reltol 2e-3 after
-       a recorded comparison. Open: the model bench takes 15.1 and 15.7 CPU minutes at tt and slow
-       against 15 (``model_bench_cpu``).
+       a recorded comparison. With the drawn converter the run of commit 265455a took 3638 s. The
+       settling run at a 40 ps step and the ring bench in eight runs, each after a recorded
+       comparison, brought the run of commit 5ecef05 to 2955 s. Open: past the 45 minute bound,
+       and five benches over their CPU budgets (``bench_cpu``, two recorded attempts).
    * - F5
      - The lock run's correction check fitted its end width from the same ten widths, so any
        decaying sequence passed.

@@ -1290,6 +1290,60 @@ at fast (attempt 2). memory_lines can't show 0.02 line while the bench's own sca
 0.03 line rms, so its memory runs need a ring held at one phase against the pulses, or many more
 pulses a train, before the next attempt. The row stays open after three recorded attempts.
 
+bench_cpu
+---------
+
+CI must pass within 45 minutes on 8 cores and aims at 30, with the CPU budgets a run of the
+Laupel architecture (Benches): loop 25 minutes a corner, model 15, bypass 8 a run, ring 5,
+clkout 1.2 a sample and pytest 10 in all. The clean-clone CI run of commit 3ee2d2a passed in
+1497 s, before the converter was drawn. With the drawn converter's extraction in every bench that
+holds it, and the converter's own sign-off beside the rows, the run of commit 265455a took 3638 s
+(rows 3229 s, planted faults 376 s), with the loop bench at 35.4 to 42.6 CPU minutes a corner and
+the model bench at 28.9 to 31.0.
+
+Every transistor bench is bound by the compact-model evaluations at its time points, so only
+fewer time points, devices or runs cut its CPU time. Benches run on all 8 cores at once take 30 to
+40 % more CPU time than alone (a clkout sample at slow took 1.45 CPU minutes alone, run clk_slow,
+and 1.79 to 2.26 in the CI run of commit f5535c2), because the cores share one 8 MB cache, and
+CI's rows take about their summed CPU time over 8.
+
+Attempt 1
+~~~~~~~~~
+
+The settling run went from a 20 ps to a 40 ps largest step, after a comparison at tt and fast
+(see "Settling run step" in the block notes): 18 361 and 19 959 accepted time points against
+30 178 and 31 253. The lock run at 40 ps was not taken (its lock offset moved by 25.8 ps at tt).
+A bypass switch run with BYP from a smooth source, which sets no breakpoints, took 4 775 accepted
+and 1 829 rejected time points against 5 450 and 1 570, and 283.8 CPU s against 289.6 (scratch
+runs bexp/B and bexp/A of the deck of run byp_tt600, schematic), so it was not taken either.
+
+The clean-clone CI run of commit f5535c2 took 2966 s: rows 2666 s, planted faults 279 s. The loop
+bench took 26.5 to 33.5 CPU minutes a corner, the model bench 24.2 to 26.0, bypass 7.5 to 9.6, ring
+8.9 to 9.2 and clkout 1.67 to 2.38 a sample. The model, bypass and clkout benches did not change
+and took 3 to 20 % less CPU time than in the run of commit 265455a, so part of the gain is the
+machine's load. Missed by 266 s.
+
+Attempt 2
+~~~~~~~~~
+
+The planted faults rerun the ring bench at three corners after the rows, and its runs went two at
+a time, so at most six cores were busy. Its windows now go in eight runs, four side by side (see
+"Ring bench windows" in the block notes). The lock run at reltol 2e-3 took 12.5 to 15 % fewer time
+points, but moved the lock offset by 24 ps at tt, and was not taken (see "Settling run step").
+
+The clean-clone CI run of commit 5ecef05 took 2955 s: rows 2723 s, planted faults 210 s against
+279 s. The rows took 57 s longer than in the run before, with no change to any bench but the ring
+bench, whose CPU time did not grow (8.7 to 9.2 CPU minutes), and the loop, model, bypass and
+clkout benches took 3.7 % more CPU time in all. Missed by 255 s.
+
+What is left is the transistor runs themselves. In the CI run of commit 5ecef05 the rows spent
+about 360 CPU minutes on 8 cores: loop 94, model 80, clkout 71, bypass 56, ring 27, and about 30 in
+the converter's own sign-off, pytest and the logic bench. The 45 minute bound needs about 35 CPU
+minutes less, on top of the faults' 210 s. The levers left that keep every figure are the band
+search, which twelve bench runs of a CI run repeat on the same circuit (one a corner would give
+every answer, about 16 CPU minutes of the rest), and the loop and model benches' converter runs (about
+30 CPU minutes in all), whose lengths were not yet compared. The row stays open.
+
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------
 

@@ -23,7 +23,7 @@ the fabric clock to the BYP pin when the reference stops.
 ## Results
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
-clone of commit 265455a on 2026-12-22 with the stock ngspice build: schematic benches with
+clone of commit 5ecef05 on 2026-12-22 with the stock ngspice build: schematic benches with
 junction areas and estimated wire loads between blocks, with the converter simulated from the
 capacitance extraction of its drawn layout ("extracted converter" below). It ended SIGNOFF OPEN,
 with every row met except those in `signoff/pending`, and the converter's own sign-off,
@@ -35,15 +35,15 @@ ff, 1.26 V, -40 °C.
 | Figure | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
 | Loop reaches and holds lock (`locked`: the settling run locked with LOCKED, and the lock run's count and correction) | 1 | 1 | 1 | 1 | loop | extracted converter with the ring model, and schematic with the extracted converter |
-| Slips after cal release, settling run | - | 0 | 0 | 0 | loop | extracted converter with the ring model |
-| Spread of REF to FB over the last 16 cycles, settling run (ps) | ±20 about the mean | 24.8 | 4.5 | 19.0 | loop | extracted converter with the ring model |
+| Slips, and cycles at a rail, after cal release, settling run | - | 0, 0 | 0, 2 | 0, 0 | loop | extracted converter with the ring model |
+| Spread of REF to FB over the last 16 cycles, settling run (ps) | ±20 about the mean | 24.2 | 5.1 | 18.9 | loop | extracted converter with the ring model |
 | Settling run's end, capped at (ns) | - | 578 (1629) | 642 (1522) | 578 (1431) | loop | extracted converter with the ring model |
-| Loop bandwidth fitted to the settling after the last slip (MHz) | - | 3.12 | 3.11 | 3.26 | loop | extracted converter with the ring model |
+| Loop bandwidth fitted to the settling after the last slip (MHz) | - | 3.06 | 3.07 | 3.28 | loop | extracted converter with the ring model |
 | Lock run: FB edges in each of 10 REF cycles, CLK edges over them | 1, 80 ± 1 | 1, 80 | 1, 81 | 1, 80 | loop | schematic with the extracted converter |
 | Lock run: decay a cycle of a 0.5 ns phase step (as bandwidth, MHz) | - | 0.746 (2.53) | 0.852 (1.47) | 0.729 (2.70) | loop | schematic with the extracted converter |
-| Lock run's end width against the settling run's lock width (ps) | ±250 | 119 | -93 | -135 | loop | schematic with the extracted converter against the ring model |
+| Lock run's end width against the settling run's lock width (ps) | ±250 | 123 | -89 | -137 | loop | schematic with the extracted converter against the ring model |
 | Reference spur at CLK, last 8 cycles of the lock run (dBc) | -32 | -50.2 | -56.8 | -50.1 | loop | schematic with the extracted converter |
-| Model against transistors on the lock run's phase step (%) | 20 | 2.5 | 66.2 | 1.9 | loop | model and schematic with the extracted converter |
+| Model against transistors on the lock run's phase step, the larger of the decay's and the width sequence's error (%) | 20 | 3.9 | 66.2 | 3.5 | loop | model and schematic with the extracted converter |
 | Power of the whole IP at tt, lock run (mW) | 14 | 4.15 | - | - | loop | schematic with the extracted converter, and logic estimate |
 | Least loop bandwidth over every band and code (MHz) | at least 1 | 1.75 | 1.26 | 1.32 | model | model of the extracted converter |
 | Greatest loop bandwidth over every band and code (MHz) | at most 5 | 4.31 | 4.59 | 4.68 | model | model of the extracted converter |
@@ -51,10 +51,10 @@ ff, 1.26 V, -40 °C.
 | Random jitter, 10 kHz to 20 MHz, estimated from device noise (ps) | 12 at slow | - | 5.25 | - | model | model of the extracted converter with schematic sensitivities |
 | Lowest frequency of band 0 (MHz) | at most 400 | 308 | 230 | 390 | ring | schematic |
 | Highest frequency of band 31 (MHz) | at least 600 | 848 | 615 | 1111 | ring | schematic |
-| Least overlap of adjacent bands (%) | at least 25 | 59.9 | 60.6 | 59.6 | ring | schematic |
-| Greatest band step in the bands a corner uses (%) | - | 4.62 | 4.41 | 4.87 | ring | schematic |
-| Loss of reference to BYP at CLK, BYP 50 / 600 MHz (periods) | at most 8 | 6.89 / 4.12 | 6.90 / 4.13 | 6.88 / 4.12 | bypass | schematic and RTL |
-| Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.981 / 0.832 | 0.955 / 0.827 | 0.936 / 0.832 | bypass | schematic and RTL |
+| Least overlap of adjacent bands (%) | at least 25 | 59.8 | 60.6 | 59.3 | ring | schematic |
+| Greatest band step in the bands a corner uses (%) | - | 3.92 | 4.40 | 3.24 | ring | schematic |
+| Loss of reference to BYP at CLK, BYP 50 / 600 MHz (periods) | at most 8 | 6.89 / 4.12 | 6.90 / 4.24 | 6.88 / 4.12 | bypass | schematic and RTL |
+| Shortest CLK phase across the switch, BYP 50 / 600 MHz (ns) | at least 0.8 | 0.981 / 0.831 | 0.953 / 0.828 | 0.936 / 0.832 | bypass | schematic and RTL |
 | Duty cycle at CLK, 12 mismatch samples (%) | 45 to 55 | 48.41 to 49.95 | 52.06 to 53.80 | 46.34 to 47.83 | clkout | schematic |
 | Shortest CLK phase, BYP at 600 MHz, 12 mismatch samples (ns) | at least 0.8 | 0.818 to 0.833 | 0.819 to 0.830 | 0.824 to 0.832 | clkout | schematic |
 | Failed checks of the logic bench and reset test | 0 | 0 | | | logic | RTL and model |
@@ -127,11 +127,11 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
 - The converter-model fault is not in CI: its candidate misses cold start by only 46 ns at tt,
   the model screen at slow gives 4.77 µs (within the limit), and its three model bench reruns after every row would add about 14
   minutes to CI.
-- CI's rows took 54 minutes (3229 s) and the whole run 61 (3638 s), past its 45 minute bound and
+- CI took 49 minutes (2955 s: rows 2723 s, planted faults 210 s), past its 45 minute bound and
   the 30 minute aim, and the loop, model, bypass, ring and clkout benches are over their CPU
-  budgets. Benches that hold no converter (ring, clkout) took about twice their CPU time of the
-  run of commit e80e018, so part of the rise is the machine's load; the loop bench's lock run with
-  the extracted converter is the longest run (15 to 17 CPU minutes).
+  budgets. Two recorded attempts (`doc/failures.rst`, "bench_cpu") took it from 61 minutes. Every
+  bench is bound by the compact-model evaluations of its time points, and benches on all 8 cores
+  at once take 30 to 40 % more CPU time than alone.
 - The logic's OpenROAD flow, the bring-up code and the datasheet are not built yet.
 
 ## CPU time
@@ -142,24 +142,23 @@ parts run two or three of their own ngspice runs side by side.
 
 | Bench | Runs in CI | CPU a run | Budget | Notes |
 |---|---|---|---|---|
-| loop | 3 | 35.4 to 42.6 min | 25 | band for the corner, the band's block runs beside the supply run, then the settling run (0.58 to 0.64 µs) beside the lock run (10 cycles) |
-| model | 3 | 28.9 to 31.0 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds 2.2 min at slow |
-| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 9.6 to 12.1 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
-| ring | 3, and 3 more for its fault | 9.3 to 9.5 min | 5 | two probe runs, then 62 windows in four runs by period |
-| clkout | 36 (12 samples at 3 corners) | 1.9 to 2.4 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
-| tstc (signoff/tstc.toml) | 3 | 6.5 to 6.7 min | 6 | the loop's band search at the corner, then the converter's timing run with the ring as load; runs beside the loop's sign-off |
+| loop | 3 | 28.2 to 34.7 min | 25 | band for the corner, the band's block runs beside the supply run, then the settling run (0.58 to 0.64 µs at a 40 ps step) beside the lock run (10 cycles at 20 ps) |
+| model | 3 | 25.5 to 27.8 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds about 2 min at slow |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 8.2 to 10.1 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
+| ring | 3, and 3 more for its fault | 8.7 to 9.2 min | 5 | two probe runs, then 62 windows in eight runs by period, four side by side |
+| clkout | 36 (12 samples at 3 corners) | 1.66 to 2.36 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
+| tstc (signoff/tstc.toml) | 3 | 6.1 to 6.2 min | 6 | the loop's band search at the corner, then the converter's timing run with the ring as load; runs beside the loop's sign-off |
 | logic | 1, and once more for its fault | 1 min | 2 | 31 cocotb cases and the reset test |
-| pytest | 1, beside sign-off | 10.2 min wall | 10 | five gfmux decks, two at a time |
+| pytest | 1, beside sign-off | 10.8 min wall | 10 | five gfmux decks, two at a time |
 
-The CPU figures come from the `.ci/run` on a clean clone of commit 265455a, which passed. Its
-rows took 3229 s on 8 cores and its two planted faults 376 s (both caught), with the converter's
-own sign-off (SIGNOFF PASS in about 18 minutes, its fault caught by DRC) and pytest (535 passed in
-10.2 minutes) beside them; the whole run took 3638 s. The machine's load average read 16.6 on its 8
-cores, read once while the rows ran, and every bench took about twice the CPU time of the clean-clone
-run of commit e80e018 (1337 s in all), the ring and clkout benches too, which hold no converter,
-so the budgets can't be judged from this run alone. Sessions on
-this machine may run a faster ngspice build; CPU budgets are judged on the stock build that CI
-runs (`FARM_NGSPICE=0`).
+The CPU figures come from the `.ci/run` on a clean clone of commit 5ecef05, which passed in
+2955 s on 8 cores: rows 2723 s, the two planted faults 210 s (both caught), with the converter's
+own sign-off (SIGNOFF PASS, its fault caught by DRC) and pytest (535 passed in 10.8 minutes)
+beside the rows. The run of commit f5535c2 before it took 2966 s, and the loop, model, bypass
+and clkout benches, whose code did not change between the two, took 3.7 % more CPU time in all in
+the later one, so a run's time moves by a few percent with the machine. A clkout sample at slow took 1.45 CPU minutes alone (run
+clk_slow) and 1.77 to 2.30 in this run, where every core was busy. CPU budgets are judged on the
+stock ngspice build that CI runs (`FARM_NGSPICE=0`).
 
 ## Set-up and use
 
