@@ -5,9 +5,8 @@ The sign-off corners pair slow devices with low supply and high temperature, and
 with high supply and low temperature. The specification's ranges also allow the crossings, where
 a block can stop working although it passes at every sign-off corner. Each block's shortest bench
 is therefore run once at four crossings, outside CI, on the schematic with nominal models.
-The converter's figures below are of its schematic before it was drawn. ``crossings/crossings.toml``
-now simulates the drawn converter's extraction, and the converter has not been run at the
-crossings since it was drawn.
+The converter is simulated from the capacitance extraction of its drawn layout, and the other
+blocks from their schematics.
 
 .. list-table:: Crossings in ``crossings/crossings.toml``
    :header-rows: 1
@@ -66,12 +65,14 @@ Results
 
 Each bench was run once at each crossing on the schematic, with the runs named below. The
 figures of the bias, PFD and divider decks come from run build/cross/cross_small, the mux decks'
-from build/h_mux/cross (the full table is in the block notes, section on the mux), the ring
-bench's from build/h_ring/ring_crossings and the converter bench's from build/h_tstc/final_*.
+from build/h_mux/cross (the full table is in the block notes, section on the mux) and the ring
+bench's from build/h_ring/ring_crossings. The converter bench's figures are of the drawn
+converter's extraction, from runs xt_slow_cold, xt_fast_hot_low, xt_slow_fast_rc and
+xt_fast_slow_rc (``signoff sim crossings/crossings.toml tstc``).
 The clkout figures come from build/cross/cross_clkout, except slow_cold, whose figures come from
 build/h_ring/clkout_slow_cold, a run with the band search on a smaller deck, without mismatch.
 
-.. list-table:: Crossings, schematic
+.. list-table:: Crossings, schematic, with the converter extracted
    :header-rows: 1
 
    * - Bench, figure
@@ -145,36 +146,43 @@ build/h_ring/clkout_slow_cold, a run with the band search on a smaller deck, wit
      - 0.8300 ns
      - 0.8312 ns
    * - tstc, chain_ns
-     - fails (about 13.8 ns)
-     - 5.33 ns
-     - 6.94 ns
-     - fails, see below
-   * - tstc, memory_lines at 50 / 75 MHz
-     - -0.127 / -0.098
-     - 0.292 / 0.293
-     - 0.249 / 0.251
+     - fails (about 13.0 ns)
+     - 5.35 ns
+     - 7.29 ns
+     - 8.73 ns
+   * - tstc, tau against T_stage (the paper's Eq. (1))
      - no figure
+     - 1.25 against 0.54 ns, missed
+     - 1.41 against 0.74 ns, met
+     - 1.92 against 1.00 ns, met
+   * - tstc, memory_lines at 50 / 75 MHz
+     - no figure
+     - 0.185 / 0.181
+     - 0.156 / 0.161
+     - 0.143 / 0.136
    * - tstc, window_ratio
      - no figure
-     - 1.38
+     - 1.40
      - 0.92
-     - no figure
+     - 1.09
 
 Every row of ``crossings/crossings.toml`` is met at every crossing except on the converter:
 
-* At slow_cold a chain stage takes about 1.64 ns, so the 9.6 ns pulse reaches only tap 6 and the
-  converter bench stops with no timing figure. The chain would need about 13.8 ns, against 8.6 ns
-  on the schematic and the 13.3 ns period at 75 MHz. The chain bias before its change gives the
-  same tap times within 15 ps (run build/h_tstc/old_slow_cold). This stands in
-  ``signoff/pending`` as ``converter_slow_cold``.
-* At fast_hot_low tau is 1.35 ns against T_stage 0.58 ns, so the paper's Eq. (1) is missed
-  there (``converter_eq1_fast_hot_low``).
-* At fast_slow_rc the converter bench stops in its timing run: the last chain stage's node never
-  reaches 10 % after the pulse at 86.87 ns (run build/cross/cross_tstc). Its two memory runs
-  finished, but the bench prints no figure once a run fails. The cause is not traced yet; this
-  stands in ``signoff/pending`` as ``converter_fast_slow_rc``.
-* The slow_fast_rc converter run was made with signoff's variables set by hand and a header
-  written from the slow_cold header, not through signoff.
+* At slow_cold a stage of the drawn chain takes about 1.50 ns after a 1.05 ns delay line, so the
+  9.65 ns pulse reaches only tap 7 and the converter bench stops with no timing figure (run
+  xt_slow_cold). The chain would need about 13.0 ns, against the 9.5 ns row and the 13.3 ns
+  period at 75 MHz. On the schematic, before it was drawn, it reached tap 6 and needed about
+  13.8 ns (run build/h_tstc/final_slow_cold). This stands in ``signoff/pending`` as
+  ``converter_slow_cold``.
+* At fast_hot_low tau is 1.25 ns against T_stage 0.54 ns on the drawn converter (1.35 against
+  0.58 ns on the schematic), so the paper's Eq. (1) is missed there
+  (``converter_eq1_fast_hot_low``).
+* At fast_slow_rc the converter bench on the schematic stopped in its timing run, the last chain
+  stage's node never reaching 10 % after the pulse at 86.87 ns (run build/cross/cross_tstc). The
+  drawn converter's run finishes there, with a chain time of 8.73 ns, within the 9.5 ns row. The
+  schematic's stop was not traced.
+* The drawn converter's memory_lines at the crossings, 0.136 to 0.185 line, lie near its 0.16 to
+  0.18 at the sign-off corners, against 0.02 (``converter_memory``).
 
 At slow_cold the ring's supply is still settling in the first window of each ring run, so band 0
 at all ONE reads about 1 % fast and the least band step reads 0.55 % (``ring_bench_cold_start``).

@@ -822,7 +822,9 @@ the chain time comes near 13.8 ns, beyond the 8.6 ns the schematic is allowed an
 13.3 ns period at 75 MHz (converter bench, run build/h_tstc/final_slow_cold, schematic). The
 bench stops there with no timing figure. The first chain bias gives the same tap times within
 15 ps (run build/h_tstc/old_slow_cold), so the cause is the chain's footer current at cold, not
-the stiffened vbt. The lock width then reads 2.3 lines.
+the stiffened vbt. The lock width then reads 2.3 lines. The drawn converter's extraction, with
+its doubled rails, takes about 1.50 ns a stage after a 1.05 ns delay line there, reaches the
+seventh tap and would need about 13.0 ns (run xt_slow_cold).
 
 Eq. (1) not met at fast_hot_low
 -------------------------------
@@ -830,7 +832,8 @@ Eq. (1) not met at fast_hot_low
 Not fixed yet. At the fast_hot_low crossing (ff, 1.14 V, 125 °C) T_stage is 0.58 ns while tau is
 1.35 ns, so tau exceeds two stage periods and three nodes of the chain are analog at once. The
 converter also takes 0.72 mW at 75 MHz there (converter bench, run
-build/h_tstc/final_fast_hot_low, schematic).
+build/h_tstc/final_fast_hot_low, schematic). The drawn converter's extraction gives 1.25 ns
+against 0.54 ns there (run xt_fast_hot_low).
 
 Converter bench ring started at the first pulse
 -----------------------------------------------

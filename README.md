@@ -121,9 +121,9 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
 - A mux reset in a window 2 to 16 ps wide, 245 to 610 ps before a rising edge of the selected
   clock, still cuts that phase (run of `make mux_sweep`); outside it the shortest phase is
   0.827 ns.
-- At the crossings the converter, before it was drawn, stopped working at slow_cold (the chain
-  needed about 13.8 ns) and its bench stopped at fast_slow_rc; every other block meets its rows
-  there (`doc/crossings.rst`). The drawn converter has not been run at the crossings.
+- At the crossings the drawn converter's chain needs about 13.0 ns at slow_cold, past the 9.5 ns
+  row, and misses the paper's Eq. (1) at fast_hot_low (runs xt_slow_cold and xt_fast_hot_low);
+  every other block meets its rows there (`doc/crossings.rst`).
 - The converter-model fault is not in CI: its candidate misses cold start by only 46 ns at tt,
   the model screen at slow gives 4.77 µs (within the limit), and its three model bench reruns after every row would add about 14
   minutes to CI.
