@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup layout loop ring tables plots test unit signoff crossings pending clean
+.PHONY: setup layout loop ring flow tables plots test unit signoff crossings pending clean
 
 $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,10 @@ loop: setup layout
 
 ring: setup layout
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# The logic's OpenROAD flow, timed at the kit's slow and fast corners, into build/flow; not in CI yet
+flow: setup
+	$(VPY) benches/flow.py
 
 tables: setup
 	$(VPY) sizing/tables.py

@@ -132,7 +132,10 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
   budgets. Two recorded attempts (`doc/failures.rst`, "bench_cpu") took it from 61 minutes. Every
   bench is bound by the compact-model evaluations of its time points, and benches on all 8 cores
   at once take 30 to 40 % more CPU time than alone.
-- The logic's OpenROAD flow, the bring-up code and the datasheet are not built yet.
+- The logic's OpenROAD flow (`make flow`, `flow/`) routes with no violation and meets setup and
+  hold at slow and fast with a 5 % derate (run flow_sim: setup 0.473 / 1.175 ns, hold 0.250 /
+  0.095 ns, about 2,400 cells, 10.9 CPU minutes), but is not a CI bench yet while CI runs past its
+  45 minute bound. The bring-up code and the datasheet are not built yet.
 
 ## CPU time
 
@@ -196,6 +199,7 @@ whole period of each side at tt, slow and fast, outside CI, see `doc/blocks.rst`
 | `analog/` | One hand-written SPICE subcircuit per block, and `laupel_core`, which connects them |
 | `layout/` | The converter's layout, drawn by a gdstk script from its schematic (`doc/blocks.rst`, "Drawn converter") |
 | `rtl/` | The logic in SystemVerilog, one module a file, top `laupel_logic` (`doc/logic.rst`) |
+| `flow/` | The logic through the kit's stock OpenROAD flow: its config.mk, SDC, hooks and run script (`benches/flow.py` times the result) |
 | `model/` | The edge-by-edge loop model, its parameters and the noise shaping; it runs no simulator |
 | `benches/` | ngspice decks and the Python command benches that signoff runs, with the model's block measurements (`blocks.py`, `noise.py`) and the five mux decks (`gfmux/`); `benches/logic/` holds the cocotb logic bench and the reset test, `benches/cosim/` the bench-only d_cosim wrapper |
 | `meas/` | Measurement code (edges, PFD pairing and lock, spur, power, duty, bypass switch) |
