@@ -195,7 +195,9 @@ plan's figures unless a corner's parameter set is named, so their figures come f
      - major
      - FB and ring/4 are constrained at the ring's highest frequency over bands and corners
        divided by 8 and by 4.
-     - Open: the logic's OpenROAD flow is not built yet (flow rows setup_slow and setup_fast).
+     - The flow's SDC (``flow/constraint.sdc``) times FB at 1150/8 MHz and ring/4 at 1150/4 MHz,
+       above the ring bench's 1111 MHz in band 31 at fast. Run flow_sim: setup slack 0.473 ns at
+       slow and 1.175 ns at fast, hold 0.250 and 0.095 ns. Open: not a CI bench yet.
    * - D5
      - The lock rows were judged without the logic that acts in the run, which releases cal
        aligned, may step the band and asserts LOCKED.
@@ -321,8 +323,10 @@ plan's figures unless a corner's parameter set is named, so their figures come f
        bench runs as one ngspice session a sample, and the bypass switch run at reltol 2e-3 after
        a recorded comparison. With the drawn converter the run of commit 265455a took 3638 s. The
        settling run at a 40 ps step and the ring bench in eight runs, each after a recorded
-       comparison, brought the run of commit 5ecef05 to 2955 s. Open: past the 45 minute bound,
-       and five benches over their CPU budgets (``bench_cpu``, two recorded attempts).
+       comparison, brought the run of commit 5ecef05 to 2955 s, and the run of commit 8cb0254,
+       with the same benches, took 2637 s. Open: within the 45 minute bound only at the fast
+       end of the machine's spread, past the 30 minute aim, and five benches over their CPU
+       budgets (``bench_cpu``, two recorded attempts).
    * - F5
      - The lock run's correction check fitted its end width from the same ten widths, so any
        decaying sequence passed.

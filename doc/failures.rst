@@ -1347,6 +1347,13 @@ search, which twelve bench runs of a CI run repeat on the same circuit (one a co
 every answer, about 16 CPU minutes of the rest), and the loop and model benches' converter runs (about
 30 CPU minutes in all), whose lengths were not yet compared. The row stays open.
 
+The clean-clone CI run of commit 8cb0254, which adds only the logic's flow files and their
+parsing tests, took 2637 s: rows 2411 s, planted faults 207 s. No bench changed from commit
+5ecef05 and every figure read the same, yet the benches took 11 % less CPU time in all (clkout
+1.49 to 1.98 CPU minutes a sample against 1.66 to 2.36). This run is within the 45 minute bound,
+but the bound holds only at the fast end of this machine's spread, the 30 minute aim is missed,
+and five benches stay over their budgets. This run is not an attempt.
+
 Whole-loop transient stopped by the bench's own limit
 -----------------------------------------------------
 

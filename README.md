@@ -23,7 +23,7 @@ the fabric clock to the BYP pin when the reference stops.
 ## Results
 
 Every figure below comes from the `signoff run signoff/laupel.toml` that `.ci/run` ran on a clean
-clone of commit 5ecef05 on 2026-12-22 with the stock ngspice build: schematic benches with
+clone of commit 8cb0254 on 2026-12-23 with the stock ngspice build: schematic benches with
 junction areas and estimated wire loads between blocks, with the converter simulated from the
 capacitance extraction of its drawn layout ("extracted converter" below). It ended SIGNOFF OPEN,
 with every row met except those in `signoff/pending`, and the converter's own sign-off,
@@ -98,7 +98,7 @@ must match the fitted decay. Every cycle further than 250 ps from that width mus
 Spur, power and the model's agreement come from the lock run, so the spur includes the last of
 that correction.
 
-The plots come from this run (`tools/plot_noise.py` and `tools/plots.py`): the model bench's
+The plots come from the CI run of commit 5ecef05, whose figures are the same as this run's (`tools/plot_noise.py` and `tools/plots.py`): the model bench's
 noise estimate at slow, the ring bench's bands at the three corners, and the loop bench at tt
 (the settling run's pulse widths, code lines and FB rate, and the lock run's widths on
 transistors against the model).
@@ -127,11 +127,11 @@ What is open stands in `signoff/pending`, each row with its reason. In short:
 - The converter-model fault is not in CI: its candidate misses cold start by only 46 ns at tt,
   the model screen at slow gives 4.77 µs (within the limit), and its three model bench reruns after every row would add about 14
   minutes to CI.
-- CI took 49 minutes (2955 s: rows 2723 s, planted faults 210 s), past its 45 minute bound and
-  the 30 minute aim, and the loop, model, bypass, ring and clkout benches are over their CPU
-  budgets. Two recorded attempts (`doc/failures.rst`, "bench_cpu") took it from 61 minutes. Every
-  bench is bound by the compact-model evaluations of its time points, and benches on all 8 cores
-  at once take 30 to 40 % more CPU time than alone.
+- CI took 44 minutes (2637 s: rows 2411 s, planted faults 207 s), within its 45 minute bound but
+  past the 30 minute aim, and the loop, model, bypass, ring and clkout benches are over their CPU
+  budgets. The two runs before it, with the same benches, took 2966 and 2955 s, and their benches
+  took 8 to 12 % more CPU time, so the bound is met only at the fast end of this machine's
+  spread. Two recorded attempts (`doc/failures.rst`, "bench_cpu") took it from 61 minutes.
 - The logic's OpenROAD flow (`make flow`, `flow/`) routes with no violation and meets setup and
   hold at slow and fast with a 5 % derate (run flow_sim: setup 0.473 / 1.175 ns, hold 0.250 /
   0.095 ns, about 2,400 cells, 10.9 CPU minutes), but is not a CI bench yet while CI runs past its
@@ -145,23 +145,23 @@ parts run two or three of their own ngspice runs side by side.
 
 | Bench | Runs in CI | CPU a run | Budget | Notes |
 |---|---|---|---|---|
-| loop | 3 | 28.2 to 34.7 min | 25 | band for the corner, the band's block runs beside the supply run, then the settling run (0.58 to 0.64 µs at a 40 ps step) beside the lock run (10 cycles at 20 ps) |
-| model | 3 | 25.5 to 27.8 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds about 2 min at slow |
-| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 8.2 to 10.1 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
-| ring | 3, and 3 more for its fault | 8.7 to 9.2 min | 5 | two probe runs, then 62 windows in eight runs by period, four side by side |
-| clkout | 36 (12 samples at 3 corners) | 1.66 to 2.36 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
-| tstc (signoff/tstc.toml) | 3 | 6.1 to 6.2 min | 6 | the loop's band search at the corner, then the converter's timing run with the ring as load; runs beside the loop's sign-off |
+| loop | 3 | 25.5 to 31.2 min | 25 | band for the corner, the band's block runs beside the supply run, then the settling run (0.58 to 0.64 µs at a 40 ps step) beside the lock run (10 cycles at 20 ps) |
+| model | 3 | 23.1 to 25.0 min | 15 | supply-ramp start-up, converter sweep, PFD, ring windows in every band, then every code in the bands where the extreme bandwidths fall, cold start in Icarus; noise adds about 2 min at slow |
+| bypass | 6 (3 corners, BYP at 50 and 600 MHz) | 7.6 to 9.2 min | 8 | band search, RTL sweep, one transistor run from 1.3 REF cycles before the stop at reltol 2e-3 |
+| ring | 3, and 3 more for its fault | 7.6 to 7.9 min | 5 | two probe runs, then 62 windows in eight runs by period, four side by side |
+| clkout | 36 (12 samples at 3 corners) | 1.49 to 1.98 min | 1.2 | one ngspice session: band search with the mux in reset, then 8 cycles of ring, mux and buffer, the switch and 6 BYP cycles |
+| tstc (signoff/tstc.toml) | 3 | 5.2 to 5.4 min | 6 | the loop's band search at the corner, then the converter's timing run with the ring as load; runs beside the loop's sign-off |
 | logic | 1, and once more for its fault | 1 min | 2 | 31 cocotb cases and the reset test |
-| pytest | 1, beside sign-off | 10.8 min wall | 10 | five gfmux decks, two at a time |
+| pytest | 1, beside sign-off | 8.8 min wall | 10 | five gfmux decks, two at a time |
 
-The CPU figures come from the `.ci/run` on a clean clone of commit 5ecef05, which passed in
-2955 s on 8 cores: rows 2723 s, the two planted faults 210 s (both caught), with the converter's
-own sign-off (SIGNOFF PASS, its fault caught by DRC) and pytest (535 passed in 10.8 minutes)
-beside the rows. The run of commit f5535c2 before it took 2966 s, and the loop, model, bypass
-and clkout benches, whose code did not change between the two, took 3.7 % more CPU time in all in
-the later one, so a run's time moves by a few percent with the machine. A clkout sample at slow took 1.45 CPU minutes alone (run
-clk_slow) and 1.77 to 2.30 in this run, where every core was busy. CPU budgets are judged on the
-stock ngspice build that CI runs (`FARM_NGSPICE=0`).
+The CPU figures come from the `.ci/run` on a clean clone of commit 8cb0254, which passed in
+2637 s on 8 cores: rows 2411 s, the two planted faults 207 s (both caught), with the converter's
+own sign-off (SIGNOFF PASS, its fault caught by DRC) and pytest (556 passed in 8.8 minutes)
+beside the rows. The runs of commits f5535c2 and 5ecef05 before it took 2966 and 2955 s. Between
+5ecef05 and 8cb0254 no bench changed and every figure read the same, yet the benches took 11 %
+less CPU time in all, so a run's time moves by about a tenth with the machine. A clkout sample
+at slow took 1.45 CPU minutes alone (run clk_slow) and 1.54 to 1.84 in this run, where every core
+was busy. CPU budgets are judged on the stock ngspice build that CI runs (`FARM_NGSPICE=0`).
 
 ## Set-up and use
 
