@@ -11,8 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
 from benches.common import report  # noqa: E402
+from logic_power import PowerError, read_total_power_w  # noqa: E402
 from meas import MeasError  # noqa: E402
 
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -55,7 +57,6 @@ if {[catch {
 """
 
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
-NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
 # REPORT PARSING
@@ -147,14 +148,10 @@ def route_violations(drc_text, log_text):
 
 
 def total_power_mw(text):
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == "Total":
-            values = [word for word in words[1:] if re.fullmatch(NUMBER, word)]
-            if len(values) < 4:
-                raise MeasError(f"unread power line: {line.strip()!r}")
-            return float(values[3]) * 1e3
-    raise MeasError("the power report has no Total line")
+    try:
+        return read_total_power_w(text) * 1e3
+    except PowerError as error:
+        raise MeasError(str(error)) from None
 
 
 def check_names(log_text):
